@@ -7,6 +7,12 @@ Every figure is for the whole trace of one conductor. The skin coefficient is
 solved for the specification's 14 dB at 1 GHz (fit_skin) rather than taken from
 a trace cross-section, because that loss is far above what plain FR-4 shows over
 this length.
+
+The DC resistance of 8 ohm a conductor is set by that fitted skin coefficient:
+skin*sqrt(f) reaches r_dc near 2 MHz, where the skin depth in copper (about
+46 um) is comparable with the conductor's cross-section, which is where a real
+conductor's resistance leaves its DC value. It sets the DC load that the driver
+current is centred on (dc_load_ohm) and the slowest branch of the ladder.
 """
 
 import argparse
@@ -30,8 +36,8 @@ class Channel:
     loss_tangent: float = 0.02       # G(f) = 2*pi*f*C*loss_tangent
     dielectric_band: tuple = (10e6, 100e9)  # Hz, Djordjevic-Sarkar limits
     sections: int = 20
-    skin_corners: tuple = (3.3e6, 33e6, 190e6, 1.05e9, 6e9, 60e9)  # Hz, one R-L branch each
-    fit_band: tuple = (10e6, 20e9)   # Hz, skin branches fitted over this band
+    skin_corners: tuple = (0.33e6, 3.3e6, 33e6, 190e6, 1.05e9, 6e9, 60e9)  # Hz, one R-L branch each
+    fit_band: tuple = (1e6, 20e9)    # Hz, skin branches fitted over this band
 
     @property
     def inductance(self):

@@ -170,6 +170,21 @@ def edge_times(t, v, low_share=0.2, high_share=0.8):
     return middle, np.array(result)
 
 
+def slowest_edge(t, v):
+    """Slowest 20-80% edge of a waveform.
+
+    The first and last crossings may be cut by the window, so they are left out. Any
+    other edge that never reaches both levels is a runt and fails the measurement.
+    """
+    _, edges = edge_times(t, v)
+    inner = edges[1:-1]
+    if inner.size == 0:
+        raise MeasurementError("too few transitions to measure an edge")
+    if not np.all(np.isfinite(inner)):
+        raise MeasurementError("an edge never reaches both the 20% and 80% levels")
+    return float(inner.max())
+
+
 def launch_margin(t, clock, data, half_period, launch_on_fall, t_from=0.0):
     """Worst margin of a selector input inside its launch window.
 
@@ -177,6 +192,8 @@ def launch_margin(t, clock, data, half_period, launch_on_fall, t_from=0.0):
     launches after the fall of ckp - ckn, a B input after its rise. D is the time from
     that clock crossing to the data crossing, and the margin of one transition is
     min(D, half_period - D) less half of the data edge (its 20-80% time over 0.6).
+    The first and last data crossings may be cut by the window and are left out; a
+    data edge that never settles fails.
     """
     t, clock = _check_waveform(t, clock)
     t, data = _check_waveform(t, data)
@@ -184,16 +201,18 @@ def launch_margin(t, clock, data, half_period, launch_on_fall, t_from=0.0):
     t, clock, data = t[keep], clock[keep], data[keep]
     clock_edges = crossings(t, clock, 0.0, -1 if launch_on_fall else +1)
     data_edges, edges = edge_times(t, data)
+    data_edges, edges = data_edges[1:-1], edges[1:-1]
     if clock_edges.size == 0 or data_edges.size == 0:
         raise MeasurementError("no clock or data transitions to measure")
+    if not np.all(np.isfinite(edges)):
+        raise MeasurementError("a data edge never reaches both the 20% and 80% levels")
     worst = None
     for time, edge in zip(data_edges, edges):
         before = clock_edges[clock_edges <= time]
         if before.size == 0:
             continue
         delay = time - before[-1]
-        half_edge = 0.5 * edge / 0.6 if np.isfinite(edge) else 0.0
-        margin = min(delay, half_period - delay) - half_edge
+        margin = min(delay, half_period - delay) - 0.5 * edge / 0.6
         worst = margin if worst is None else min(worst, margin)
     if worst is None:
         raise MeasurementError("no data transition follows a clock edge")
@@ -206,6 +225,8 @@ def sampling_margin(clock_edges, data_edges):
     data_edges = np.sort(np.asarray(data_edges, dtype=float))
     if clock_edges.size == 0 or data_edges.size == 0:
         raise MeasurementError("no clock or data transitions to measure")
+    if not (np.all(np.isfinite(clock_edges)) and np.all(np.isfinite(data_edges))):
+        raise MeasurementError("an edge time is not finite")
     index = np.searchsorted(data_edges, clock_edges)
     before = np.abs(clock_edges - data_edges[np.clip(index - 1, 0, data_edges.size - 1)])
     after = np.abs(data_edges[np.clip(index, 0, data_edges.size - 1)] - clock_edges)
@@ -226,6 +247,8 @@ def worst(values):
 def energy_per_bit(t, supply_current, vdd, bit_rate, t_from, t_to):
     """Supply energy per bit (J) from the mean current over [t_from, t_to]."""
     t, current = _check_waveform(t, supply_current)
+    if not (vdd > 0 and bit_rate > 0):
+        raise MeasurementError("energy needs a positive supply and bit rate")
     if not (t[0] <= t_from < t_to <= t[-1]):
         raise MeasurementError("energy window falls outside the waveform")
     keep = (t >= t_from) & (t <= t_to)

@@ -4,7 +4,7 @@ import re
 import numpy as np
 import pytest
 
-from model import channel
+from model import channel, ffe
 
 UI = 500e-12
 SAMPLES_PER_UI = 32
@@ -66,9 +66,23 @@ def test_ladder_pulse_matches_network(tmp_path):
 
 
 def test_ladder_ac_matches_network(tmp_path):
-    f, s21 = channel.ladder_s21(10e6, 1e9, 10, folder=tmp_path)
-    for target in (100e6, 500e6, 1e9):
-        assert np.min(abs(f / target - 1)) < 0.01
-    ladder_db = 20 * np.log10(abs(s21))
-    network_db = -channel.loss_db(f)
-    assert np.max(abs(ladder_db - network_db)) < 0.5
+    f, s21 = channel.ladder_s21(1e6, 3e9, 10, folder=tmp_path)
+    assert f.min() <= 1e6 and f.max() >= 2.99e9 and f.size >= 30
+    error = 20 * np.log10(abs(s21)) + channel.loss_db(f)
+    # the lumped loss blocks fall behind the distributed line above 1 GHz: 1.2 dB of 27 at 3 GHz
+    assert np.max(abs(error[f <= 1.01e9])) < 0.15
+    assert np.max(abs(error)) < 1.3
+
+
+def test_ladder_keeps_the_fitted_cursors(tmp_path):
+    _, expected = channel.pulse_response(UI, SAMPLES_PER_UI, 24)
+    _, got = channel.ladder_pulse_response(UI, SAMPLES_PER_UI, 24, folder=tmp_path)
+    h_net, cursor = ffe.cursors(expected, SAMPLES_PER_UI)
+    h_ladder, cursor_ladder = ffe.cursors(got, SAMPLES_PER_UI)
+    assert cursor_ladder == cursor
+    main = h_net[cursor]
+    for k in (-1, 1):
+        assert h_ladder[cursor + k] == pytest.approx(h_net[cursor + k], abs=0.015 * main)
+    fitted = ffe.fit(h_net, cursor)
+    ladder = ffe.fit(h_ladder, cursor)
+    assert abs(ladder.pre - fitted.pre) <= 1 and abs(ladder.post - fitted.post) <= 1

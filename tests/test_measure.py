@@ -166,3 +166,73 @@ def test_edge_times_known_ramp_and_runt():
     assert edges[0] == pytest.approx(60e-12, abs=2e-12)
     assert edges[1] == pytest.approx(60e-12, abs=2e-12)
     assert np.isnan(edges[2]) and np.isnan(edges[3])
+
+
+def test_launch_margin_late_launch():
+    # D near 400 ps leaves 100 ps to the far end of the window, less the 10 ps half edge
+    t, clock, data = clock_and_data(390e-12)
+    margin = measure.launch_margin(t, clock, data, 500e-12, True, t_from=0.2e-9)
+    assert margin == pytest.approx(90e-12, abs=3e-12)
+
+
+def test_launch_margin_fails_on_runt_edge():
+    t, clock, _ = clock_and_data(150e-12)
+    # transitions 150 ps after each clock fall; the rise at 2.65 ns stops at a quarter of the swing
+    starts = np.arange(8) * 1e-9 + 0.65e-9
+    levels = np.array([0.4, -0.4, 0.1, -0.4, 0.4, -0.4, 0.4, -0.4])
+    points = np.concatenate([[0.0], np.ravel(np.column_stack([starts, starts + 20e-12]))])
+    values = np.concatenate([[-0.4], np.ravel(np.column_stack([np.roll(levels, 1), levels]))])
+    values[1] = -0.4
+    data = np.interp(t, points, values)
+    with pytest.raises(measure.MeasurementError):
+        measure.launch_margin(t, clock, data, 500e-12, True, t_from=0.2e-9)
+    data = np.interp(t, points, np.where(values == 0.1, 0.4, values))
+    assert measure.launch_margin(t, clock, data, 500e-12, True, t_from=0.2e-9) > 100e-12
+
+
+def test_slowest_edge_known_and_runt():
+    t = np.arange(0, 5e-9, 1e-12)
+    ramp = [0, 1e-9, 1.1e-9, 2e-9, 2.2e-9, 3e-9, 3.1e-9, 5e-9]
+    v = np.interp(t, ramp, [-0.2, -0.2, 0.2, 0.2, -0.2, -0.2, 0.2, 0.2])
+    # 100 ps and 200 ps ramps: 60 and 120 ps from 20% to 80%, in either order
+    assert measure.slowest_edge(t, v) == pytest.approx(120e-12, abs=2e-12)
+    swapped = np.interp(t, ramp, [-0.2, -0.2, 0.2, 0.2, -0.2, -0.2, 0.2, 0.2][::-1])
+    assert measure.slowest_edge(t, swapped) == pytest.approx(120e-12, abs=2e-12)
+    runt = np.interp(t, [0, 1e-9, 1.1e-9, 2e-9, 2.1e-9, 3e-9, 3.1e-9, 4e-9, 4.1e-9, 5e-9],
+                     [-0.2, -0.2, 0.2, 0.2, 0.05, 0.05, 0.2, 0.2, -0.2, -0.2])
+    with pytest.raises(measure.MeasurementError):
+        measure.slowest_edge(t, runt)
+    with pytest.raises(measure.MeasurementError):
+        measure.slowest_edge(t[:3], v[:3])
+
+
+def test_energy_counts_a_step_only_inside_its_window():
+    t = np.linspace(0, 10e-9, 10001)
+    current = np.where((t >= 4e-9) & (t < 6e-9), -30e-3, -10e-3)
+    # 2 ns of 30 mA and 4 ns of 10 mA over 6 ns is 16.67 mA, 10 pJ/bit at 1.2 V and 2 Gb/s
+    assert measure.energy_per_bit(t, current, 1.2, 2e9, 2e-9, 8e-9) == pytest.approx(10e-12, rel=2e-3)
+    assert measure.energy_per_bit(t, current, 1.2, 2e9, 6.5e-9, 9.5e-9) == pytest.approx(6e-12, rel=2e-3)
+
+
+@pytest.mark.parametrize("call", [
+    lambda t, v: measure.energy_per_bit(t, v, 1.2, 2e9, 0.0, 1.0),
+    lambda t, v: measure.launch_margin(t, v, v, 500e-12, True),
+    lambda t, v: measure.slowest_edge(t, v),
+    lambda t, v: measure.eye(t, v, UI, 0.0, 4, measure.prbs7(8), 2),
+])
+@pytest.mark.parametrize("t, v", [
+    ([0.0, 1.0, 2.0], [0.0, float("nan"), 1.0]),
+    ([0.0, 2.0, 1.0], [0.0, 1.0, 0.0]),
+    ([0.0, 1.0], [0.0]),
+])
+def test_every_measurement_fails_on_garbled_input(call, t, v):
+    with pytest.raises(measure.MeasurementError):
+        call(t, v)
+
+
+def test_energy_and_sampling_reject_bad_figures():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(measure.MeasurementError):
+        measure.energy_per_bit(t, np.ones_like(t), 0.0, 2e9, 0.1e-9, 0.9e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.sampling_margin([1e-9, float("nan")], [1.2e-9])
