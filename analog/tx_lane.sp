@@ -2,7 +2,9 @@
 
 .subckt tx_lane d0 d1 d2 d3 d4 d5 d6 d7 ck250 ck250b ck500 ck500b ckinp ckinn iref
 + dcc7 dcc6 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0
-+ main5 main4 main3 main2 main1 main0 pre3 pre2 pre1 pre0 post4 post3 post2 post1 post0
++ main_b0 main_b1 main_u1 main_u2 main_u3 main_u4 main_u5 main_u6 main_u7 main_u8 main_u9 main_u10
++ main_u11 main_u12 main_u13 main_u14 main_u15 pre_b0 pre_b1 pre_u1 pre_u2 pre_u3 post_b0 post_b1
++ post_u1 post_u2 post_u3 post_u4 post_u5 post_u6 post_u7
 + term5 term4 term3 term2 term1 term0 padp padn vdd vss
 
 * bias
@@ -29,8 +31,11 @@ xpd_main smain_p smain_n gmain_p gmain_n vbp_pre vbn vdd vss predriver units=4
 xpd_post spost_p spost_n gpost_p gpost_n vbp_pre vbn vdd vss predriver units=2
 
 * output stage
-xdrv gmain_p gmain_n gpre_p gpre_n gpost_p gpost_n main5 main4 main3 main2 main1 main0
-+ pre3 pre2 pre1 pre0 post4 post3 post2 post1 post0 padp padn vbn vdd vss driver
+xdrv gmain_p gmain_n gpre_p gpre_n gpost_p gpost_n
++ main_b0 main_b1 main_u1 main_u2 main_u3 main_u4 main_u5 main_u6 main_u7 main_u8 main_u9 main_u10
++ main_u11 main_u12 main_u13 main_u14 main_u15 pre_b0 pre_b1 pre_u1 pre_u2 pre_u3 post_b0 post_b1
++ post_u1 post_u2 post_u3 post_u4 post_u5 post_u6 post_u7
++ padp padn vbn vdd vss driver
 xterm term5 term4 term3 term2 term1 term0 padp padn vdd vss term
 xpadp padp vdd vss pad_esd
 xpadn padn vdd vss pad_esd

@@ -18,16 +18,17 @@ from model import channel, ffe, measure  # noqa: E402
 
 UI = 500e-12
 BIT_RATE = 1 / UI
-WORDS = 23                 # 8-bit words at 250 Mb/s, 92 ns of traffic
+WORDS = 21                 # 8-bit words at 250 Mb/s, 84 ns of traffic
 FIRST_WORD = 2e-9          # first rising edge of CK250
-COMPARE_FROM = 20e-9       # receiver samples from here, after start-up
-COMPARE_BITS = 140         # more than one PRBS7 period
-MAX_LAG = 60
+COMPARE_START = 12e-9      # receiver samples from here, 10 ns after the first word
+COMPARE_BITS = 128         # one PRBS7 period and a bit more
+MAX_LAG = 40
 CK500_DELAY = 0.15e-9      # CK500 captures the CK250 stage mid-bit
 CK1G_DELAY = 0.25e-9      # ck1 samples the CK500 stage mid-bit
-STOP = FIRST_WORD + COMPARE_FROM + COMPARE_BITS * UI + 2e-9
-UNIT_CURRENT = 175e-6
+STOP = COMPARE_START + COMPARE_BITS * UI + 2e-9
+MAX_STEP = 5e-12
 TERM_BIAS = 0.3            # volts below VDD at which a leg is measured
+TAPS_28 = {"pre": 10, "post": 18, "main": 35}   # largest boost the registers accept
 
 SELECTOR_INPUTS = [
     ("pre_a", True), ("pre_b", False), ("main_a", True),
@@ -35,18 +36,16 @@ SELECTOR_INPUTS = [
 ]
 
 
-# stack margins: Vds - Vdsat of tails, and Vsg - |Vtp| - Vsd of PMOS loads at the low level
+# stack margins: Vds - Vdsat of tails, and Vsg - |Vtp| - Vsd of PMOS loads at the low level.
+# sel_mcml and clk_last are drawn blocks whose devices extraction renumbers, so no probe reaches
+# inside them; their device figures come from their own schematic runs.
 TAIL_PROBES = {
     "driver_dac": "xtx.xdrv.xmain_fixed",
     "clk_dcc_tail": "xtx.xclk.xdcc.xmt",
-    "clk_last_tail": "xtx.xclk.xlast.xmt",
-    "selector_tail": "xtx.xsel_main.xm0",
     "predriver_tail": "xtx.xpd_main.xtail2",
 }
 LOAD_PROBES = {
-    "selector_load": "xtx.xsel_main.xmp1",
     "predriver_load": "xtx.xpd_main.xpp2",
-    "clk_last_load": "xtx.xclk.xlast.xmlp",
 }
 BIAS_NODES = ["xtx.vbp_data", "xtx.vbp_clock", "xtx.vbp_pre", "xtx.vbn"]
 
@@ -67,14 +66,21 @@ def bits_of(value, width):
 
 
 def code_sources(codes, vdd):
-    """Static register bits, each from a logic output of about 1 kohm."""
+    """Static register bits and the decoded tap enables, each from a logic output of about 1 kohm."""
     lines = ["* register bits"]
-    for name, width in (("dcc", 8), ("main", 6), ("pre", 4), ("post", 5), ("term", 6)):
+    for name, width in (("dcc", 8), ("term", 6)):
         value = codes[name] & ((1 << width) - 1)
         for index, bit in zip(reversed(range(width)), bits_of(value, width)):
             lines.append(f"v{name}{index}_src {name}{index}_src 0 {vdd if bit else 0}")
             lines.append(f"r{name}{index} {name}{index}_src {name}{index} 1k")
+    for name, bit in ffe.driver_enables(codes["main"], codes["pre"], codes["post"]).items():
+        lines.append(f"v{name}_src {name}_src 0 {vdd if bit else 0}")
+        lines.append(f"r{name} {name}_src {name} 1k")
     return "\n".join(lines)
+
+
+def enable_ports():
+    return " ".join(ffe.driver_enables(0, 0, 0))
 
 
 def word_sources(sent, vdd):
@@ -120,7 +126,7 @@ def selector_node(name, side):
     return f"xtx.{tap}_{port}{side}"
 
 
-def lane_deck(header, netlist, codes, sent, vdd, standins):
+def lane_deck(header, netlist, codes, sent, vdd, standins, max_step=MAX_STEP):
     saved = ["rxp", "rxn", "padp", "padn", "xtx.ckp", "xtx.ckn", "xtx.gmain_p", "xtx.gmain_n",
              "xtx.ck1", "xtx.xser.even", "xtx.xser.odd"]
     for name, _ in SELECTOR_INPUTS:
@@ -153,16 +159,23 @@ def lane_deck(header, netlist, codes, sent, vdd, standins):
         word_sources(sent, vdd),
         "xtx d0 d1 d2 d3 d4 d5 d6 d7 ck250 ck250b ck500 ck500b ckinp ckinn iref",
         "+ dcc7 dcc6 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0",
-        "+ main5 main4 main3 main2 main1 main0 pre3 pre2 pre1 pre0 post4 post3 post2 post1 post0",
+        f"+ {enable_ports()}",
         "+ term5 term4 term3 term2 term1 term0 padp padn vdd 0 tx_lane",
         "* board channel and bench receiver",
         "xch padp padn rxp rxn 0 channel",
-        "rrx rxp rxn 100",
+        "* The receiver is connected just after the operating point, so the channel starts with",
+        "* no DC current, the mean of balanced traffic. Connected at the operating point, the",
+        "* channel's slow skin branches would hold the static state of the first bit through the",
+        "* compare window.",
+        "rrx rxp rxs 100",
+        "srx rxs rxn rxon 0 rxconnect",
+        ".model rxconnect sw vt=0.6 vh=0.1 ron=1m roff=1e12",
+        "vrxon rxon 0 pwl(0 0 10p 1.2)",
         "crxp rxp 0 200f",
         "crxn rxn 0 200f",
         ".control",
         f"save {vectors}",
-        f"tran 2p {STOP:.4e} 0 5p",
+        f"tran 2p {STOP:.4e} 0 {max_step:.3g}",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
@@ -208,19 +221,15 @@ def term_code(header, netlist, vdd, rundir):
 
 
 def code_alters(codes, vdd):
-    lines = []
-    for name, width in (("main", 6), ("pre", 4), ("post", 5)):
-        for index in range(width):
-            level = vdd if (codes[name] >> index) & 1 else 0
-            lines.append(f"alter v{name}{index}_src dc={level}")
-    return lines
+    return [f"alter v{name}_src dc={vdd if bit else 0}"
+            for name, bit in ffe.driver_enables(codes["main"], codes["pre"], codes["post"]).items()]
 
 
 def taps_off_deck(header, netlist, term, taps, vdd):
     """Driver, terminations and pads at DC on the channel's DC load, switch gates held.
 
-    The DAC current at taps off is compared with the current at the bench's taps,
-    which the constant-total-current code keeps equal.
+    The DAC current at taps off is compared with the current at the bench's taps and at
+    the largest boost, which the constant-total-current code keeps equal.
     """
     lines = [
         "* taps-off drive at dc",
@@ -239,24 +248,31 @@ def taps_off_deck(header, netlist, term, taps, vdd):
                   f"vg{tap}n g{tap}n_src 0 {vdd - 0.4}", f"rg{tap}n g{tap}n_src g{tap}n 400"]
     lines.append(code_sources({"dcc": 0, "term": term, "pre": 0, "post": 0, "main": 63}, vdd))
     lines += [
-        "xdrv gmainp gmainn gprep gpren gpostp gpostn main5 main4 main3 main2 main1 main0",
-        "+ pre3 pre2 pre1 pre0 post4 post3 post2 post1 post0 padp padn vbn vdd drvss driver",
+        "xdrv gmainp gmainn gprep gpren gpostp gpostn",
+        f"+ {enable_ports()}",
+        "+ padp padn vbn vdd drvss driver",
         "vdrv drvss 0 0",
         "xterm term5 term4 term3 term2 term1 term0 padp padn vdd 0 term",
         "xpadp padp vdd 0 pad_esd",
         "xpadn padn vdd 0 pad_esd",
-        "xch padp padn rxp rxn 0 channel",
+        "vchp padp chp 0",
+        "xch chp padn rxp rxn 0 channel",
         "rrx rxp rxn 100",
         ".control",
         "op",
         "let taps_off_current = i(vdrv)",
         "let taps_off_diff = v(padp)-v(padn)",
         "let taps_off_low = v(padn)",
-        "print taps_off_current taps_off_diff taps_off_low",
+        "let channel_load = (v(padp)-v(padn))/i(vchp)",
+        "print taps_off_current taps_off_diff taps_off_low channel_load",
         *code_alters(taps, vdd),
         "op",
         "let taps_on_current = i(vdrv)",
         "print taps_on_current",
+        *code_alters(TAPS_28, vdd),
+        "op",
+        "let taps_28_current = i(vdrv)",
+        "print taps_28_current",
         ".endc",
         ".end",
     ]
@@ -268,17 +284,24 @@ def taps_off(header, netlist, term, taps, vdd, rundir):
     values = {}
     for line in log.splitlines():
         words = line.split("=")
-        if len(words) == 2 and words[0].strip() in (
-                "taps_off_current", "taps_off_diff", "taps_off_low", "taps_on_current"):
+        if len(words) == 2 and words[0].strip() in TAPS_OFF_VALUES:
             values[words[0].strip()] = float(words[1])
-    if len(values) != 4:
+    if len(values) != len(TAPS_OFF_VALUES):
         raise RuntimeError(f"taps-off run gave {sorted(values)}")
+    off, boosted = abs(values["taps_off_current"]), abs(values["taps_28_current"])
     return {
         "taps_off_units": 64 * values["taps_off_current"] / values["taps_on_current"],
         "taps_off_swing_mvppd": 2e3 * abs(values["taps_off_diff"]),
         "taps_off_pad_low_below_vdd_v": vdd - values["taps_off_low"],
-        "tail_total_ma": 1e3 * abs(values["taps_off_current"]),
+        "tail_total_ma": 1e3 * off,
+        "tail_total_taps28_ma": 1e3 * boosted,
+        "tail_taps28_change_pct": 100 * (boosted - off) / off,
+        "dc_load_ohm": values["channel_load"],
     }
+
+
+TAPS_OFF_VALUES = ("taps_off_current", "taps_off_diff", "taps_off_low", "channel_load",
+                   "taps_on_current", "taps_28_current")
 
 
 def read_columns(path):
@@ -293,7 +316,7 @@ def read_columns(path):
 def measure_lane(columns, sent, vdd, probes=True):
     t = columns["time"]
     far = columns["v(rxp)"] - columns["v(rxn)"]
-    result = measure.eye(t, far, UI, FIRST_WORD + COMPARE_FROM, COMPARE_BITS, sent, MAX_LAG)
+    result = measure.eye(t, far, UI, COMPARE_START, COMPARE_BITS, sent, MAX_LAG)
     figures = {
         "errors": result["errors"],
         "bits": result["bits"],
@@ -301,7 +324,7 @@ def measure_lane(columns, sent, vdd, probes=True):
         "eye_width_ui": result["width"],
     }
 
-    start = FIRST_WORD + COMPARE_FROM
+    start = COMPARE_START
     stop = start + COMPARE_BITS * UI
     energy = measure.energy_per_bit(t, columns["i(vdd)"], vdd, BIT_RATE, start, stop)
     figures["energy_pj_per_bit"] = 1e12 * energy
@@ -322,11 +345,9 @@ def measure_lane(columns, sent, vdd, probes=True):
         measure.crossings(t[keep], columns[f"v(xtx.xser.{name})"][keep], vdd / 2)
         for name in ("even", "odd")]))
     figures["aligner_sample_margin_ps"] = 1e12 * measure.sampling_margin(ck1, streams)
-    _, clock_edges = measure.edge_times(t[keep], clock[keep])
     gate = columns["v(xtx.gmain_p)"] - columns["v(xtx.gmain_n)"]
-    _, gate_edges = measure.edge_times(t[keep], gate[keep])
-    figures["clock_edge_ps"] = 1e12 * float(np.nanmax(clock_edges))
-    figures["switch_edge_ps"] = 1e12 * float(np.nanmax(gate_edges))
+    figures["clock_edge_ps"] = 1e12 * measure.slowest_edge(t[keep], clock[keep])
+    figures["switch_edge_ps"] = 1e12 * measure.slowest_edge(t[keep], gate[keep])
     for name, path in TAIL_PROBES.items() if probes else ():
         figures[f"{name}_vds_margin_v"] = float(columns[f"{device(path, 'nmos')}[vsat]"][keep].min())
     for name, path in LOAD_PROBES.items() if probes else ():
@@ -337,7 +358,10 @@ def measure_lane(columns, sent, vdd, probes=True):
     for node in BIAS_NODES if probes else ():
         figures[f"{node.split('.')[-1]}_v"] = float(np.mean(columns[f"v({node})"][keep]))
     pads = columns["v(padp)"] - columns["v(padn)"]
-    figures["pad_swing_mvppd"] = 1e3 * float(np.percentile(pads[keep], 99.5) - np.percentile(pads[keep], 0.5))
+    window = keep & (t <= stop)
+    figures["pad_swing_mvppd"] = 1e3 * float(np.percentile(pads[window], 99.5) - np.percentile(pads[window], 0.5))
+    figures["pad_mean_mv"] = 1e3 * float(np.trapezoid(pads[window], t[window]) / (t[window][-1] - t[window][0]))
+    figures["far_mean_mv"] = 1e3 * float(np.trapezoid(far[window], t[window]) / (t[window][-1] - t[window][0]))
     return figures, result
 
 
@@ -346,6 +370,8 @@ def main(argv):
     parser.add_argument("--corner", help="development run outside signoff (tt, ss, ff)")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--out", help="run folder for a development run")
+    parser.add_argument("--max-step", type=float, default=MAX_STEP,
+                        help="development: largest transient step (s)")
     parser.add_argument("--standins", metavar="REAL",
                         help="development: behavioural stand-ins for every block but these "
                              "(comma-separated; 'none' for stand-ins only)")
@@ -385,8 +411,6 @@ def main(argv):
     print(f"term_ohm = {term_ohm:.3f}")
     for name in ("pre", "main", "post"):
         print(f"tap_{name} = {codes[name]}")
-    print(f"r_dc_ohm = {channel.dc_resistance():.3f}")
-    print(f"dc_load_ohm = {channel.dc_load_ohm():.3f}")
 
     if args.standins is None:
         for name, value in taps_off(header, netlist, term, codes, vdd, rundir / "taps_off").items():
@@ -397,7 +421,7 @@ def main(argv):
     if args.standins is not None:
         standins = rundir / "standins.spice"
         standins.write_text(spice.standins(exclude=real))
-    deck = lane_deck(header, netlist, codes, sent, vdd, standins)
+    deck = lane_deck(header, netlist, codes, sent, vdd, standins, args.max_step)
     spice.run(deck, rundir, name="lane")
     columns = read_columns(rundir / "lane.txt")
     figures, result = measure_lane(columns, sent, vdd, probes=args.standins is None)

@@ -95,6 +95,24 @@ def boost_db(pre, post):
     return 20 * np.log10(UNITS / (UNITS - 2 * (pre + post)))
 
 
+def driver_enables(main, pre, post):
+    """The driver's enables for a setting, as the logic's decode drives them.
+
+    Bits 0 and 1 of each code switch 1 and 2 units; the upper bits are unary, with
+    enable K high when (code >> 2) >= K, each switching 4 units.
+    """
+    enables = {}
+    for name, code, maximum, unary in (("main", main, UNITS - 1, 15), ("pre", pre, PRE_MAX, 3),
+                                       ("post", post, POST_MAX, 7)):
+        if not (isinstance(code, (int, np.integer)) and 0 <= code <= maximum):
+            raise FfeError(f"{name} code {code!r} is outside 0..{maximum}")
+        enables[f"{name}_b0"] = code & 1
+        enables[f"{name}_b1"] = (code >> 1) & 1
+        for k in range(1, unary + 1):
+            enables[f"{name}_u{k}"] = int((code >> 2) >= k)
+    return enables
+
+
 def _checked(values):
     values = np.asarray(values, dtype=float)
     if values.ndim != 1 or values.size == 0:

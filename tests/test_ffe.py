@@ -88,3 +88,24 @@ def test_board_channel_taps():
     assert taps.post > taps.pre
     assert taps.pre + taps.post <= 28
     assert 3 < taps.boost_db < 18.1
+
+
+def test_driver_enables_count_units():
+    for main, pre, post in ((63, 0, 0), (44, 1, 18), (35, 15, 13), (0, 0, 0)):
+        enables = ffe.driver_enables(main, pre, post)
+        for name, code in (("main", main), ("pre", pre), ("post", post)):
+            units = sum(enables[key] * (1 if key.endswith("_b0") else 2 if key.endswith("_b1") else 4)
+                        for key in enables if key.startswith(name + "_"))
+            assert units == code
+    enables = ffe.driver_enables(44, 1, 18)
+    # 44 >> 2 = 11: u1..u11 on, u12 off; 18 >> 2 = 4: post_u4 on, post_u5 off
+    assert enables["main_u11"] == 1 and enables["main_u12"] == 0
+    assert enables["post_u4"] == 1 and enables["post_u5"] == 0
+    assert enables["pre_b0"] == 1 and enables["pre_b1"] == 0
+    assert len(enables) == 17 + 5 + 9
+
+
+@pytest.mark.parametrize("codes", [(64, 0, 0), (44, 16, 0), (44, 0, 32), (44, -1, 0), (44.0, 1, 18)])
+def test_driver_enables_refuse_bad_codes(codes):
+    with pytest.raises(ffe.FfeError):
+        ffe.driver_enables(*codes)

@@ -99,7 +99,7 @@ cp outp 0 40f
 cn outn 0 40f
 .ends sel_mcml
 
-.subckt predriver inp inn outp outn vbp vbn vdd vss
+.subckt predriver inp inn outp outn vbp vbn vdd vss units=1
 bp xp 0 v=v(vdd)-0.2+0.2*tanh(8*(v(inp)-v(inn)))
 bn xn 0 v=v(vdd)-0.2-0.2*tanh(8*(v(inp)-v(inn)))
 rp xp outp 400
@@ -109,12 +109,15 @@ cn outn 0 50f
 .ends predriver
 
 * driver: each tap's current steered by tanh of its input, pre and post crossed
-.subckt driver main_p main_n pre_p pre_n post_p post_n main5 main4 main3 main2 main1 main0
-+ pre3 pre2 pre1 pre0 post4 post3 post2 post1 post0 padp padn vbn vdd vss
+.subckt driver main_p main_n pre_p pre_n post_p post_n
++ main_b0 main_b1 main_u1 main_u2 main_u3 main_u4 main_u5 main_u6 main_u7 main_u8 main_u9 main_u10
++ main_u11 main_u12 main_u13 main_u14 main_u15 pre_b0 pre_b1 pre_u1 pre_u2 pre_u3 post_b0 post_b1
++ post_u1 post_u2 post_u3 post_u4 post_u5 post_u6 post_u7
++ padp padn vbn vdd vss
 .param unit=175u
-bm_code mcode 0 v=32*(v(main5)>0.6)+16*(v(main4)>0.6)+8*(v(main3)>0.6)+4*(v(main2)>0.6)+2*(v(main1)>0.6)+(v(main0)>0.6)+1
-bp_code pcode 0 v=8*(v(pre3)>0.6)+4*(v(pre2)>0.6)+2*(v(pre1)>0.6)+(v(pre0)>0.6)
-bq_code qcode 0 v=16*(v(post4)>0.6)+8*(v(post3)>0.6)+4*(v(post2)>0.6)+2*(v(post1)>0.6)+(v(post0)>0.6)
+bm_code mcode 0 v=1*(v(main_b0)>0.6)+2*(v(main_b1)>0.6)+4*(v(main_u1)>0.6)+4*(v(main_u2)>0.6)+4*(v(main_u3)>0.6)+4*(v(main_u4)>0.6)+4*(v(main_u5)>0.6)+4*(v(main_u6)>0.6)+4*(v(main_u7)>0.6)+4*(v(main_u8)>0.6)+4*(v(main_u9)>0.6)+4*(v(main_u10)>0.6)+4*(v(main_u11)>0.6)+4*(v(main_u12)>0.6)+4*(v(main_u13)>0.6)+4*(v(main_u14)>0.6)+4*(v(main_u15)>0.6)+1
+bp_code pcode 0 v=1*(v(pre_b0)>0.6)+2*(v(pre_b1)>0.6)+4*(v(pre_u1)>0.6)+4*(v(pre_u2)>0.6)+4*(v(pre_u3)>0.6)
+bq_code qcode 0 v=1*(v(post_b0)>0.6)+2*(v(post_b1)>0.6)+4*(v(post_u1)>0.6)+4*(v(post_u2)>0.6)+4*(v(post_u3)>0.6)+4*(v(post_u4)>0.6)+4*(v(post_u5)>0.6)+4*(v(post_u6)>0.6)+4*(v(post_u7)>0.6)
 bmain padn padp i=unit*v(mcode)*0.5*tanh(10*(v(main_p)-v(main_n)))
 bpre padp padn i=unit*v(pcode)*0.5*tanh(10*(v(pre_p)-v(pre_n)))
 bpost padp padn i=unit*v(qcode)*0.5*tanh(10*(v(post_p)-v(post_n)))
