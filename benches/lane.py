@@ -427,7 +427,7 @@ def main(argv):
     figures, result = measure_lane(columns, sent, vdd, probes=args.standins is None)
     np.savez_compressed(rundir / "eye.npz", time=columns["time"],
                         far=columns["v(rxp)"] - columns["v(rxn)"], centre=result["centre"],
-                        openings=result["openings"])
+                        openings=result["openings"], height=result["height"], width=result["width"])
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = time.process_time() - started + children.ru_utime + children.ru_stime

@@ -26,9 +26,10 @@ def main(argv):
 
     data = np.load(pathlib.Path(args.rundir) / "eye.npz")
     t, far, centre = data["time"], data["far"], float(data["centre"])
-    start = lane.FIRST_WORD + lane.COMPARE_FROM
+    height, width = float(data["height"]), float(data["width"])
+    start = lane.COMPARE_START
     stop = start + lane.COMPARE_BITS * lane.UI
-    grid = np.arange(start, stop, 1e-12)
+    grid = np.arange(start, stop, 2e-12)
     wave = np.interp(grid, t, far)
     # two UI a trace, the eye centre in the middle
     span = 2 * lane.UI
@@ -39,13 +40,22 @@ def main(argv):
     for piece_t, piece_v in zip(np.split(phase, breaks), np.split(wave, breaks)):
         axes.plot(1e12 * piece_t, 1e3 * piece_v, color="tab:blue", linewidth=0.6, alpha=0.5)
     axes.axvline(1e12 * lane.UI, color="tab:red", linewidth=0.8, linestyle="--")
+    axes.axhline(0.0, color="black", linewidth=0.8, label="slicer threshold")
+    axes.text(0.02, 0.97, f"eye height {1e3 * height:.0f} mVppd\neye width {width:.2f} UI\n"
+              f"{lane.COMPARE_BITS} bits", transform=axes.transAxes, va="top", fontsize=8,
+              bbox={"facecolor": "white", "edgecolor": "0.7"})
     axes.set_xlabel("time (ps), eye centre at 500 ps")
     axes.set_ylabel("far-end differential voltage (mV)")
     axes.set_title("Far-end eye, PRBS7 at 2 Gb/s through the board channel")
     axes.grid(True, alpha=0.3)
     figure.text(0.99, 0.01, args.label, ha="right", va="bottom", fontsize=7, color="dimgray")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(args.out)
+    figure.canvas.draw()
+    image = np.asarray(figure.canvas.buffer_rgba())[:, :, :3]
+    plt.close(figure)
+    # a palette image keeps the committed plot small
+    from PIL import Image
+    Image.fromarray(image).quantize(colors=32).save(args.out, optimize=True)
 
 
 if __name__ == "__main__":

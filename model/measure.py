@@ -219,6 +219,21 @@ def launch_margin(t, clock, data, half_period, launch_on_fall, t_from=0.0):
     return worst
 
 
+def duty_cycle(t, v, level=0.0):
+    """Mean share of the period that v spends above level, over whole periods from a rising crossing."""
+    rising = crossings(t, v, level, +1)
+    falling = crossings(t, v, level, -1)
+    if rising.size < 2:
+        raise MeasurementError("duty cycle needs at least one whole period")
+    high = []
+    for start, stop in zip(rising[:-1], rising[1:]):
+        inside = falling[(falling > start) & (falling < stop)]
+        if inside.size != 1:
+            raise MeasurementError("a period does not hold exactly one falling crossing")
+        high.append((inside[0] - start) / (stop - start))
+    return float(np.mean(high))
+
+
 def sampling_margin(clock_edges, data_edges):
     """Least time between a sampling clock edge and any data transition, either side."""
     clock_edges = np.asarray(clock_edges, dtype=float)

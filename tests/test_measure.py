@@ -236,3 +236,21 @@ def test_energy_and_sampling_reject_bad_figures():
         measure.energy_per_bit(t, np.ones_like(t), 0.0, 2e9, 0.1e-9, 0.9e-9)
     with pytest.raises(measure.MeasurementError):
         measure.sampling_margin([1e-9, float("nan")], [1.2e-9])
+
+
+@pytest.mark.parametrize("duty", [0.45, 0.55])
+def test_duty_cycle_known_and_inverted(duty):
+    t = np.arange(0, 10e-9, 1e-12)
+    phase = (t - 0.3e-9) % 1e-9
+    v = np.where(phase < duty * 1e-9, 0.25, -0.25)
+    v = np.convolve(v, np.ones(30) / 30, mode="same")
+    assert measure.duty_cycle(t[100:-100], v[100:-100]) == pytest.approx(duty, abs=0.002)
+    assert measure.duty_cycle(t[100:-100], -v[100:-100]) == pytest.approx(1 - duty, abs=0.002)
+
+
+def test_duty_cycle_fails_without_a_period():
+    t = np.linspace(0, 1e-9, 101)
+    with pytest.raises(measure.MeasurementError):
+        measure.duty_cycle(t, np.sin(2 * np.pi * t / 4e-9))
+    with pytest.raises(measure.MeasurementError):
+        measure.duty_cycle(t, np.full_like(t, float("nan")))
