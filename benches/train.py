@@ -1,0 +1,69 @@
+"""Codes that the logic finds on the model at one corner, for the lane bench."""
+
+import json
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches.logic import quietly, results, runner  # noqa: E402
+from model import loops  # noqa: E402
+from model.lane import LaneParams  # noqa: E402
+
+KEYS = ("term", "rterm_low", "rterm_high", "dcc", "dcc_low", "dcc_high", "pre", "post", "main",
+        "term_converged", "dcc_converged", "term_exhausted", "dcc_exhausted", "status", "trace")
+
+
+class TrainError(RuntimeError):
+    pass
+
+
+def find_codes(params, rundir):
+    """Runs kld_top from reset with both loops closed around the plant, then trains the taps."""
+    loops.Plant.from_params(params)
+    try:
+        LaneParams.from_dict(params["lane"])
+    except (KeyError, TypeError) as err:
+        raise TrainError(f"lane parameters missing or garbled: {err!r}") from None
+
+    rundir = Path(rundir).resolve()
+    rundir.mkdir(parents=True, exist_ok=True)
+    params_file = rundir / "train_params.json"
+    out_file = rundir / "train_codes.json"
+    params_file.write_text(json.dumps(params))
+    out_file.unlink(missing_ok=True)
+
+    build_dir = rundir / "logic_sim"
+    log = rundir / "logic_sim.log"
+
+    def simulate():
+        sim = runner(build_dir)
+        return sim.test(hdl_toplevel="tb_kld", test_module="test_train", build_dir=build_dir,
+                        test_dir=build_dir, results_xml=str(rundir / "train_results.xml"),
+                        extra_env={"KLD_PARAMS": str(params_file), "KLD_OUT": str(out_file)})
+
+    try:
+        xml_file = quietly(log, simulate)
+    except SystemExit as err:
+        raise TrainError(f"logic simulation failed ({err}), see {log}") from None
+    if results(xml_file).get("find_codes") != "pass" or not out_file.exists():
+        raise TrainError(f"logic simulation did not finish, see {log}")
+    codes = json.loads(out_file.read_text())
+    missing = [key for key in KEYS if key not in codes]
+    if missing:
+        raise TrainError(f"logic run left out {missing}")
+    return codes
+
+
+if __name__ == "__main__":
+    design = {
+        "term_ohm": list(loops.design_term_table()),
+        "r_prec_ohm": loops.R_PREC,
+        "comparator_offset_v": 0.0,
+        "duty": {"at_code0": loops.DUTY_AT_CODE0, "gain_per_code": loops.DUTY_GAIN},
+        "lane": LaneParams().to_dict(),
+    }
+    codes = find_codes(design, ROOT / "build" / "logic" / "train")
+    for key in KEYS[:-1]:
+        print(f"{key} = {int(codes[key])}")

@@ -1,0 +1,76 @@
+`timescale 1ns/1ps
+
+module kld_det (
+    input  logic       clk,
+    input  logic       clk250,
+    input  logic       rst,
+    input  logic [7:0] interval,
+    input  logic       term_request,
+    input  logic       dcc_request,
+    input  logic       decision,
+
+    output logic       det_sel,
+    output logic       det_swap,
+    output logic       cmp_clk,
+
+    output logic       load,
+    output logic       next_sel,
+    output logic       next_swap,
+    output logic       done,
+    output logic       done_decision
+);
+
+    // det_sel is 0 for term_sense and 1 for dcc_sense; a slot is one decision at one swap
+    logic       busy, armed;
+    logic [7:0] count, period;
+    logic       wanted;
+
+    assign period = interval < 8'd2 ? 8'd2 : interval;
+    assign done = busy && count == '0;
+    assign done_decision = decision;
+    assign wanted = det_sel ? dcc_request : term_request;
+
+    // both swaps of one loop, then the other loop when both are running
+    always_comb begin
+        if (busy && !det_swap && wanted) begin
+            next_sel = det_sel;
+            next_swap = 1'b1;
+        end else begin
+            if (term_request && dcc_request) next_sel = busy ? ~det_sel : 1'b0;
+            else next_sel = dcc_request;
+            next_swap = 1'b0;
+        end
+    end
+
+    assign load = (!busy || done) && (term_request || dcc_request);
+
+    always_ff @(posedge clk) begin
+        if (rst) begin
+            busy <= 1'b0;
+            count <= '0;
+            det_sel <= 1'b0;
+            det_swap <= 1'b0;
+            armed <= 1'b0;
+        end else begin
+            armed <= busy && count == 8'd1;
+            if (load) begin
+                busy <= 1'b1;
+                count <= period - 8'd1;
+                det_sel <= next_sel;
+                det_swap <= next_swap;
+            end else if (done) begin
+                busy <= 1'b0;
+            end else if (busy) begin
+                count <= count - 8'd1;
+            end
+        end
+    end
+
+    // the comparator clock rises on the clk250 edge in the middle of a slot's last cycle, which gives
+    // the sense nodes half a cycle more to settle; the answer is still read 4 ns later
+    always_ff @(posedge clk250) begin
+        if (rst) cmp_clk <= 1'b0;
+        else cmp_clk <= armed;
+    end
+
+endmodule
