@@ -1,6 +1,6 @@
 sel_mcml development testbench
 .include header.spice
-.include $ROOT/analog/sel_mcml.sp
+.include cells.spice
 
 * supplies
 vvdd vdd 0 {vdd}
@@ -15,19 +15,23 @@ xmref vbn vbn 0 0 sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 vvbp vbp_src 0 0.3
 rvbp vbp_src vbp 10k
 
-* clock at CML levels behind the clk_last load impedance
-vckp ckp_src vdd pwl(0n 0 2.467n 0 2.533n -0.4 4.467n -0.4 4.533n 0 4.967n 0 5.033n -0.4 5.467n -0.4 5.533n 0
-+ 5.967n 0 6.033n -0.4 6.467n -0.4 6.533n 0 6.967n 0 7.033n -0.4 7.467n -0.4 7.533n 0 7.967n 0 8.033n -0.4
-+ 8.467n -0.4 8.533n 0 8.967n 0 9.033n -0.4 9.467n -0.4 9.533n 0 9.967n 0 10.033n -0.4 10.467n -0.4 10.533n 0
-+ 10.967n 0 11.033n -0.4 11.467n -0.4 11.533n 0 11.967n 0 12.033n -0.4 12.467n -0.4 12.533n 0)
-vckn ckn_src vdd pwl(0n -0.4 2.467n -0.4 2.533n 0 4.467n 0 4.533n -0.4 4.967n -0.4 5.033n 0 5.467n 0 5.533n -0.4
-+ 5.967n -0.4 6.033n 0 6.467n 0 6.533n -0.4 6.967n -0.4 7.033n 0 7.467n 0 7.533n -0.4 7.967n -0.4 8.033n 0
-+ 8.467n 0 8.533n -0.4 8.967n -0.4 9.033n 0 9.467n 0 9.533n -0.4 9.967n -0.4 10.033n 0 10.467n 0 10.533n -0.4
-+ 10.967n -0.4 11.033n 0 11.467n 0 11.533n -0.4 11.967n -0.4 12.033n 0 12.467n 0 12.533n -0.4)
-rckp ckp_src ckp 200
-rckn ckn_src ckn 200
+* clock from clk_last: high at vdd, 0.46 V swing, about 60 ps 20-80% at the pins
+vckp ckp_src vdd pwl(0.000n 0 2.454n 0 2.546n -0.46 4.454n -0.46 4.546n 0 4.954n 0 5.046n -0.46 5.454n -0.46
++ 5.546n 0 5.954n 0 6.046n -0.46 6.454n -0.46 6.546n 0 6.954n 0 7.046n -0.46 7.454n -0.46
++ 7.546n 0 7.954n 0 8.046n -0.46 8.454n -0.46 8.546n 0 8.954n 0 9.046n -0.46 9.454n -0.46
++ 9.546n 0 9.954n 0 10.046n -0.46 10.454n -0.46 10.546n 0 10.954n 0 11.046n -0.46 11.454n -0.46
++ 11.546n 0 11.954n 0 12.046n -0.46 12.454n -0.46 12.546n 0)
+vckn ckn_src vdd pwl(0.000n -0.46 2.454n -0.46 2.546n 0 4.454n 0 4.546n -0.46 4.954n -0.46 5.046n 0 5.454n 0
++ 5.546n -0.46 5.954n -0.46 6.046n 0 6.454n 0 6.546n -0.46 6.954n -0.46 7.046n 0 7.454n 0
++ 7.546n -0.46 7.954n -0.46 8.046n 0 8.454n 0 8.546n -0.46 8.954n -0.46 9.046n 0 9.454n 0
++ 9.546n -0.46 9.954n -0.46 10.046n 0 10.454n 0 10.546n -0.46 10.954n -0.46 11.046n 0 11.454n 0
++ 11.546n -0.46 11.954n -0.46 12.046n 0 12.454n 0 12.546n -0.46)
+rckp ckp_src ckp 250
+rckn ckn_src ckn 250
+xcw_ckp ckp 0 cparasitic c=15f
+xcw_ckn ckn 0 cparasitic c=15f
 
-* data at CML levels behind the cmos2cml load
+* data at CML levels behind the cmos2cml output resistance
 vdap ap_src vdd pwl(0n -0.4 0.77n -0.4 0.83n 0 1.57n 0 1.63n -0.4 6.22n -0.4 6.28n 0 8.22n 0 8.28n -0.4
 + 9.22n -0.4 9.28n 0 10.22n 0 10.28n -0.4 11.22n -0.4 11.28n 0) ac 0.5
 vdan an_src vdd pwl(0n 0 0.77n 0 0.83n -0.4 1.57n -0.4 1.63n 0 6.22n 0 6.28n -0.4 8.22n -0.4 8.28n 0 9.22n 0
@@ -36,21 +40,20 @@ vdbp bp_src vdd pwl(0n 0 2.97n 0 3.03n -0.4 3.77n -0.4 3.83n 0 6.72n 0 6.78n -0.
 + 8.78n -0.4 10.72n -0.4 10.78n 0) ac 0.5
 vdbn bn_src vdd pwl(0n -0.4 2.97n -0.4 3.03n 0 3.77n 0 3.83n -0.4 6.72n -0.4 6.78n 0 7.72n 0 7.78n -0.4
 + 8.72n -0.4 8.78n 0 10.72n 0 10.78n -0.4) ac 0.5 180
-rap ap_src ap 1.4k
-ran an_src an 1.4k
-rbp bp_src bp 1.4k
-rbn bn_src bn 1.4k
+rap ap_src ap 680
+ran an_src an 680
+rbp bp_src bp 680
+rbn bn_src bn 680
 
 xdut ckp ckn ap an bp bn outp outn vbp vbn vdd_dut 0 sel_mcml
 
-* 4 mA predriver input and its route
-xmlp dp outp ptail 0 sg13_lv_nmos w=16u l=0.13u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmln dn outn ptail 0 sg13_lv_nmos w=16u l=0.13u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmlt ptail vbn 0 0 sg13_lv_nmos w=4u l=0.5u m=80 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-rlp vdd dp 100
-rln vdd dn 100
-xcwp outp 0 cparasitic c=30f
-xcwn outn 0 cparasitic c=30f
+* main predriver and its route
+xrep_pre vbn vbp_pre vdd 0 replica_bias
+xload outp outn gp gn vbp_pre vbn vdd 0 predriver units=4
+xcw_gp gp 0 cparasitic c=400f
+xcw_gn gn 0 cparasitic c=400f
+xcwp outp 0 cparasitic c=6f
+xcwn outn 0 cparasitic c=6f
 
 .control
 set num_threads=1
@@ -83,7 +86,8 @@ ac lin 1 1g 1g
 let cin_ck_ff = real(imag(-i(vckp)/v(ckp))/(2*pi*1e9))*1e15
 print cin_ck_ff
 
-save all @n.xdut.xm0.nsg13_lv_nmos[vds] @n.xdut.xm0.nsg13_lv_nmos[vdss]
+save all @n.xdut.xm0.nsg13_lv_nmos[vds] @n.xdut.xm0.nsg13_lv_nmos[vdss] @n.xdut.xm0.nsg13_lv_nmos[ids]
++ @n.xdut.xm1.nsg13_lv_nmos[ids] @n.xdut.xm2.nsg13_lv_nmos[ids]
 tran 0.5p 12.6n
 let vd = v(outp) - v(outn)
 let vck = v(ckp) - v(ckn)
@@ -105,8 +109,8 @@ meas tran tck_rise_rise trig vck val=0 rise=1 td=7.3n targ vd val=0 rise=1 td=7.
 * edges
 meas tran tr_out trig vd val=-0.24 rise=1 td=2.3n targ vd val=0.24 rise=1 td=2.3n
 meas tran tf_out trig vd val=0.24 fall=1 td=4.3n targ vd val=-0.24 fall=1 td=4.3n
-meas tran tr_ck trig vck val=-0.24 rise=1 td=4.3n targ vck val=0.24 rise=1 td=4.3n
-meas tran tf_ck trig vck val=0.24 fall=1 td=2.3n targ vck val=-0.24 fall=1 td=2.3n
+meas tran tr_ck trig vck val=-0.276 rise=1 td=4.3n targ vck val=0.276 rise=1 td=4.3n
+meas tran tf_ck trig vck val=0.276 fall=1 td=2.3n targ vck val=-0.276 fall=1 td=2.3n
 meas tran tr_a trig vda val=-0.24 rise=1 targ vda val=0.24 rise=1
 meas tran tf_a trig vda val=0.24 fall=1 targ vda val=-0.24 fall=1
 
@@ -128,6 +132,13 @@ meas tran tail_vds_static find tail_vds at=1.5n
 meas tran tail_margin_static find tail_margin at=1.5n
 meas tran tail_margin_min min tail_margin from=2n to=12.5n
 meas tran tail_vds_min min tail_vds from=2n to=12.5n
+meas tran tail_margin_ck_low min tail_margin from=2.6n to=4.4n
+
+* off clock device against the tail
+let share_m2 = 100*@n.xdut.xm2.nsg13_lv_nmos[ids]/@n.xdut.xm0.nsg13_lv_nmos[ids]
+let share_m1 = 100*@n.xdut.xm1.nsg13_lv_nmos[ids]/@n.xdut.xm0.nsg13_lv_nmos[ids]
+meas tran off_share_ck_high find share_m2 at=2.4n
+meas tran off_share_ck_low find share_m1 at=4.4n
 
 * supply current
 meas tran idd_avg avg i(vmeas) from=5n to=12.5n
