@@ -1,141 +1,150 @@
-.subckt driver_inv a y vdd vss
-xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; static decode, minimum
-xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; static decode, minimum
-xcw_y y vss cparasitic c=2f ; 10 um of metal1 and one fan-out
-.ends driver_inv
+* One slice carries its own switch pair, so every enabled unit sees the same tail voltage
+* whatever the code. The reference leg copies that voltage with one switch finger a unit.
+.subckt driver_slice dn dp gp gn en vdac vdd vss units=1
 
-.subckt driver_nand2 a b y vdd vss
-xpa y a vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; static decode, minimum
-xpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; static decode, minimum
-xna y a mid vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; static decode, minimum
-xnb mid b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; static decode, minimum
-xcw_mid mid vss cparasitic c=0.5f ; shared diffusion
-xcw_y y vss cparasitic c=2f ; 10 um of metal1 and one fan-out
-.ends driver_nand2
+* switch pair, one 3.6 um finger a unit
+xsw_p dn gp tail vss sg13_lv_nmos w={3.6u*units} l=0.13u ng={units}
++ ad={3.6u*(0.38u*floor(units/2) + 0.34u*(units - 2*floor(units/2)))}
++ as={3.6u*(0.38u*floor((units - 1)/2) + 0.34u*(2 - units + 2*floor(units/2)))}
++ pd={floor(units/2)*7.96u + (units - 2*floor(units/2))*7.88u}
++ ps={floor((units - 1)/2)*7.96u + (2 - units + 2*floor(units/2))*7.88u} ; one finger a unit, 49 uA per um as in the 230 um main pair
+xsw_n dp gn tail vss sg13_lv_nmos w={3.6u*units} l=0.13u ng={units}
++ ad={3.6u*(0.38u*floor(units/2) + 0.34u*(units - 2*floor(units/2)))}
++ as={3.6u*(0.38u*floor((units - 1)/2) + 0.34u*(2 - units + 2*floor(units/2)))}
++ pd={floor(units/2)*7.96u + (units - 2*floor(units/2))*7.88u}
++ ps={floor((units - 1)/2)*7.96u + (2 - units + 2*floor(units/2))*7.88u} ; matches xsw_p
 
-.subckt driver_nor2 a b y vdd vss
-xpa mid a vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; static decode, minimum
-xpb y b mid vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; static decode, minimum
-xna y a vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; static decode, minimum
-xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; static decode, minimum
-xcw_mid mid vss cparasitic c=0.5f ; shared diffusion
-xcw_y y vss cparasitic c=2f ; 10 um of metal1 and one fan-out
-.ends driver_nor2
-
-.subckt driver_or2 a b y vdd vss
-xnor a b yb vdd vss driver_nor2
-xinv yb y vdd vss driver_inv
-.ends driver_or2
-
-.subckt driver_and2 a b y vdd vss
-xnand a b yb vdd vss driver_nand2
-xinv yb y vdd vss driver_inv
-.ends driver_and2
-
-* thermometer of three bits, t4 is b2 itself
-.subckt driver_therm3 b2 b1 b0 t1 t2 t3 t5 t6 t7 vdd vss
-xu1 b1 b0 u1 vdd vss driver_or2
-xu3 b1 b0 u3 vdd vss driver_and2
-xt1 b2 u1 t1 vdd vss driver_or2
-xt2 b2 b1 t2 vdd vss driver_or2
-xt3 b2 u3 t3 vdd vss driver_or2
-xt5 b2 u1 t5 vdd vss driver_and2
-xt6 b2 b1 t6 vdd vss driver_and2
-xt7 b2 u3 t7 vdd vss driver_and2
-.ends driver_therm3
-
-* thermometer of four bits, t8 is b3 itself
-.subckt driver_therm4 b3 b2 b1 b0 t1 t2 t3 t4 t5 t6 t7 t9 t10 t11 t12 t13 t14 t15 vdd vss
-xlow b2 b1 b0 v1 v2 v3 v5 v6 v7 vdd vss driver_therm3
-xt1 b3 v1 t1 vdd vss driver_or2
-xt2 b3 v2 t2 vdd vss driver_or2
-xt3 b3 v3 t3 vdd vss driver_or2
-xt4 b3 b2 t4 vdd vss driver_or2
-xt5 b3 v5 t5 vdd vss driver_or2
-xt6 b3 v6 t6 vdd vss driver_or2
-xt7 b3 v7 t7 vdd vss driver_or2
-xt9 b3 v1 t9 vdd vss driver_and2
-xt10 b3 v2 t10 vdd vss driver_and2
-xt11 b3 v3 t11 vdd vss driver_and2
-xt12 b3 b2 t12 vdd vss driver_and2
-xt13 b3 v5 t13 vdd vss driver_and2
-xt14 b3 v6 t14 vdd vss driver_and2
-xt15 b3 v7 t15 vdd vss driver_and2
-.ends driver_therm4
-
-* The source gate is switched between vbn and vss, so a disabled cell takes no headroom from the others.
-.subckt driver_cell en vbn tail vdd vss units=1
-xinv en enb vdd vss driver_inv
-xtgn vbn en gate vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; no dc current through the gate switch
-xtgp vbn enb gate vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; no dc current through the gate switch
+* gate switch, the source gate goes to vdac or vss
+xinv_p enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; static, minimum
+xinv_n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; static, minimum
+xtg_n vdac en gate vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; no dc current through the gate switch
+xtg_p vdac enb gate vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; no dc current through the gate switch
 xoff gate enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; holds the source off
-xsrc tail gate vss vss sg13_lv_nmos w=3.6u l=0.5u ad=1.224p as=1.224p pd=7.88u ps=7.88u m={4*units} ; 175 uA unit in four fingers near the 4u bias device
-xcw_gate gate vss cparasitic c={2f+2f*units} ; gate strap along the cell
-.ends driver_cell
 
-.subckt driver main_p main_n pre_p pre_n post_p post_n main5 main4 main3 main2 main1 main0 pre3 pre2 pre1 pre0
-+ post4 post3 post2 post1 post0 padp padn vbn vdd vss
+* current source
+xsrc tail gate vss vss sg13_lv_nmos w=14.4u l=0.5u ng=4 m={units} ad=2.736p as=3.816p pd=15.92u ps=23.72u ; 175 uA unit, same device as the reference leg
 
-* switch pairs, pre and post crossed
-xmain_p padn main_p tail_main vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u m=46 ; 11.2 mA at 0.8 V vgs, ss 125 C and -40 C
-xmain_n padp main_n tail_main vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u m=46 ; 11.2 mA at 0.8 V vgs, ss 125 C and -40 C
-xpost_p padp post_p tail_post vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u m=22 ; main scaled to 31 units
-xpost_n padn post_n tail_post vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u m=22 ; main scaled to 31 units
-xpre_p padp pre_p tail_pre vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u m=11 ; main scaled to 15 units
-xpre_n padn pre_n tail_pre vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u m=11 ; main scaled to 15 units
-xcw_main_p main_p vss cparasitic c=12f ; gate strap over 46 fingers
-xcw_main_n main_n vss cparasitic c=12f ; gate strap over 46 fingers
-xcw_post_p post_p vss cparasitic c=7f ; gate strap over 22 fingers
-xcw_post_n post_n vss cparasitic c=7f ; gate strap over 22 fingers
-xcw_pre_p pre_p vss cparasitic c=4f ; gate strap over 11 fingers
-xcw_pre_n pre_n vss cparasitic c=4f ; gate strap over 11 fingers
-xcw_padp padp vss cparasitic c=20f ; 80 um of wide top metal to the pad
-xcw_padn padn vss cparasitic c=20f ; 80 um of wide top metal to the pad
-xcw_tail_main tail_main vss cparasitic c=30f ; common source along the main dac
-xcw_tail_post tail_post vss cparasitic c=15f ; common source along the post dac
-xcw_tail_pre tail_pre vss cparasitic c=8f ; common source along the pre dac
-xcw_vbn vbn vss cparasitic c=30f ; bias bus over all three dacs
+xcw_enb enb vss cparasitic c=1f ; local
+xcw_gate gate vss cparasitic c={2f + 2f*units} ; gate strap along the slice
+xcw_tail tail vss cparasitic c={2f + 2f*units} ; common source of the pair
+.ends driver_slice
 
-* main dac, one fixed unit
-xmain_fixed tail_main vbn vss vss sg13_lv_nmos w=3.6u l=0.5u ad=1.224p as=1.224p pd=7.88u ps=7.88u m=4 ; fixed unit, always on
-xmain_b0 main0 vbn tail_main vdd vss driver_cell units=1
-xmain_b1 main1 vbn tail_main vdd vss driver_cell units=2
-xmain_dec main5 main4 main3 main2 tm1 tm2 tm3 tm4 tm5 tm6 tm7 tm9 tm10 tm11 tm12 tm13 tm14 tm15 vdd vss driver_therm4
-xmain_u1 tm1 vbn tail_main vdd vss driver_cell units=4
-xmain_u2 tm2 vbn tail_main vdd vss driver_cell units=4
-xmain_u3 tm3 vbn tail_main vdd vss driver_cell units=4
-xmain_u4 tm4 vbn tail_main vdd vss driver_cell units=4
-xmain_u5 tm5 vbn tail_main vdd vss driver_cell units=4
-xmain_u6 tm6 vbn tail_main vdd vss driver_cell units=4
-xmain_u7 tm7 vbn tail_main vdd vss driver_cell units=4
-xmain_u8 main5 vbn tail_main vdd vss driver_cell units=4
-xmain_u9 tm9 vbn tail_main vdd vss driver_cell units=4
-xmain_u10 tm10 vbn tail_main vdd vss driver_cell units=4
-xmain_u11 tm11 vbn tail_main vdd vss driver_cell units=4
-xmain_u12 tm12 vbn tail_main vdd vss driver_cell units=4
-xmain_u13 tm13 vbn tail_main vdd vss driver_cell units=4
-xmain_u14 tm14 vbn tail_main vdd vss driver_cell units=4
-xmain_u15 tm15 vbn tail_main vdd vss driver_cell units=4
+.subckt driver main_p main_n pre_p pre_n post_p post_n
++ main_b0 main_b1 main_u1 main_u2 main_u3 main_u4 main_u5 main_u6 main_u7 main_u8
++ main_u9 main_u10 main_u11 main_u12 main_u13 main_u14 main_u15
++ pre_b0 pre_b1 pre_u1 pre_u2 pre_u3
++ post_b0 post_b1 post_u1 post_u2 post_u3 post_u4 post_u5 post_u6 post_u7
++ padp padn vbn vdd vss
 
-* post dac
-xpost_b0 post0 vbn tail_post vdd vss driver_cell units=1
-xpost_b1 post1 vbn tail_post vdd vss driver_cell units=2
-xpost_dec post4 post3 post2 tq1 tq2 tq3 tq5 tq6 tq7 vdd vss driver_therm3
-xpost_u1 tq1 vbn tail_post vdd vss driver_cell units=4
-xpost_u2 tq2 vbn tail_post vdd vss driver_cell units=4
-xpost_u3 tq3 vbn tail_post vdd vss driver_cell units=4
-xpost_u4 post4 vbn tail_post vdd vss driver_cell units=4
-xpost_u5 tq5 vbn tail_post vdd vss driver_cell units=4
-xpost_u6 tq6 vbn tail_post vdd vss driver_cell units=4
-xpost_u7 tq7 vbn tail_post vdd vss driver_cell units=4
+* copy of the bias cell
+* The copy repeats the bias block's reference, cascode and level shift at the same current, so
+* copy_g sits at the bias block's iref voltage and the cascodes below hold each vbn device's
+* drain near the bias reference's own drain voltage. A vbn device at another drain voltage
+* carries about 0.5% more current for every 10 mV.
+xcopy_ref copy_mid copy_vbn vss vss sg13_lv_nmos w=4u l=0.5u m=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; matches the bias reference
+xcopy_cas copy_vbn copy_g copy_mid vss sg13_lv_nmos w=4u l=0.5u m=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; matches the bias cascode
+xcopy_shift copy_g copy_vbn vss rppd w=1u l=11.7u ; matches the bias level shift
+xcopy_p copy_g feed_top vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u ; 100 uA from the feed mirror
+xstart copy_g vss vdd vdd sg13_lv_pmos w=0.3u l=20u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; start-up leak near 0.5 uA, moves the copy's drain by under 2 mV
+
+* feed of the copy, 100 uA from vbn
+xfeed_in feed_mid vbn vss vss sg13_lv_nmos w=4u l=0.5u m=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; two bias units
+xfeed_cas feed_top copy_g feed_mid vss sg13_lv_nmos w=4u l=0.5u m=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; matches the bias cascode
+xfeed_p feed_top feed_top vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u ; matches xcopy_p
+
+* sense leg, 350 uA from vbn
+xsense_in sense_mid vbn vss vss sg13_lv_nmos w=4u l=0.5u m=7 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; seven bias units, two dac units
+xsense_cas sense_top copy_g sense_mid vss sg13_lv_nmos w=4u l=0.5u m=14 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; bias cascode density
+xsense_load vdd sense_top vss rppd w=2u l=9.2u ; 0.43 V at 350 uA puts the replica switch drain at the low pad
+
+* reference leg, two units under one replica switch finger each
+* The reference load is 1% longer than the sense load, which sets I_T 1% low and centres it
+* between ss at 125 C and ff at 125 C, where the sense cascode's weak-inversion error is largest.
+xref_load vdd ref_top vss rppd w=2u l=9.3u ; sense load plus 1%
+xref_sw ref_top vdd ref_tail vss sg13_lv_nmos w=3.6u l=0.13u m=2 ad=1.224p as=1.224p pd=7.88u ps=7.88u ; on switch finger of two units
+xref_unit ref_tail vdac vss vss sg13_lv_nmos w=14.4u l=0.5u ng=4 m=2 ad=2.736p as=3.816p pd=15.92u ps=23.72u ; matches the slice source
+
+* servo
+* The followers move both sense nodes down by the same gate voltage into the range of the
+* pmos pair. The amplifier drives vdac until the reference leg carries the sense current.
+xfollow_ref vdd ref_top ref_low vss sg13_lv_nmos w=32u l=0.5u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u ; weak inversion, a small shift that leaves the pair's tail 0.3 V
+xfollow_sense vdd sense_top sense_low vss sg13_lv_nmos w=32u l=0.5u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u ; matches xfollow_ref
+xsink_ref ref_low vbn vss vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; one bias unit
+xsink_sense sense_low vbn vss vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; matches xsink_ref
+xamp_tail amp_s feed_top vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u ; 100 uA, matches xfeed_p
+xamp_p amp_d ref_low amp_s amp_s sg13_lv_pmos w=32u l=0.5u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u ; own well, weak inversion for a low source
+xamp_n vdac sense_low amp_s amp_s sg13_lv_pmos w=32u l=0.5u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u ; matches xamp_p
+xamp_ld amp_d amp_d vss vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 50 uA near the unit's current density, so the diode sits near vdac
+xamp_lo vdac amp_d vss vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; matches xamp_ld
+
+* vdac decoupling
+xcdac vdac vss cap_cmim w=40u l=40u ; 2.4 pF beside about 4 pF of unit gates
+
+* switch pairs: main drains padn from its p gate, pre and post are crossed
+xmain_fixed tail_fixed vdac vss vss sg13_lv_nmos w=14.4u l=0.5u ng=4 ad=2.736p as=3.816p pd=15.92u ps=23.72u ; fixed unit, always on
+xmain_fixed_p padn main_p tail_fixed vss sg13_lv_nmos w=3.6u l=0.13u ad=1.224p as=1.224p pd=7.88u ps=7.88u ; one unit finger
+xmain_fixed_n padp main_n tail_fixed vss sg13_lv_nmos w=3.6u l=0.13u ad=1.224p as=1.224p pd=7.88u ps=7.88u ; one unit finger
+xcw_tail_fixed tail_fixed vss cparasitic c=4f ; common source of the pair
+
+* main dac
+xmain_b0 padn padp main_p main_n main_b0 vdac vdd vss driver_slice units=1
+xmain_b1 padn padp main_p main_n main_b1 vdac vdd vss driver_slice units=2
+xmain_u1 padn padp main_p main_n main_u1 vdac vdd vss driver_slice units=4
+xmain_u2 padn padp main_p main_n main_u2 vdac vdd vss driver_slice units=4
+xmain_u3 padn padp main_p main_n main_u3 vdac vdd vss driver_slice units=4
+xmain_u4 padn padp main_p main_n main_u4 vdac vdd vss driver_slice units=4
+xmain_u5 padn padp main_p main_n main_u5 vdac vdd vss driver_slice units=4
+xmain_u6 padn padp main_p main_n main_u6 vdac vdd vss driver_slice units=4
+xmain_u7 padn padp main_p main_n main_u7 vdac vdd vss driver_slice units=4
+xmain_u8 padn padp main_p main_n main_u8 vdac vdd vss driver_slice units=4
+xmain_u9 padn padp main_p main_n main_u9 vdac vdd vss driver_slice units=4
+xmain_u10 padn padp main_p main_n main_u10 vdac vdd vss driver_slice units=4
+xmain_u11 padn padp main_p main_n main_u11 vdac vdd vss driver_slice units=4
+xmain_u12 padn padp main_p main_n main_u12 vdac vdd vss driver_slice units=4
+xmain_u13 padn padp main_p main_n main_u13 vdac vdd vss driver_slice units=4
+xmain_u14 padn padp main_p main_n main_u14 vdac vdd vss driver_slice units=4
+xmain_u15 padn padp main_p main_n main_u15 vdac vdd vss driver_slice units=4
 
 * pre dac
-xpre_b0 pre0 vbn tail_pre vdd vss driver_cell units=1
-xpre_b1 pre1 vbn tail_pre vdd vss driver_cell units=2
-xpre_t1 pre3 pre2 tr1 vdd vss driver_or2
-xpre_t3 pre3 pre2 tr3 vdd vss driver_and2
-xpre_u1 tr1 vbn tail_pre vdd vss driver_cell units=4
-xpre_u2 pre3 vbn tail_pre vdd vss driver_cell units=4
-xpre_u3 tr3 vbn tail_pre vdd vss driver_cell units=4
+xpre_b0 padp padn pre_p pre_n pre_b0 vdac vdd vss driver_slice units=1
+xpre_b1 padp padn pre_p pre_n pre_b1 vdac vdd vss driver_slice units=2
+xpre_u1 padp padn pre_p pre_n pre_u1 vdac vdd vss driver_slice units=4
+xpre_u2 padp padn pre_p pre_n pre_u2 vdac vdd vss driver_slice units=4
+xpre_u3 padp padn pre_p pre_n pre_u3 vdac vdd vss driver_slice units=4
 
+* post dac
+xpost_b0 padp padn post_p post_n post_b0 vdac vdd vss driver_slice units=1
+xpost_b1 padp padn post_p post_n post_b1 vdac vdd vss driver_slice units=2
+xpost_u1 padp padn post_p post_n post_u1 vdac vdd vss driver_slice units=4
+xpost_u2 padp padn post_p post_n post_u2 vdac vdd vss driver_slice units=4
+xpost_u3 padp padn post_p post_n post_u3 vdac vdd vss driver_slice units=4
+xpost_u4 padp padn post_p post_n post_u4 vdac vdd vss driver_slice units=4
+xpost_u5 padp padn post_p post_n post_u5 vdac vdd vss driver_slice units=4
+xpost_u6 padp padn post_p post_n post_u6 vdac vdd vss driver_slice units=4
+xpost_u7 padp padn post_p post_n post_u7 vdac vdd vss driver_slice units=4
+
+* wire load
+xcw_main_p main_p vss cparasitic c=12f ; gate strap over 64 fingers
+xcw_main_n main_n vss cparasitic c=12f ; gate strap over 64 fingers
+xcw_post_p post_p vss cparasitic c=7f ; gate strap over 31 fingers
+xcw_post_n post_n vss cparasitic c=7f ; gate strap over 31 fingers
+xcw_pre_p pre_p vss cparasitic c=4f ; gate strap over 15 fingers
+xcw_pre_n pre_n vss cparasitic c=4f ; gate strap over 15 fingers
+xcw_padp padp vss cparasitic c=20f ; 80 um of wide top metal to the pad
+xcw_padn padn vss cparasitic c=20f ; 80 um of wide top metal to the pad
+xcw_vbn vbn vss cparasitic c=10f ; bias strap to the reference legs
+xcw_vdac vdac vss cparasitic c=30f ; gate bus over all three dacs
+xcw_copy_g copy_g vss cparasitic c=4f ; cascode gate strap
+xcw_copy_vbn copy_vbn vss cparasitic c=2f ; local
+xcw_copy_mid copy_mid vss cparasitic c=2f ; local
+xcw_feed_top feed_top vss cparasitic c=5f ; mirror gates
+xcw_feed_mid feed_mid vss cparasitic c=2f ; local
+xcw_sense_top sense_top vss cparasitic c=4f ; load to follower
+xcw_sense_mid sense_mid vss cparasitic c=3f ; local
+xcw_ref_top ref_top vss cparasitic c=4f ; load to follower
+xcw_ref_tail ref_tail vss cparasitic c=3f ; local
+xcw_ref_low ref_low vss cparasitic c=2f ; local
+xcw_sense_low sense_low vss cparasitic c=2f ; local
+xcw_amp_s amp_s vss cparasitic c=2f ; local
+xcw_amp_d amp_d vss cparasitic c=2f ; local
 .ends driver

@@ -3,3 +3,27 @@
 **DAC unit current 22% high.** The unit was first drawn as one `sg13_lv_nmos` finger of w=14u l=0.5u. In the kit model the current per µm of width rises with finger width, so at the bias voltage of a 4 µm, 50 µA reference device the 14 µm finger carried 214 µA instead of 175 µA, and I_T reached 14 mA. The unit is now four fingers of w=3.6u, close to the reference geometry, which gives 176 µA at tt.
 
 **Smaller switch pair traded the edge for swing and headroom.** Shrinking the main switch from 230 µm to 130 µm brought the gate edge at ss to 78 ps, but the switch then needed 0.82 V of gate-source voltage at ss and 125 °C. The tail DAC kept only 0.02 V above saturation, the off device was no longer cut off by the 0.4 V gate swing, and the taps-off swing fell to 555 mVppd. The switch was returned to 230 µm.
+
+**DAC current did not follow the bias reference.** With the tails gated directly from `vbn`, every 175 µA unit copied a 50 µA bias device whose drain sits near 0.29 V, while the main DAC's common node sat at 0.52 V at ff and -40 °C. A `sg13_lv_nmos` of L = 0.5 µm carries about 0.5% more current for every 10 mV of drain voltage near these points, so each unit carried 197 µA, I_T reached 12.6 mA and the taps-off swing was 676 mVppd against 552 to 648. The pre and post tails sat at other drain voltages again, so I_T rose 2.5% when the taps were turned on. Longer units do not cure it: a DC sweep at tt shows that a unit of L = 2 µm still changes by about 10% between 0.25 V and 0.55 V of drain voltage, because the tails run close to their saturation voltage.
+
+The fix has three parts:
+
+- Every DAC segment (the fixed unit, b0, b1 and each unary group of four units) now has its own switch pair with one 3.6 µm finger per unit, so every enabled unit sits under the same switch current density and its tail voltage no longer depends on the code or on the tap.
+- The unit gates are driven from `vdac`, which a servo sets so that a two-unit reference leg under a two-finger replica switch carries the same current as a seven-unit `vbn` sense leg. Both legs feed equal rppd loads, and the amplifier compares the two load voltages. The replica switch has its gate at VDD and its drain at the low pad level (VDD - 0.43 V), so the reference leg sits at the tails' drain voltage at every corner.
+- The `vbn` devices of the sense leg are cascoded from a local copy of the bias cell, which holds their drains near the drain voltage of the bias reference.
+
+The thermometer decoders moved into the logic, and the driver takes unary enables.
+
+**Residual error of the sense leg.** The sense cascode runs with about 0.5 V across it, while the bias cascode that it copies has about 0.13 V. At ff and 125 °C both devices work in weak inversion, where this difference lowers the sense cascode's gate voltage by about 45 mV and the sense leg carries 2.6% more than the bias reference. At ss and -40 °C the copy's feed mirror runs with too little drain voltage, and the sense leg is 1.1% low. Before centring, I_T spanned -1.2% (ss, 125 °C, taps off) to +3.2% (ff, 125 °C, pre + post = 28). The reference load is therefore 1% longer than the sense load, which moves every point down by 1%. A second cascode or a servo on the sense drain would remove the spread itself.
+
+The DC testbench `benches/dev/driver_dc.sp` runs the real bias block (100 µA through 1 MΩ), predrivers, terminations at the code nearest 50 Ω and pad blocks, with the channel's DC path (8 Ω a side into the 100 Ω receiver). The following table gives its results after the fix. "Taps on" is pre = 4, post = 24. The margin is the least Vds - Vdsat over the enabled DAC sources, and the DNL is the worst post step from 0 to 24 at pre = 4.
+
+| Point | I_T taps off (mA) | I_T taps on (mA) | Change | Swing (mVppd) | Margin (V) | DNL (unit) |
+|---|---|---|---|---|---|---|
+| tt, 27 °C | 11.14 | 11.19 | +0.40% | 596 | 0.249 | 0.007 |
+| tt, -40 °C | 11.14 | 11.18 | +0.37% | 597 | 0.259 | 0.006 |
+| tt, 125 °C | 11.20 | 11.25 | +0.43% | 586 | 0.212 | 0.005 |
+| ss, -40 °C | 10.98 | 11.02 | +0.36% | 590 | 0.164 | 0.006 |
+| ss, 125 °C | 10.96 | 11.01 | +0.44% | 582 | 0.114 | 0.007 |
+| ff, -40 °C | 11.23 | 11.27 | +0.39% | 602 | 0.363 | 0.007 |
+| ff, 125 °C | 11.39 | 11.44 | +0.44% | 581 | 0.313 | -0.004 |
