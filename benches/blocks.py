@@ -8,6 +8,7 @@ from benches import spice
 from model import channel, ffe
 
 TERM_BIAS = 0.3             # volts below VDD at which a leg is measured
+I_T = 11.2e-3               # the DAC's design current, 64 units
 TAPS_28 = {"pre": 10, "post": 18, "main": 35}   # largest boost the registers accept
 GATE_OHM = 400              # predriver output resistance, each side
 RL_BAND = (50e6, 1e9)
@@ -26,6 +27,8 @@ def register_sources(codes, vdd):
     """Static dcc and term register bits, each from a logic output of about 1 kohm."""
     lines = ["* register bits"]
     for name, width in (("dcc", 8), ("term", 6)):
+        if name not in codes:
+            continue
         value = codes[name] & ((1 << width) - 1)
         for index, bit in zip(reversed(range(width)), bits_of(value, width)):
             lines.append(f"v{name}{index}_src {name}{index}_src 0 {vdd if bit else 0}")
@@ -124,10 +127,12 @@ def driver_fixture(header, netlist, vdd, term, load):
                   f"vg{tap}n g{tap}n_src 0 {vdd - 0.4}", f"rg{tap}n g{tap}n_src g{tap}n {GATE_OHM}"]
     lines.append(code_sources({"dcc": 0, "term": term, "pre": 0, "post": 0, "main": 63}, vdd))
     lines += [
+        "* the switch pairs' current is read where it leaves the pads",
         "xdrv gmainp gmainn gprep gpren gpostp gpostn",
         f"+ {enable_ports()}",
-        "+ padp padn vbn vdd drvss driver",
-        "vdrv drvss 0 0",
+        "+ drvp drvn vbn vdd 0 driver",
+        "vdrvp padp drvp 0",
+        "vdrvn padn drvn 0",
         "xterm term5 term4 term3 term2 term1 term0 padp padn vdd 0 term",
         "xpadp padp vdd 0 pad_esd",
         "xpadn padn vdd 0 pad_esd",
@@ -151,33 +156,33 @@ def gate_alters(vdd, main, pre, post):
     return lines
 
 
-def drive_deck(header, netlist, term, taps, vdd):
+def drive_deck(header, netlist, term, vdd):
     lines = ["* drive at dc", *driver_fixture(header, netlist, vdd, term, "channel"), ".control", "op",
-             "let taps_off_current = abs(i(vdrv))",
+             "let taps_off_current = i(vdrvp) + i(vdrvn)",
              "let taps_off_diff = v(padp)-v(padn)",
              "let taps_off_padn = v(padn)",
              "let channel_load = (v(padp)-v(padn))/i(vchp)",
-             "print taps_off_current taps_off_diff taps_off_padn channel_load",
-             *code_alters(taps, vdd), "op", "let taps_on_current = abs(i(vdrv))", "print taps_on_current",
-             *code_alters(TAPS_28, vdd), "op", "let taps_28_current = abs(i(vdrv))", "print taps_28_current",
-             ".endc", ".end"]
+             "let dac_margin = @n.xdrv.xmain_fixed.nsg13_lv_nmos[vsat]",
+             "print taps_off_current taps_off_diff taps_off_padn channel_load dac_margin",
+             *code_alters(TAPS_28, vdd), "op", "let taps_28_current = i(vdrvp) + i(vdrvn)",
+             "print taps_28_current", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def drive(header, netlist, term, taps, vdd, rundir):
-    """I_T at taps off, at the lane's taps and at the largest boost, and the swing on the DC load."""
-    names = ("taps_off_current", "taps_off_diff", "taps_off_padn", "channel_load", "taps_on_current",
+def drive(header, netlist, term, vdd, rundir):
+    """I_T at taps off and at the largest boost, and the taps-off swing on the channel's DC load."""
+    names = ("taps_off_current", "taps_off_diff", "taps_off_padn", "channel_load", "dac_margin",
              "taps_28_current")
-    values = read_values(spice.run(drive_deck(header, netlist, term, taps, vdd), rundir, name="drive"),
-                         names)
+    values = read_values(spice.run(drive_deck(header, netlist, term, vdd), rundir, name="drive"), names)
     off, boosted = values["taps_off_current"], values["taps_28_current"]
     return {
         "swing_mvppd": 2e3 * abs(values["taps_off_diff"]),
         "pad_low_below_vdd_v": vdd - values["taps_off_padn"],
         "tail_total_ma": 1e3 * off,
-        "tail_total_taps_ma": 1e3 * values["taps_on_current"],
         "tail_total_taps28_ma": 1e3 * boosted,
         "tail_taps28_change_pct": 100 * (boosted - off) / off,
+        "tail_error_pct": 100 * (off - I_T) / I_T,
+        "driver_dac_vds_margin_v": values["dac_margin"],
         "dc_load_ohm": values["channel_load"],
     }
 
@@ -248,7 +253,9 @@ def return_loss_deck(header, netlist, term, taps, vdd):
               "print worst",
               "let zmag = mag(zd)",
               "let zlow = zmag[0]",
-              "print zlow",
+              "let ydiff = 1/zd",
+              "let cpad = real(2*imag(ydiff[length(ydiff)-1])/(2*pi*frequency[length(frequency)-1]))",
+              "print zlow cpad",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -256,5 +263,128 @@ def return_loss_deck(header, netlist, term, taps, vdd):
 def return_loss(header, netlist, term, taps, vdd, rundir):
     """Worst differential return loss over 50 MHz to 1 GHz, dB as a positive number."""
     log = spice.run(return_loss_deck(header, netlist, term, taps, vdd), rundir, name="return_loss")
-    values = read_values(log, ("worst", "zlow"))
-    return {"return_loss_db": values["worst"], "pad_diff_ohm_50mhz": values["zlow"]}
+    values = read_values(log, ("worst", "zlow", "cpad"))
+    return {"return_loss_db": values["worst"], "pad_diff_ohm_50mhz": values["zlow"],
+            "pad_capacitance_ff": 1e15 * values["cpad"]}
+
+
+# predriver into the main switch pair
+
+PREDRIVER_SOURCE_OHM = 400  # selector output, rppd in parallel with its triode trim
+PREDRIVER_RAMP = 40e-12
+
+
+def predriver_deck(header, netlist, vdd):
+    """The main predriver from a selector-like source into the driver's main pair, pads loaded."""
+    low, ramp = vdd - 0.4, PREDRIVER_RAMP
+    pattern = f"pulse({low} {vdd} 1n {ramp:g} {ramp:g} 1n 2n)"
+    inverse = f"pulse({vdd} {low} 1n {ramp:g} {ramp:g} 1n 2n)"
+    lines = ["* main predriver into the switch pair", *driver_fixture(header, netlist, vdd, 0, "dc")]
+    lines = [line for line in lines if not line.startswith(("vgmain", "rgmain"))]
+    lines += [
+        "xrep vbn vbp_pre vdd 0 replica_bias",
+        f"vinp inp_src 0 {pattern}", f"rinp inp_src inp {PREDRIVER_SOURCE_OHM}",
+        f"vinn inn_src 0 {inverse}", f"rinn inn_src inn {PREDRIVER_SOURCE_OHM}",
+        "xpd inp inn gmainp gmainn vbp_pre vbn vdd 0 predriver units=4",
+        ".control",
+        "op",
+        "let tail_margin = @n.xpd.xtail2.nsg13_lv_nmos[vsat]",
+        "let load_margin = abs(@n.xpd.xpp2.nsg13_lv_pmos[vgs]) - abs(@n.xpd.xpp2.nsg13_lv_pmos[vth])"
+        " - abs(@n.xpd.xpp2.nsg13_lv_pmos[vds])",
+        "let vbp = v(vbp_pre)",
+        "print tail_margin load_margin vbp",
+        "tran 2p 4.5n 0 5p",
+        "let gate = v(gmainp) - v(gmainn)",
+        "meas tran gate_high avg gate from=1.6n to=1.95n",
+        "meas tran gate_low avg gate from=2.6n to=2.95n",
+        "let g20 = gate_low + 0.2*(gate_high - gate_low)",
+        "let g80 = gate_low + 0.8*(gate_high - gate_low)",
+        "meas tran rise20 when gate=g20 rise=1 td=0.9n",
+        "meas tran rise80 when gate=g80 rise=1 td=0.9n",
+        "meas tran fall80 when gate=g80 fall=1 td=1.9n",
+        "meas tran fall20 when gate=g20 fall=1 td=1.9n",
+        "let rise = rise80 - rise20",
+        "let fall = fall20 - fall80",
+        "print rise fall gate_high gate_low",
+        ".endc", ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def predriver(header, netlist, vdd, rundir):
+    """Switch-gate edge of the main predriver, its time constant for the model, and its stack margins."""
+    names = ("tail_margin", "load_margin", "vbp", "rise", "fall", "gate_high", "gate_low")
+    values = read_values(spice.run(predriver_deck(header, netlist, vdd), rundir, name="predriver"), names)
+    edge = max(values["rise"], values["fall"])
+    if not (0 < edge < 1e-9) or values["gate_high"] - values["gate_low"] < 0.4:
+        raise BlockError(f"the switch gates did not switch: {values}")
+    return {
+        "switch_edge_ps": 1e12 * edge,
+        # 20-80% of one pole is tau * ln 4; the model takes the predriver as that one pole
+        "predriver_tau_ps": 1e12 * edge / np.log(4),
+        "predriver_tail_vds_margin_v": values["tail_margin"],
+        "predriver_load_triode_margin_v": values["load_margin"],
+        "vbp_pre_v": values["vbp"],
+    }
+
+
+# clock path duty
+
+CLOCK_CASES = {"duty45_code0": (0.45, 0), "duty55_code0": (0.55, 0), "duty45_code64": (0.45, 64)}
+CLOCK_STOP = 14e-9
+CLOCK_READ = 6e-9           # the duty is read over the last periods, after clk_dcc has settled
+
+
+def clock_deck(header, netlist, vdd, duty, code):
+    low, edge = vdd - 0.4, 100e-12
+    high_time = duty * 1e-9 - edge
+    lines = [
+        "* clock path duty transfer", f".include {header}", f".include {netlist}",
+        f".include {spice.ANALOG / 'clock_path.sp'}",
+        f"vdd vdd 0 {vdd}", f"vddb vddb 0 {vdd}", "iiref vddb iref 100u", "rrefsrc vddb iref 1meg",
+        "xbias iref vbn vdd 0 bias",
+        "xrep_clock vbn vbp_clock vdd 0 replica_bias",
+        "xrep_data vbn vbp_data vdd 0 replica_bias",
+        "* 1 GHz CML clock, 50 ohm a side",
+        f"vck_p ck_src_p 0 pulse({low} {vdd} 0.25n {edge:g} {edge:g} {high_time:g} 1n)",
+        f"vck_n ck_src_n 0 pulse({vdd} {low} 0.25n {edge:g} {edge:g} {high_time:g} 1n)",
+        "rck_p ck_src_p ckinp 50", "rck_n ck_src_n ckinn 50",
+        *register_sources({"dcc": code}, vdd),
+        "xclk ckinp ckinn dcc7 dcc6 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 ckp ckn ck1 ck1b vbp_clock vbn vdd 0 clock_path",
+        "* the route to the selectors and their clock pairs, data idle",
+        "xcw_ckp ckp 0 cparasitic c=45f", "xcw_ckn ckn 0 cparasitic c=45f",
+        "xcw_ck1 ck1 0 cparasitic c=10f", "xcw_ck1b ck1b 0 cparasitic c=10f",
+    ]
+    for tap in ("pre", "main", "post"):
+        lines += [f"xsel_{tap} ckp ckn vdd dlow dlow vdd {tap}p {tap}n vbp_data vbn vdd 0 sel_mcml",
+                  f"r{tap}p vdd {tap}p 1k", f"r{tap}n vdd {tap}n 1k"]
+    lines += [
+        f"vdlow dlow 0 {vdd - 0.4}",
+        ".control",
+        f"tran 2p {CLOCK_STOP:g} 0 5p",
+        "let clock = v(ckp) - v(ckn)",
+        "wrdata clock.txt clock",
+        ".endc", ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def clock_duty(header, netlist, vdd, rundir):
+    """Duty at the selector clock pins at code 0 from 45% and 55% bench clocks, and the DCC gain."""
+    from model import measure
+
+    duty = {}
+    for name, (bench, code) in CLOCK_CASES.items():
+        folder = rundir / name
+        spice.run(clock_deck(header, netlist, vdd, bench, code), folder, name="clock")
+        data = np.loadtxt(folder / "clock.txt")
+        if data.ndim != 2 or data.shape[1] != 2 or data[-1, 0] < 0.99 * CLOCK_STOP:
+            raise BlockError(f"the clock run in {folder} is short or garbled")
+        keep = data[:, 0] >= CLOCK_STOP - CLOCK_READ
+        duty[name] = measure.duty_cycle(data[keep, 0], data[keep, 1])
+    gain = (duty["duty45_code64"] - duty["duty45_code0"]) / 64
+    return {
+        "duty_code0_45_pct": 100 * duty["duty45_code0"],
+        "duty_code0_55_pct": 100 * duty["duty55_code0"],
+        "dcc_gain_pct_per_code": 100 * gain,
+    }

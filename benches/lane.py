@@ -2,6 +2,7 @@
 """Lane bench: the whole lane with PRBS7 at 2 Gb/s through pads and channel."""
 
 import argparse
+import dataclasses
 import os
 import pathlib
 import resource
@@ -13,8 +14,10 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import spice  # noqa: E402
-from model import channel, ffe, measure  # noqa: E402
+from benches import blocks, selector, spice  # noqa: E402
+from benches.blocks import code_sources, enable_ports  # noqa: E402
+from model import channel, ffe, loops, measure  # noqa: E402
+from model.lane import LaneModel, LaneParams  # noqa: E402
 
 UI = 500e-12
 BIT_RATE = 1 / UI
@@ -27,8 +30,7 @@ CK500_DELAY = 0.15e-9      # CK500 captures the CK250 stage mid-bit
 CK1G_DELAY = 0.25e-9      # ck1 samples the CK500 stage mid-bit
 STOP = COMPARE_START + COMPARE_BITS * UI + 2e-9
 MAX_STEP = 5e-12
-TERM_BIAS = 0.3            # volts below VDD at which a leg is measured
-TAPS_28 = {"pre": 10, "post": 18, "main": 35}   # largest boost the registers accept
+BENCH_DUTY = 0.45          # the bench clock's duty, which the DCC loop corrects
 
 SELECTOR_INPUTS = [
     ("pre_a", True), ("pre_b", False), ("main_a", True),
@@ -61,28 +63,6 @@ def probe_vectors():
     return vectors + [f"v({node})" for node in BIAS_NODES]
 
 
-def bits_of(value, width):
-    return [(value >> k) & 1 for k in reversed(range(width))]
-
-
-def code_sources(codes, vdd):
-    """Static register bits and the decoded tap enables, each from a logic output of about 1 kohm."""
-    lines = ["* register bits"]
-    for name, width in (("dcc", 8), ("term", 6)):
-        value = codes[name] & ((1 << width) - 1)
-        for index, bit in zip(reversed(range(width)), bits_of(value, width)):
-            lines.append(f"v{name}{index}_src {name}{index}_src 0 {vdd if bit else 0}")
-            lines.append(f"r{name}{index} {name}{index}_src {name}{index} 1k")
-    for name, bit in ffe.driver_enables(codes["main"], codes["pre"], codes["post"]).items():
-        lines.append(f"v{name}_src {name}_src 0 {vdd if bit else 0}")
-        lines.append(f"r{name} {name}_src {name} 1k")
-    return "\n".join(lines)
-
-
-def enable_ports():
-    return " ".join(ffe.driver_enables(0, 0, 0))
-
-
 def word_sources(sent, vdd):
     """Gearbox outputs: PWL into kit buffers, launched on each CK250 rise."""
     lines = ["* gearbox outputs through kit buffers"]
@@ -99,14 +79,14 @@ def word_sources(sent, vdd):
     return "\n".join(lines)
 
 
-def clock_sources(vdd):
+def clock_sources(vdd, duty=BENCH_DUTY):
     low = vdd - 0.4
     edge = 100e-12
-    high_time = 0.5e-9 - edge
+    high_time = duty * 1e-9 - edge
     return "\n".join([
-        "* 1 GHz CML clock, 50 ohm a side",
-        f"vck_p ck_src_p 0 PULSE({low} {vdd} {CK1G_DELAY} {edge} {edge} {high_time} 1n)",
-        f"vck_n ck_src_n 0 PULSE({vdd} {low} {CK1G_DELAY} {edge} {edge} {high_time} 1n)",
+        f"* 1 GHz CML clock at {100 * duty:g}% duty, 50 ohm a side",
+        f"vck_p ck_src_p 0 PULSE({low} {vdd} {CK1G_DELAY} {edge} {edge} {high_time:.4e} 1n)",
+        f"vck_n ck_src_n 0 PULSE({vdd} {low} {CK1G_DELAY} {edge} {edge} {high_time:.4e} 1n)",
         "rck_p ck_src_p ckinp 50",
         "rck_n ck_src_n ckinn 50",
         "* CK250 and CK500 through kit buffers",
@@ -126,7 +106,7 @@ def selector_node(name, side):
     return f"xtx.{tap}_{port}{side}"
 
 
-def lane_deck(header, netlist, codes, sent, vdd, standins, max_step=MAX_STEP):
+def lane_deck(header, netlist, codes, sent, vdd, standins, max_step=MAX_STEP, duty=BENCH_DUTY):
     saved = ["rxp", "rxn", "padp", "padn", "xtx.ckp", "xtx.ckn", "xtx.gmain_p", "xtx.gmain_n",
              "xtx.ck1", "xtx.xser.even", "xtx.xser.odd"]
     for name, _ in SELECTOR_INPUTS:
@@ -155,7 +135,7 @@ def lane_deck(header, netlist, codes, sent, vdd, standins, max_step=MAX_STEP):
         "rrefsrc vddb iref 1meg",
         "crefsrc iref 0 1p",
         code_sources(codes, vdd),
-        clock_sources(vdd),
+        clock_sources(vdd, duty),
         word_sources(sent, vdd),
         "xtx d0 d1 d2 d3 d4 d5 d6 d7 ck250 ck250b ck500 ck500b ckinp ckinn iref",
         "+ dcc7 dcc6 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0",
@@ -186,124 +166,6 @@ def lane_deck(header, netlist, codes, sent, vdd, standins, max_step=MAX_STEP):
     ]) + "\n"
 
 
-def term_deck(header, netlist, vdd):
-    """DC sweep of one termination leg over every code."""
-    lines = [
-        "* termination code sweep",
-        f".include {header}",
-        f".include {netlist}",
-        f"vdd vdd 0 {vdd}",
-        f"vpad padp 0 {vdd - TERM_BIAS}",
-        f"vpadn padn 0 {vdd - TERM_BIAS}",
-    ]
-    for index in range(6):
-        lines.append(f"vt{index} term{index} 0 0")
-    lines.append("xterm term5 term4 term3 term2 term1 term0 padp padn vdd 0 term")
-    lines.append(".control")
-    for code in range(64):
-        for index in range(6):
-            lines.append(f"alter vt{index} dc={vdd if (code >> index) & 1 else 0}")
-        lines.append("op")
-        lines.append(f"print {TERM_BIAS}/i(vpad)")
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def term_code(header, netlist, vdd, rundir):
-    log = spice.run(term_deck(header, netlist, vdd), rundir, name="term")
-    values = [float(line.split("=")[1]) for line in log.splitlines()
-              if line.strip().startswith(f"{TERM_BIAS}/i(vpad)")]
-    if len(values) != 64:
-        raise RuntimeError(f"termination sweep gave {len(values)} of 64 values")
-    resistance = np.abs(values)
-    code = int(np.argmin(np.abs(resistance - 50.0)))
-    return code, float(resistance[code])
-
-
-def code_alters(codes, vdd):
-    return [f"alter v{name}_src dc={vdd if bit else 0}"
-            for name, bit in ffe.driver_enables(codes["main"], codes["pre"], codes["post"]).items()]
-
-
-def taps_off_deck(header, netlist, term, taps, vdd):
-    """Driver, terminations and pads at DC on the channel's DC load, switch gates held.
-
-    The DAC current at taps off is compared with the current at the bench's taps and at
-    the largest boost, which the constant-total-current code keeps equal.
-    """
-    lines = [
-        "* taps-off drive at dc",
-        f".include {header}",
-        f".include {netlist}",
-        channel.ladder_subckt(),
-        f"vdd vdd 0 {vdd}",
-        f"vddb vddb 0 {vdd}",
-        "iiref vddb iref 100u",
-        "rrefsrc vddb iref 1meg",
-        "xbias iref vbn vdd 0 bias",
-        "* predriver outputs held, 400 ohm each",
-    ]
-    for tap in ("main", "pre", "post"):
-        lines += [f"vg{tap}p g{tap}p_src 0 {vdd}", f"rg{tap}p g{tap}p_src g{tap}p 400",
-                  f"vg{tap}n g{tap}n_src 0 {vdd - 0.4}", f"rg{tap}n g{tap}n_src g{tap}n 400"]
-    lines.append(code_sources({"dcc": 0, "term": term, "pre": 0, "post": 0, "main": 63}, vdd))
-    lines += [
-        "xdrv gmainp gmainn gprep gpren gpostp gpostn",
-        f"+ {enable_ports()}",
-        "+ padp padn vbn vdd drvss driver",
-        "vdrv drvss 0 0",
-        "xterm term5 term4 term3 term2 term1 term0 padp padn vdd 0 term",
-        "xpadp padp vdd 0 pad_esd",
-        "xpadn padn vdd 0 pad_esd",
-        "vchp padp chp 0",
-        "xch chp padn rxp rxn 0 channel",
-        "rrx rxp rxn 100",
-        ".control",
-        "op",
-        "let taps_off_current = i(vdrv)",
-        "let taps_off_diff = v(padp)-v(padn)",
-        "let taps_off_low = v(padn)",
-        "let channel_load = (v(padp)-v(padn))/i(vchp)",
-        "print taps_off_current taps_off_diff taps_off_low channel_load",
-        *code_alters(taps, vdd),
-        "op",
-        "let taps_on_current = i(vdrv)",
-        "print taps_on_current",
-        *code_alters(TAPS_28, vdd),
-        "op",
-        "let taps_28_current = i(vdrv)",
-        "print taps_28_current",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def taps_off(header, netlist, term, taps, vdd, rundir):
-    log = spice.run(taps_off_deck(header, netlist, term, taps, vdd), rundir, name="taps_off")
-    values = {}
-    for line in log.splitlines():
-        words = line.split("=")
-        if len(words) == 2 and words[0].strip() in TAPS_OFF_VALUES:
-            values[words[0].strip()] = float(words[1])
-    if len(values) != len(TAPS_OFF_VALUES):
-        raise RuntimeError(f"taps-off run gave {sorted(values)}")
-    off, boosted = abs(values["taps_off_current"]), abs(values["taps_28_current"])
-    return {
-        "taps_off_units": 64 * values["taps_off_current"] / values["taps_on_current"],
-        "taps_off_swing_mvppd": 2e3 * abs(values["taps_off_diff"]),
-        "taps_off_pad_low_below_vdd_v": vdd - values["taps_off_low"],
-        "tail_total_ma": 1e3 * off,
-        "tail_total_taps28_ma": 1e3 * boosted,
-        "tail_taps28_change_pct": 100 * (boosted - off) / off,
-        "dc_load_ohm": values["channel_load"],
-    }
-
-
-TAPS_OFF_VALUES = ("taps_off_current", "taps_off_diff", "taps_off_low", "channel_load",
-                   "taps_on_current", "taps_28_current")
-
-
 def read_columns(path):
     with open(path) as handle:
         names = handle.readline().split()
@@ -330,6 +192,9 @@ def measure_lane(columns, sent, vdd, probes=True):
     figures["energy_pj_per_bit"] = 1e12 * energy
 
     clock = columns["v(xtx.ckp)"] - columns["v(xtx.ckn)"]
+    window = (t >= start) & (t <= stop)
+    figures["selector_duty_pct"] = 100 * measure.duty_cycle(t[window], clock[window])
+    figures["duty_error_residual_pct"] = abs(figures["selector_duty_pct"] - 50)
     margins = {}
     for name, on_fall in SELECTOR_INPUTS:
         data = columns[f"v({selector_node(name, 'p')})"] - columns[f"v({selector_node(name, 'n')})"]
@@ -358,23 +223,84 @@ def measure_lane(columns, sent, vdd, probes=True):
     for node in BIAS_NODES if probes else ():
         figures[f"{node.split('.')[-1]}_v"] = float(np.mean(columns[f"v({node})"][keep]))
     pads = columns["v(padp)"] - columns["v(padn)"]
-    window = keep & (t <= stop)
     figures["pad_swing_mvppd"] = 1e3 * float(np.percentile(pads[window], 99.5) - np.percentile(pads[window], 0.5))
     figures["pad_mean_mv"] = 1e3 * float(np.trapezoid(pads[window], t[window]) / (t[window][-1] - t[window][0]))
     figures["far_mean_mv"] = 1e3 * float(np.trapezoid(far[window], t[window]) / (t[window][-1] - t[window][0]))
     return figures, result
 
 
+def block_part(header, netlist, vdd, rundir, full):
+    """The block figures at this corner, the logic's codes on the model, and the model's parameters.
+
+    full adds the rows that only the blocks bench holds (boost and return loss).
+    """
+    from benches.train import find_codes
+
+    figures = {}
+    legs = blocks.term_sweep(header, netlist, vdd, rundir / "term")
+    sel = selector.measure(header, netlist, vdd, rundir / "selector")
+    for name in ("transistor_ps", "predicted_ps", "sel_delay_error_pct", "tau_o_ps", "tau_a_ps",
+                 "tail_vds_margin_v", "clock_off_share_pct"):
+        figures[f"sel_{name}" if not name.startswith("sel_") else name] = sel[name]
+    clock = blocks.clock_duty(header, netlist, vdd, rundir / "clock")
+    figures.update(clock)
+    pre = blocks.predriver(header, netlist, vdd, rundir / "predriver")
+    figures.update(pre)
+
+    termination = loops.Termination(legs)
+    expected = min(max(int(round(termination.match_code())), 0), 63)
+    drive = blocks.drive(header, netlist, expected, vdd, rundir / "drive")
+    pad = blocks.return_loss(header, netlist, expected, {"pre": 0, "post": 0, "main": 63}, vdd,
+                             rundir / "pad")
+    params = {
+        "term_ohm": [float(leg) for leg in legs],
+        "r_prec_ohm": loops.R_PREC,
+        "comparator_offset_v": 0.0,
+        "duty": {"at_code0": clock["duty_code0_45_pct"] / 100 + 0.5 - BENCH_DUTY,
+                 "gain_per_code": clock["dcc_gain_pct_per_code"] / 100},
+        "lane": lane_params(drive, legs[expected], sel, pre, pad).to_dict(),
+    }
+    codes = find_codes(params, rundir / "logic")
+    for flag in ("term_converged", "dcc_converged"):
+        if not codes[flag]:
+            raise RuntimeError(f"the logic left {flag} low: {codes['status']}")
+    figures.update({"term_code": codes["term"], "term_code_spare_low": codes["term"],
+                    "term_code_spare_high": 63 - codes["term"], "term_ohm": float(legs[codes["term"]]),
+                    "dcc_code": codes["dcc"], "tap_pre": codes["pre"], "tap_post": codes["post"],
+                    "tap_main": codes["main"]})
+    if codes["term"] != expected:
+        drive = blocks.drive(header, netlist, codes["term"], vdd, rundir / "drive_found")
+    figures.update(drive)
+    figures["pad_capacitance_ff"] = pad["pad_capacitance_ff"]
+    model_params = lane_params(drive, legs[codes["term"]], sel, pre, pad)
+
+    if full:
+        figures.update(blocks.boost(header, netlist, codes["term"], vdd, rundir / "boost"))
+        taps = {name: codes[name] for name in ("pre", "post", "main")}
+        figures.update(blocks.return_loss(header, netlist, codes["term"], taps, vdd, rundir / "return_loss"))
+    return figures, codes, model_params
+
+
+def lane_params(drive, leg_ohm, sel, pre, pad):
+    return LaneParams(i_tail=drive["tail_total_ma"] * 1e-3, r_term=float(leg_ohm),
+                      c_pad=pad["pad_capacitance_ff"] * 1e-15, tau_o=sel["tau_o_ps"] * 1e-12,
+                      tau_a=sel["tau_a_ps"] * 1e-12, tau_pre=pre["predriver_tau_ps"] * 1e-12)
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", nargs="?", default="lane", choices=("lane", "blocks"),
+                        help="blocks: the block rows and the model; lane: the codes, then the whole lane")
     parser.add_argument("--corner", help="development run outside signoff (tt, ss, ff)")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--out", help="run folder for a development run")
     parser.add_argument("--max-step", type=float, default=MAX_STEP,
                         help="development: largest transient step (s)")
+    parser.add_argument("--codes", help="development: pre,post,term,dcc instead of the logic's codes")
+    parser.add_argument("--duty", type=float, default=BENCH_DUTY, help="development: bench clock duty")
     parser.add_argument("--standins", metavar="REAL",
                         help="development: behavioural stand-ins for every block but these "
-                             "(comma-separated; 'none' for stand-ins only)")
+                             "(comma-separated; 'none' for stand-ins only), with fixed codes")
     args = parser.parse_args(argv)
     sys.stdout.reconfigure(line_buffering=True)
     started = time.process_time()
@@ -395,43 +321,62 @@ def main(argv):
         header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
         netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
         vdd = float(os.environ["SIGNOFF_VDD"])
-        if args.standins:
-            raise SystemExit("stand-ins are for development runs only")
+        if args.standins or args.codes:
+            raise SystemExit("stand-ins and fixed codes are for development runs only")
 
-    # codes: termination at 50 ohm, dcc at zero, taps from a zero-forcing fit
-    if args.standins is None or "term" in args.standins.split(","):
-        term, term_ohm = term_code(header, netlist, vdd, rundir / "term")
+    figures = {}
+    if args.standins is None and args.codes is None:
+        block_figures, codes, params = block_part(header, netlist, vdd, rundir, args.bench == "blocks")
+        figures.update(block_figures)
+        model = LaneModel(params)
     else:
-        term, term_ohm = 32, float("nan")
-    samples_per_ui = 32
-    _, pulse = channel.pulse_response(UI, samples_per_ui)
-    taps = ffe.fit(*ffe.cursors(pulse, samples_per_ui))
-    codes = {"dcc": 0, "term": term, "pre": taps.pre, "post": taps.post, "main": taps.main}
-    print(f"term_code = {term}")
-    print(f"term_ohm = {term_ohm:.3f}")
-    for name in ("pre", "main", "post"):
-        print(f"tap_{name} = {codes[name]}")
+        pre, post, term, dcc = (int(word) for word in (args.codes or "1,18,32,0").split(","))
+        codes = {"pre": pre, "post": post, "main": 63 - pre - post, "term": term, "dcc": dcc}
+        model = None
+    print_figures(figures)
+    figures = {}
+    block_cpu = cpu_seconds(started)
+    print(f"block_cpu_s = {block_cpu:.1f}")
 
-    if args.standins is None:
-        for name, value in taps_off(header, netlist, term, codes, vdd, rundir / "taps_off").items():
-            print(f"{name} = {value:.4f}")
+    if args.bench == "lane":
+        sent = measure.prbs7(8 * WORDS)
+        standins = None
+        if args.standins is not None:
+            standins = rundir / "standins.spice"
+            standins.write_text(spice.standins(exclude=real))
+        deck = lane_deck(header, netlist, codes, sent, vdd, standins, args.max_step, args.duty)
+        spice.run(deck, rundir, name="lane")
+        columns = read_columns(rundir / "lane.txt")
+        figures, result = measure_lane(columns, sent, vdd, probes=args.standins is None)
+        np.savez_compressed(rundir / "eye.npz", time=columns["time"],
+                            far=columns["v(rxp)"] - columns["v(rxn)"], centre=result["centre"],
+                            openings=result["openings"], height=result["height"], width=result["width"])
+        if model is not None:
+            duty_error = figures["selector_duty_pct"] / 100 - 0.5
+            model = LaneModel(dataclasses.replace(model.params, duty_error=duty_error))
+            eye = model.eye(codes["pre"], codes["post"])
+            figures["model_eye_height_mvppd"] = 1e3 * eye["height"]
+            figures["model_eye_width_ui"] = eye["width"]
+            figures["model_eye_error_pct"] = 100 * abs(eye["height"] - result["height"]) / result["height"]
+            rate = model.error_rate(codes["pre"], codes["post"])
+            figures["model_log10_error_rate"] = rate["log10_ber"]
+        figures["lane_cpu_s"] = cpu_seconds(started) - block_cpu
 
-    sent = measure.prbs7(8 * WORDS)
-    standins = None
-    if args.standins is not None:
-        standins = rundir / "standins.spice"
-        standins.write_text(spice.standins(exclude=real))
-    deck = lane_deck(header, netlist, codes, sent, vdd, standins, args.max_step)
-    spice.run(deck, rundir, name="lane")
-    columns = read_columns(rundir / "lane.txt")
-    figures, result = measure_lane(columns, sent, vdd, probes=args.standins is None)
-    np.savez_compressed(rundir / "eye.npz", time=columns["time"],
-                        far=columns["v(rxp)"] - columns["v(rxn)"], centre=result["centre"],
-                        openings=result["openings"], height=result["height"], width=result["width"])
+    figures["cpu_s"] = cpu_seconds(started)
+    print_figures(figures)
 
+
+def cpu_seconds(started):
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = time.process_time() - started + children.ru_utime + children.ru_stime
+    return time.process_time() - started + children.ru_utime + children.ru_stime
+
+
+def print_figures(figures):
     for name, value in figures.items():
+        if isinstance(value, (bool, np.bool_)):
+            value = int(value)
+        if isinstance(value, np.ndarray):
+            continue
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
 
