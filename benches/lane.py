@@ -29,7 +29,7 @@ MAX_LAG = 40
 CK500_DELAY = 0.15e-9      # CK500 captures the CK250 stage mid-bit
 CK1G_DELAY = 0.25e-9      # ck1 samples the CK500 stage mid-bit
 STOP = COMPARE_START + COMPARE_BITS * UI + 2e-9
-MAX_STEP = 5e-12
+MAX_STEP = 15e-12          # checked against 5 ps at tt and at ss, -40 C (doc/lane_time_step.md)
 BENCH_DUTY = 0.45          # the bench clock's duty, which the DCC loop corrects
 
 SELECTOR_INPUTS = [
@@ -256,7 +256,7 @@ def block_part(header, netlist, vdd, rundir, full):
         "term_ohm": [float(leg) for leg in legs],
         "r_prec_ohm": loops.R_PREC,
         "comparator_offset_v": 0.0,
-        "duty": {"at_code0": clock["duty_code0_45_pct"] / 100 + 0.5 - BENCH_DUTY,
+        "duty": {"at_code0": clock[f"duty_code0_{round(100 * BENCH_DUTY)}_pct"] / 100,
                  "gain_per_code": clock["dcc_gain_pct_per_code"] / 100},
         "lane": lane_params(drive, legs[expected], sel, pre, pad).to_dict(),
     }
