@@ -29,7 +29,7 @@ MAX_LAG = 40
 CK500_DELAY = 0.15e-9      # CK500 captures the CK250 stage mid-bit
 CK1G_DELAY = 0.25e-9      # ck1 samples the CK500 stage mid-bit
 STOP = COMPARE_START + COMPARE_BITS * UI + 2e-9
-MAX_STEP = 15e-12          # checked against 5 ps at tt and at ss, -40 C (doc/lane_time_step.md)
+MAX_STEP = 15e-12          # checked against 5 ps runs at tt and at ss, -40 C
 BENCH_DUTY = 0.45          # the bench clock's duty, which the DCC loop corrects
 
 SELECTOR_INPUTS = [
