@@ -1,13 +1,15 @@
 .subckt clk_dcc ckinp ckinn dcc7 dcc6 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 outp outn vbp vbn vdd vss
 
 * loads
-xrp vdd outp vss rppd w=1u l=1.885u ; 1 mA stage, 555 ohm
-xrn vdd outn vss rppd w=1u l=1.885u ; 1 mA stage, 555 ohm
-xmlp outp vbp vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; triode trim for 1 mA
-xmln outn vbp vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; triode trim for 1 mA
+* The loads are sized for the tail plus the whole dac, which one side carries at either end of
+* the code range, so that side drops no more than the family's 0.4 V and its pmos stays in triode.
+xrp vdd outp vss rppd w=1.6u l=1.866u ; 347 ohm for 1.6 mA, the tail and 0.51 mA of dac
+xrn vdd outn vss rppd w=1.6u l=1.866u ; matches xrp
+xmlp outp vbp vdd vdd sg13_lv_pmos w=6.4u l=0.13u ng=2 ad=1.216p as=2.176p pd=7.16u ps=14.16u ; triode trim for 1.6 mA
+xmln outn vbp vdd vdd sg13_lv_pmos w=6.4u l=0.13u ng=2 ad=1.216p as=2.176p pd=7.16u ps=14.16u ; matches xmlp
 
 * slow output
-xcout outp outn cap_cmim w=14u l=14u ; 0.29 pF across the pair, tau near 300 ps with the dac drains
+xcout outp outn cap_cmim w=12.8u l=12.8u ; 0.25 pF across the pair, tau near 150 ps with the dac drains
 
 * input pair and tail
 xm1 outn ckinp tail vss sg13_lv_nmos w=20u l=0.13u ad=6.8p as=6.8p pd=40.68u ps=40.68u ; low vgs keeps the tail saturated at ss, -40 C
@@ -32,6 +34,15 @@ xi6n dccb6 dcc6 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u p
 xi7p dccb7 dcc7 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; static, minimum size
 xi7n dccb7 dcc7 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; static, minimum size
 
+* dac bias
+* The units mirror one tail unit through a diode of 25 units, so the dac full scale keeps its ratio
+* to the 1 mA tail at every corner. Biased straight from vbn, the 3 um units gave a quarter less
+* range at ff 125 C than at tt.
+xmbt bias_tail vbn vss vss sg13_lv_nmos w=4u l=0.5u m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; one 50 uA tail unit
+xmbp bias_tail bias_tail vdd vdd sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 50 uA diode
+xmbm vdac bias_tail vdd vdd sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; matches xmbp
+xmbd vdac vdac vss vss sg13_lv_nmos w=0.5u l=3u m=25 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; 25 units share 50 uA, 2 uA each
+
 * offset dac
 * A set magnitude bit steers its cell into outn and a set sign bit steers into outp, so a positive code
 * lengthens the high time of outp - outn. Cleared bits steer to the opposite side, which would leave one
@@ -40,30 +51,30 @@ xi7n dccb7 dcc7 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u p
 * voltage. The long units have little output resistance here, and unequal drains cost 0.4 step of DNL.
 xs0a outn dcc0 dt0 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; steers 1 unit
 xs0b outp dccb0 dt0 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; steers 1 unit
-xu0 dt0 vbn vss vss sg13_lv_nmos w=0.5u l=6.5u m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; 1 dac unit of about 1 uA
+xu0 dt0 vdac vss vss sg13_lv_nmos w=0.5u l=3u m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; 1 dac unit of 2 uA
 xs1a outn dcc1 dt1 vss sg13_lv_nmos w=0.5u l=0.13u m=2 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; steers 2 units
 xs1b outp dccb1 dt1 vss sg13_lv_nmos w=0.5u l=0.13u m=2 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; steers 2 units
-xu1 dt1 vbn vss vss sg13_lv_nmos w=0.5u l=6.5u m=2 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; 2 dac units
+xu1 dt1 vdac vss vss sg13_lv_nmos w=0.5u l=3u m=2 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; 2 dac units
 xs2a outn dcc2 dt2 vss sg13_lv_nmos w=0.5u l=0.13u m=4 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; steers 4 units
 xs2b outp dccb2 dt2 vss sg13_lv_nmos w=0.5u l=0.13u m=4 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; steers 4 units
-xu2 dt2 vbn vss vss sg13_lv_nmos w=0.5u l=6.5u m=4 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; 4 dac units
+xu2 dt2 vdac vss vss sg13_lv_nmos w=0.5u l=3u m=4 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; 4 dac units
 xs3a outn dcc3 dt3 vss sg13_lv_nmos w=0.5u l=0.13u m=8 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; steers 8 units
 xs3b outp dccb3 dt3 vss sg13_lv_nmos w=0.5u l=0.13u m=8 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; steers 8 units
-xu3 dt3 vbn vss vss sg13_lv_nmos w=0.5u l=6.5u m=8 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; 8 dac units
+xu3 dt3 vdac vss vss sg13_lv_nmos w=0.5u l=3u m=8 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; 8 dac units
 xs4a outn dcc4 dt4 vss sg13_lv_nmos w=0.5u l=0.13u m=16 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; steers 16 units
 xs4b outp dccb4 dt4 vss sg13_lv_nmos w=0.5u l=0.13u m=16 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; steers 16 units
-xu4 dt4 vbn vss vss sg13_lv_nmos w=0.5u l=6.5u m=16 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; 16 dac units
+xu4 dt4 vdac vss vss sg13_lv_nmos w=0.5u l=3u m=16 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; 16 dac units
 xs5a outn dcc5 dt5 vss sg13_lv_nmos w=0.5u l=0.13u m=32 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; steers 32 units
 xs5b outp dccb5 dt5 vss sg13_lv_nmos w=0.5u l=0.13u m=32 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; steers 32 units
-xu5 dt5 vbn vss vss sg13_lv_nmos w=0.5u l=6.5u m=32 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; 32 dac units
+xu5 dt5 vdac vss vss sg13_lv_nmos w=0.5u l=3u m=32 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; 32 dac units
 xs6a outn dcc6 dt6 vss sg13_lv_nmos w=0.5u l=0.13u m=64 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; steers 64 units
 xs6b outp dccb6 dt6 vss sg13_lv_nmos w=0.5u l=0.13u m=64 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; steers 64 units
-xu6 dt6 vbn vss vss sg13_lv_nmos w=0.5u l=6.5u m=64 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; 64 dac units
+xu6 dt6 vdac vss vss sg13_lv_nmos w=0.5u l=3u m=64 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; 64 dac units
 xs7a outp dcc7 dt7 vss sg13_lv_nmos w=0.5u l=0.13u m=128 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; steers 128 units, sign
 xs7b outn dccb7 dt7 vss sg13_lv_nmos w=0.5u l=0.13u m=128 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; steers 128 units, sign
-xu7 dt7 vbn vss vss sg13_lv_nmos w=0.5u l=6.5u m=128 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; 128 dac units
+xu7 dt7 vdac vss vss sg13_lv_nmos w=0.5u l=3u m=128 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; 128 dac units
 xsf outp vdd dtf vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; same switch as one unit
-xuf dtf vbn vss vss sg13_lv_nmos w=0.5u l=6.5u m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; 1 dac unit, code 0 balance
+xuf dtf vdac vss vss sg13_lv_nmos w=0.5u l=3u m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; 1 dac unit, code 0 balance
 
 * wire estimates
 xcw_outp outp vss cparasitic c=12f ; 50 um of metal2 to clk_buf, dac drains
@@ -78,6 +89,8 @@ xcw_dt5 dt5 vss cparasitic c=3f ; strap over the unit array
 xcw_dt6 dt6 vss cparasitic c=4f ; strap over the unit array
 xcw_dt7 dt7 vss cparasitic c=6f ; strap over the unit array
 xcw_dtf dtf vss cparasitic c=1f ; local
+xcw_bias_tail bias_tail vss cparasitic c=2f ; local
+xcw_vdac vdac vss cparasitic c=10f ; strap over the unit array
 xcw_dccb0 dccb0 vss cparasitic c=1f ; local
 xcw_dccb1 dccb1 vss cparasitic c=1f ; local
 xcw_dccb2 dccb2 vss cparasitic c=1f ; local

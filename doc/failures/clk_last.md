@@ -1,3 +1,7 @@
 # clk_last failures
 
 The 20-80% edge at the selector pins misses the 40 ps budget. With an ideal 10 ps input step, clk_last alone gives 38 ps (rise) and 45 ps (fall) at tt. This is its own time constant: about 200 ohm into about 140 fF (three selector clock pairs, clk_cmos, the dcc_sense load and 60 fF of wire). In the chain the input edge from clk_buf is slower again, and the selector edge is about 100 ps at tt. An input pair of 12 um did not switch the 2 mA fully from clk_buf's 0.4 V swing (0.35 V at the output), so the pair is 20 um.
+
+The selector route was counted twice, as 60 fF in clk_last and as 45 fF a side in tx_lane. It is now only in tx_lane, and clk_last keeps 10 fF of its own straps. The stage runs 3 mA on loads scaled from the clock family so that the swing is about 0.5 V with the high level at vdd, which keeps the off clock device of a selector far below 2% of its tail.
+
+The 60 ps row is still not met. From a 10 ps input step, clk_last with a 40 um pair gives 58 ps (rise) and 68 ps (fall) at tt and 63 and 72 ps at ss 125 C into three selector clock pairs of 32 um, the 45 fF route and 20 fF of dcc_sense, so 3 mA cannot reach 60 ps whatever drives it. The same step gives 46 and 51 ps at 4 mA and 38 and 41 ps at 5 mA at tt, but from clk_buf's edge a 4 mA stage gave 77 and 66 ps. Input pairs of 28 and 32 um gave the same edge with less swing. The 40 um pair left the tail 0.032 V of Vds - Vdsat at ss 125 C, so the pair is now 52 um (0.066 V).
