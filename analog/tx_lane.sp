@@ -5,7 +5,8 @@
 + main_b0 main_b1 main_u1 main_u2 main_u3 main_u4 main_u5 main_u6 main_u7 main_u8 main_u9 main_u10
 + main_u11 main_u12 main_u13 main_u14 main_u15 pre_b0 pre_b1 pre_u1 pre_u2 pre_u3 post_b0 post_b1
 + post_u1 post_u2 post_u3 post_u4 post_u5 post_u6 post_u7
-+ term5 term4 term3 term2 term1 term0 padp padn vdd vss
++ term5 term4 term3 term2 term1 term0 rterm6 rterm5 rterm4 rterm3 rterm2 rterm1 rterm0
++ det_sel det_swap cmp_clk decision rprec padp padn vdd vss
 
 * bias
 xbias iref vbn vdd vss bias
@@ -73,4 +74,20 @@ xcw_vbp_clock vbp_clock vss cparasitic c=50f
 xcw_vbp_pre vbp_pre vss cparasitic c=50f
 xcw_ck1 ck1 vss cparasitic c=10f
 xcw_ck1b ck1b vss cparasitic c=10f
+
+* detector: the selector clock's duty or the termination replica into one comparator
+xdcc_sense ckp ckn dsp dsn vss dcc_sense
+xterm_sense rterm6 rterm5 rterm4 rterm3 rterm2 rterm1 rterm0 det_swap rprec tsp tsn vbn vdd vss term_sense
+xdet_mux det_sel det_swap dsp dsn tsp tsn cmpp cmpn vdd vss det_mux
+xcmp cmpp cmpn cmp_clk decision decision_b vdd vss strongarm
+xpad_rprec rprec vdd vss pad_esd
+
+* sense nodes to the mux, about 60 um, and the mux beside the comparator
+xcw_dsp dsp vss cparasitic c=10f
+xcw_dsn dsn vss cparasitic c=10f
+xcw_tsp tsp vss cparasitic c=10f
+xcw_tsn tsn vss cparasitic c=10f
+xcw_cmpp cmpp vss cparasitic c=3f
+xcw_cmpn cmpn vss cparasitic c=3f
+xcw_decision_b decision_b vss cparasitic c=2f
 .ends tx_lane

@@ -30,6 +30,7 @@ CK500_DELAY = 0.15e-9      # CK500 captures the CK250 stage mid-bit
 CK1G_DELAY = 0.25e-9      # ck1 samples the CK500 stage mid-bit
 STOP = COMPARE_START + COMPARE_BITS * UI + 2e-9
 MAX_STEP = 15e-12          # checked against 5 ps runs at tt and at ss, -40 C
+DETECTOR = ("dcc_sense", "term_sense", "det_mux", "strongarm")
 BENCH_DUTY = 0.45          # the bench clock's duty, which the DCC loop corrects
 
 SELECTOR_INPUTS = [
@@ -61,6 +62,17 @@ def probe_vectors():
     for path in LOAD_PROBES.values():
         vectors += [f"{device(path, 'pmos')}[{name}]" for name in ("vgs", "vth", "vds")]
     return vectors + [f"v({node})" for node in BIAS_NODES]
+
+
+def detector_sources(term, vdd):
+    lines = []
+    replica = term + 32
+    for index in range(7):
+        level = vdd if (replica >> index) & 1 else 0
+        lines += [f"vrterm{index}_src rterm{index}_src 0 {level}", f"rrterm{index} rterm{index}_src rterm{index} 1k"]
+    for name in ("det_sel", "det_swap", "cmp_clk"):
+        lines += [f"v{name}_src {name}_src 0 0", f"r{name} {name}_src {name} 1k"]
+    return lines
 
 
 def word_sources(sent, vdd):
@@ -140,7 +152,13 @@ def lane_deck(header, netlist, codes, sent, vdd, standins, max_step=MAX_STEP, du
         "xtx d0 d1 d2 d3 d4 d5 d6 d7 ck250 ck250b ck500 ck500b ckinp ckinn iref",
         "+ dcc7 dcc6 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0",
         f"+ {enable_ports()}",
-        "+ term5 term4 term3 term2 term1 term0 padp padn vdd 0 tx_lane",
+        "+ term5 term4 term3 term2 term1 term0 rterm6 rterm5 rterm4 rterm3 rterm2 rterm1 rterm0",
+        "+ det_sel det_swap cmp_clk decision rprec padp padn vdd 0 tx_lane",
+        "* the detector idles in traffic: termination replica at the driver's code, comparator clock low",
+        *detector_sources(codes["term"], vdd),
+        "* precision resistor on the board, to the board supply",
+        "rprec_board vddb rprec 400",
+        "cdecision decision 0 5f",
         "* board channel and bench receiver",
         "xch padp padn rxp rxn 0 channel",
         "* The receiver is connected just after the operating point, so the channel starts with",
@@ -293,6 +311,9 @@ def main(argv):
                         help="blocks: the block rows and the model; lane: the codes, then the whole lane")
     parser.add_argument("--corner", help="development run outside signoff (tt, ss, ff)")
     parser.add_argument("--temp", type=float)
+    parser.add_argument("--vdd", type=float, help="development: supply other than the corner's")
+    parser.add_argument("--passives", choices=("typ", "wcs", "bcs"),
+                        help="development: resistor and capacitor corner other than the corner's")
     parser.add_argument("--out", help="run folder for a development run")
     parser.add_argument("--max-step", type=float, default=MAX_STEP,
                         help="development: largest transient step (s)")
@@ -308,12 +329,13 @@ def main(argv):
     if args.corner:
         rundir = pathlib.Path(args.out or f"build/lane/{args.corner}").resolve()
         rundir.mkdir(parents=True, exist_ok=True)
-        text, corner = spice.header(args.corner, args.temp)
+        text, corner = spice.header(args.corner, args.temp, args.vdd, args.passives)
         header = rundir / "header.spice"
         header.write_text(text)
         netlist = rundir / "cells.spice"
+        # the detector has no stand-ins and idles in the lane, so it stays on transistors
         real = spice.LEAVES if args.standins is None else [
-            name for name in args.standins.split(",") if name in spice.LEAVES]
+            name for name in spice.LEAVES if name in args.standins.split(",") or name in DETECTOR]
         netlist.write_text(spice.leaf_netlist(real) if real else "* no transistor blocks\n")
         vdd = corner["vdd"]
     else:

@@ -23,6 +23,7 @@ CORNERS = {
 LEAVES = [
     "bias", "replica_bias", "latch_mux2", "tap_align", "cmos2cml", "clk_dcc", "clk_buf",
     "clk_last", "clk_cmos", "sel_mcml", "predriver", "driver", "term", "pad_esd",
+    "dcc_sense", "term_sense", "det_mux", "strongarm",
 ]
 
 
@@ -51,13 +52,21 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def header(corner, temp=None, vdd=None):
-    """A model header like the one signoff writes for a corner."""
+def header(corner, temp=None, vdd=None, passives=None):
+    """A model header like the one signoff writes for a corner.
+
+    passives ('typ', 'wcs' or 'bcs') moves the resistors and capacitors away from the
+    corner's own, for the crossed corners.
+    """
     c = dict(CORNERS[corner])
     if temp is not None:
         c["temp"] = temp
     if vdd is not None:
         c["vdd"] = vdd
+    if passives is not None:
+        if passives not in ("typ", "wcs", "bcs"):
+            raise ValueError(f"no passive corner {passives!r}")
+        c["res"] = c["cap"] = passives
     p = c["process"]
     lines = [
         f"* {corner}",
