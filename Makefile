@@ -31,8 +31,9 @@ EYE_RUN ?= build/signoff/lane.sim.lane/spec/lane/tt
 
 plots: setup
 	$(PYTHON) -m model.channel --plot doc/img/channel_loss.png
+	$(PYTHON) benches/plot_training.py --out doc/img/training.png
 	$(PYTHON) benches/plot_eye.py $(EYE_RUN) --out doc/img/eye_tt.png \
-	  --label "schematic netlists, lane bench at tt from make lane (signoff sim signoff/lane.toml lane --corner tt)"
+	  --label "schematic, lane bench at tt from make lane (signoff sim signoff/lane.toml lane --corner tt)"
 
 clean:
 	rm -rf build

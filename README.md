@@ -8,52 +8,64 @@ current, and drives a 100 Ω differential board channel through trimmed rppd ter
 pads.
 
 ```
- d[7:0] @250 Mb/s ─► latch_mux2 ×4 (CK250) ─► latch_mux2 ×2 (CK500) ─► even, odd @1 Gb/s
-                                                                          │
- CK1G ─► clk_dcc ─► clk_buf ─► clk_last ─┬─► clk_cmos ─► tap_align (ck1, ck1b) ─► cmos2cml ×6
-          (8-bit DCC DAC)                 │                                          │
-                                          └──────────► sel_mcml ×3 (pre, main, post) ◄┘
-                                                               │
-                                                         predriver ×3 (1, 4, 2 mA)
-                                                               │
-             IREF ─► bias (vbn)                 driver (64 units on three tail DACs)
-             replica_bias ×3 (vbp: data, clock, predriver)     │
-                                                term (6-bit trim) ─► pad_esd ─► channel ─► receiver
+ word[15:0] @125 MHz ─► logic (kld_top) ─► gearbox 16:8 ─► d[7:0] @250 Mb/s
+        ▲ decision          │ tap enables, term, rterm, dcc, det_sel, det_swap, cmp_clk
+        │                   ▼
+        │   d[7:0] ─► latch_mux2 ×4 (CK250) ─► latch_mux2 ×2 (CK500) ─► even, odd @1 Gb/s
+        │                                                                 │
+        │   CK1G ─► clk_dcc ─► clk_buf ─► clk_last ─┬─► clk_cmos ─► tap_align ─► cmos2cml ×6
+        │           (DCC DAC)    │                  │                               │
+        │                        │                  └─────► sel_mcml ×3 ◄───────────┘
+        │                        │                               │
+        │           dcc_sense ◄──┘(selector clock)         predriver ×3 (1, 4, 2 units)
+        │               │                                        │
+        └─ strongarm ◄─ det_mux ◄─ term_sense ◄─ RPREC     driver (64 units, 3 tap DACs)
+                                                                 │
+             IREF ─► bias (vbn)                     term (6-bit trim) ─► pad_esd ─► channel ─► receiver
+             replica_bias ×3 (vbp: data, clock, predriver)
 ```
 
 ## Results
 
-Figures from the lane bench on the schematic netlists (transistors with estimated junction areas and
-wire loads; nothing is extracted yet), in the run `signoff run signoff/lane.toml` that CI makes. The
-typical corner is tt, 1.2 V and 27 °C; the slow corner is ss, 1.14 V and 125 °C.
+The figures come from the schematic netlists (transistors with estimated junction areas and wire
+loads; nothing is extracted yet) in the run `signoff run signoff/lane.toml` of commit ee5aa1a, and
+from the model where a row says so. At each point the lane bench measures the blocks, runs the
+logic on the model for the termination, DCC and tap codes, then runs the whole transistor lane with
+PRBS7 from a 45% bench clock on those codes. The points are tt at 27 °C, and tt, ss and ff at -40
+and 125 °C.
 
 ![far-end eye at tt](doc/img/eye_tt.png)
 
-| row or figure | limit | tt | status |
+| row | limit | worst figure | status |
 |---|---|---|---|
-| PRBS7 errors at 2 Gb/s through pads and channel | 0 | 0 in 140 bits | met on the schematic |
-| bits compared | at least 127 | 140 | met on the schematic |
-| far-end eye height (slow corner, 1.14 V, 125 °C) | at least 60 mVppd | 120 mVppd at ss, 123 at tt | met on the schematic at zero-forcing taps |
-| far-end eye width (slow corner) | at least 0.5 UI | 0.86 UI at ss, 0.84 at tt | met on the schematic at zero-forcing taps |
-| energy per bit, logic excluded | stretch: at most 27 pJ/bit | 24.0 pJ/bit | met on the schematic |
-| selector launch margin, worst of six inputs | none (plan: positive at every corner) | 191 ps | 72 ps at ss |
-| aligner sampling margin | none | 444 ps | |
-| clock 20-80% edge at the selector pins | none (plan: 40 ps) | 122 ps | plan budget missed |
-| main switch-gate 20-80% edge | none (plan: 80 ps at ss) | 121 ps | plan budget missed |
-| taps-off DAC current | plan: 64 units of I_T/64 | 62.7 units, 640 mVppd on the DC load | the DAC's output conductance costs 1.3 units against the taps-on setting |
-| CPU time of one lane point | plan: about 10 CPU minutes | 886 s with eight points running at once | plan budget missed |
+| PRBS7 errors at 2 Gb/s through pads and channel, every point | 0 | 0 in 128 bits at each of 7 points | met on the schematic; extracted selectors come with the layout |
+| far-end eye height, slow corner, trained taps | ≥ 60 mVppd | 111.9 mVppd (ss, 125 °C) | met on the schematic |
+| far-end eye width, slow corner, trained taps | ≥ 0.5 UI | 0.89 UI (ss, 125 °C) | met on the schematic |
+| pad swing with taps off after calibration | 600 mVppd ±8% | 582.8 to 604.1 mVppd | met on the schematic |
+| FFE boost range | 0 to ≥ 10 dB | 18.0 dB | met on the schematic |
+| FFE boost step | ≤ 1 dB | 0.83 dB | met on the schematic |
+| differential return loss, 50 MHz to 1 GHz | ≥ 15 dB | 15.9 dB (ff, 125 °C) | met on the schematic |
+| duty error after correction, clock bench with mismatch | ≤ 2% of the period | | clock bench not in the run yet; the lane's residual is 0.01 to 0.24% |
+| model eye against transistors | within 20% | 9.1% (ff, 125 °C) | met on the schematic |
+| AMI eye against transistors | within 20% | | AMI model not built yet |
+| drift eye over temperature and supply, PRBS31 | ≥ 80% of trained | 82.4% (ff) | met on the model, development runs |
+| drift errors and bits | 0 in ≥ 10⁷ | 0 in 10,001,280 | met on the model, development runs |
+| energy per bit at typical, stretch | ≤ 27 pJ/bit | 25.5 pJ/bit | met on the schematic |
+| selector delay model, stretch | within 10% | 3.4% (ss, 125 °C) | met on the schematic |
+| logic bench and reset test | 0 failures, 0 unknowns | 0 of 19 cases, 0 of 86 bits | met |
+| OpenROAD flow: violations and slack at slow and fast | 0, ≥ 0 ns | | flow not built yet |
 
-The taps are pre 1, main 44 and post 18 (7.8 dB of boost) from a zero-forcing fit to the channel's
-pulse response, the termination code is the one nearest 50 Ω at the corner (30 at tt), and the DCC
-code is zero. These are not yet the codes that the logic trains on the model, and the selectors are
-not yet extracted, so the eye rows are met at fixed taps on the schematic only. The other corners
-are in the datasheet.
+A short transistor run proves no low error rate: each lane point compares 128 bits, and ngspice's
+devices are silent in transient. The error rates that the model gives are estimates that assume
+2 mV rms of receiver noise and 2 ps rms of random jitter. The per-point figures, the design budgets
+and what was not run are in the datasheet (`doc/datasheet.md`); the rows and budgets still open
+are in `signoff/pending`.
 
-The limits are those of the specification, enforced by `signoff/lane.limits.toml`. Rows that are
-not met or not built yet, and the plan budgets still missed, are listed with their figures in
-`signoff/pending`.
-A short transistor run proves no low error rate: the lane compares 140 bits, and ngspice's
-devices are silent in transient.
+The CPU time of one whole run is the sum of the benches' printed `cpu_s`: the lane's 7 points
+(about 2,840 CPU s), the blocks bench's 6 points (about 630 CPU s), the drift bench's 3 points (about
+580 CPU s), the logic bench (about 8 CPU s) and the three faults that rerun their rows (the blocks
+bench at 6 points, the drift bench at 3 and the logic bench), with pytest about 60 CPU s, about 82
+CPU minutes in all.
 
 ## Set-up and use
 
@@ -65,49 +77,61 @@ The Python packages it imports are listed in `requirements.txt` and are installe
 |---|---|
 | `make lane` | installs the Python packages, then runs the transistor lane at the typical corner through `signoff sim` and prints its figures |
 | `make test` | installs the Python packages, runs the pytest suite, then `signoff run` on every configuration in `signoff/`; fails on SIGNOFF FAIL or ERROR |
-| `make plots` | redraws the channel-loss plot, and the eye plot from the last `make lane` |
+| `make plots` | redraws the channel-loss and training plots, and the eye plot from the last `make lane` |
 
 `.ci/run` prints `signoff/pending` and runs `make test`. The last line of `signoff run` is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed in
 `signoff/pending`, so the design is not signed off.
 
-A development run of the lane outside signoff (one corner, one folder) is
-`python3 benches/lane.py --corner tt --out build/lane/tt`. With `--standins none` (or a
-comma-separated list of blocks to keep as transistors) the blocks are replaced by the behavioural
-stand-ins in `benches/dev/standins.sp`, which served to close the lane before any transistor block
-existed. They are used by that development option only, never by a signoff bench.
+Development runs outside signoff take one corner and one folder:
+`python3 benches/lane.py lane --corner tt --out build/lane/tt` (or `blocks`), and
+`python3 benches/drift.py --corner tt --out build/drift/tt`; `--temp`, `--vdd` and `--passives`
+move a lane or blocks run off the corner, for the crossed corners. With `--standins none` (or a
+comma-separated list of blocks to keep as transistors) the lane's blocks are replaced by the
+behavioural stand-ins in `benches/dev/standins.sp`, with fixed codes; they are used by that
+development option only, never by a signoff bench. `python3 benches/spice.py DECK --corner tt
+--out DIR` runs one of the development decks in `benches/dev/`.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `analog/` | one SPICE subcircuit a leaf block, with the sizing reasons beside the devices; `serializer.sp`, `clock_path.sp` and `tx_lane.sp` are the parent netlists |
-| `benches/` | `lane.py` (the lane bench), `spice.py` (ngspice runs), `plot_eye.py`; `dev/` holds a development deck for each block |
-| `model/` | the board channel (`channel.py`), the FFE fit (`ffe.py`) and the waveform measurements (`measure.py`) |
-| `signoff/` | `lane.toml`, the locked `lane.limits.toml` and the project's `pending` list |
-| `tests/` | pytest tests of the model and the measurements |
-| `doc/` | the datasheet, the design review table, design failure notes and plots |
+| `rtl/` | the logic in SystemVerilog (`kld_top` and its modules) |
+| `benches/` | `lane.py` (the lane and blocks benches), `blocks.py` and `selector.py` (block decks), `drift.py`, `logic.py` with `logic/` (cocotb), `train.py` (the logic's codes on the model), `spice.py` (ngspice runs), plots; `dev/` holds a development deck for each block |
+| `model/` | the board channel, the FFE codes, the bit-by-bit lane model and its training, the loop plants, the MCML delay model and the waveform measurements |
+| `signoff/` | `lane.toml`, the locked limits files and the project's `pending` list |
+| `tests/` | pytest tests of the model, the measurements, the block figures and the logic's synthesis; `faults/` holds the planted bugs |
+| `doc/` | the datasheet, the design review table, the logic manual, notes on the selector delay, the drift bench and the lane's time step, design failure notes and plots |
 
-## Lane bench
+## Benches
 
-`benches/lane.py` is a command bench of `signoff/lane.toml`. It reads `$SIGNOFF_HEADER` and
-`$SIGNOFF_NETLIST`, picks the termination code nearest 50 Ω by a DC sweep of the term block at the
-corner, fits three FFE taps to the channel's pulse response by zero forcing, and holds the DCC code
-at zero. It then runs the whole lane with PRBS7 at 2 Gb/s through pads, channel and a 100 Ω, 200 fF
-receiver, slices the far-end differential voltage at the eye centre and compares the bits with
-those sent after aligning the latency. The clocks and data enter through real source impedances:
-the 1 GHz clock at CML levels through 50 Ω a side with 100 ps edges, CK500, CK250 and the eight data
-bits through kit standard-cell buffers, and the 100 µA reference through 1 MΩ.
+| bench | points | what it runs |
+|---|---|---|
+| `lane` | tt, and tt, ss, ff at -40 and 125 °C | the block part, the logic on the model for the codes, the whole transistor lane with PRBS7 from a 45% bench clock, and the model's eye on the same codes |
+| `blocks` | tt, ss, ff at -40 and 125 °C | the block part with the boost sweep and the return loss |
+| `drift` | tt, ss, ff | the blocks at both temperature ends and ±5% supply, training, then 10⁷ bits of PRBS31 on the model over a temperature and supply sweep with the loops of the RTL tracking |
+| `logic` | none | the cocotb bench of the RTL with both loops closed around the loop plants, and the reset test |
+
+The lane's clocks and data enter through real source impedances: the 1 GHz clock at CML levels
+through 50 Ω a side with 100 ps edges, CK500, CK250 and the eight data bits through kit standard-cell
+buffers, the register bits through 1 kΩ, the 100 µA reference through 1 MΩ and the 400 Ω precision
+resistor from the board supply. The bench receiver is connected just after the operating point, so
+that the channel starts with no DC current, as in continuous balanced traffic.
 
 | figure | meaning |
 |---|---|
-| `errors`, `bits` | bit errors and bits compared at the eye centre |
+| `errors`, `bits` | bit errors and bits compared at the eye centre of the far end |
 | `eye_height_mvppd`, `eye_width_ui` | inner opening of the labelled far-end eye, and the share of the UI where it is open |
+| `model_eye_error_pct` | the model's eye height on the same codes against the transistor eye |
 | `energy_pj_per_bit` | mean current of the lane's VDD over the compared bits, times VDD, over 2 Gb/s (bench cells and the reference excluded) |
+| `selector_duty_pct`, `duty_error_residual_pct` | duty of the selector clock over the compared bits, and its distance from 50% |
 | `window_margin_ps` | worst selector launch margin over the six inputs, min(D, 500 ps - D) less half the data edge |
 | `aligner_sample_margin_ps` | least time between a ck1 sampling edge and a transition of the even or odd stream |
 | `clock_edge_ps`, `switch_edge_ps` | slowest 20-80% edge of the clock at the selector pins and of the main switch gates |
-| `*_vds_margin_v`, `*_triode_margin_v` | least Vds - Vdsat of the named tails and least Vsg - \|Vtp\| - Vsd of the named loads over the compared bits |
-| `taps_off_units`, `taps_off_swing_mvppd` | DAC current at taps off in units of I_T/64, and the static pad swing it gives |
-| `r_dc_ohm`, `dc_load_ohm` | the channel's DC resistance per conductor and the pads' differential DC load |
-| `cpu_s` | CPU time of the bench and its ngspice runs |
+| `*_vds_margin_v`, `*_triode_margin_v` | least Vds - Vdsat of the named tails and least Vsg - \|Vtp\| - Vsd of the named loads |
+| `swing_mvppd`, `tail_total_ma` | taps-off pad swing on the channel's DC load at the calibrated code, and I_T |
+| `boost_max_db`, `boost_step_db` | largest boost, and largest step between adjacent settings up to 10 dB, by DC levels at the pad |
+| `return_loss_db` | worst differential return loss from 50 MHz to 1 GHz at the calibrated codes, a positive number |
+| `sel_delay_error_pct` | the MCML delay model's selector delay against the transistors |
+| `block_cpu_s`, `lane_cpu_s`, `cpu_s` | CPU time of the block part with the training, of the transistor lane, and of the whole bench with its ngspice and Icarus runs |

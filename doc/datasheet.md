@@ -3,7 +3,9 @@
 kirlinedriver is a 2 Gb/s NRZ CML transmitter lane in IHP SG13G2 1.2 V CMOS. The lane takes eight
 250 Mb/s bits from the logic's gearbox, serialises them through a static CMOS 8:2 latch-mux tree and
 three half-rate MCML selectors, and drives a current-mode output stage with a three-tap FFE at
-constant total current into trimmed 50 Ω terminations.
+constant total current into trimmed 50 Ω terminations. Two background loops in the logic hold the
+termination against an off-chip precision resistor and the selector clock's duty cycle at 50%,
+through one StrongARM comparator whose inputs are swapped to cancel its offset.
 
 ## Operating conditions
 
@@ -12,8 +14,9 @@ constant total current into trimmed 50 Ω terminations.
 | supply VDD | 1.2 V ±5% |
 | junction temperature | -40 to 125 °C |
 | bit rate | 2 Gb/s NRZ |
-| clock inputs | 1 GHz differential at CML levels (VDD to VDD - 0.4 V a side), CK500 and CK250 CMOS |
+| clock inputs | 1 GHz differential at CML levels (VDD to VDD - 0.4 V a side) with a duty of 45 to 55%; CK500 and CK250 CMOS |
 | reference current IREF | 100 µA into `iref` |
+| precision resistor | 400 Ω from `rprec` to the board supply |
 | load | 100 Ω differential board channel into a 100 Ω, 200 fF receiver |
 
 ## Ports of tx_lane
@@ -26,61 +29,274 @@ constant total current into trimmed 50 Ω terminations.
 | `ckinp`, `ckinn` | in | 1 GHz CML clock |
 | `iref` | in | 100 µA reference current |
 | `dcc7`..`dcc0` | in | duty-cycle correction code, two's complement; a positive code lengthens the high time of the selector clock |
-| `main5`..`main0` | in | main tap, switched units of I_T/64; the logic keeps main = 63 - pre - post |
-| `pre3`..`pre0` | in | pre-cursor tap, units of I_T/64 |
-| `post4`..`post0` | in | post-cursor tap, units of I_T/64 |
+| `main_b0`, `main_b1`, `main_u1`..`main_u15` | in | main tap enables from the logic's decode: 1 and 2 units, then 15 unary groups of 4 units |
+| `pre_b0`, `pre_b1`, `pre_u1`..`pre_u3` | in | pre-cursor tap enables, same scheme |
+| `post_b0`, `post_b1`, `post_u1`..`post_u7` | in | post-cursor tap enables, same scheme |
 | `term5`..`term0` | in | termination trim; a higher code gives a lower resistance |
+| `rterm6`..`rterm0` | in | replica trim of the termination sense, driver code + 32 |
+| `det_sel`, `det_swap` | in | detector source (1 for the clock's duty, 0 for the termination) and input swap |
+| `cmp_clk` | in | comparator clock from the logic, evaluates while high |
+| `decision` | out | comparator decision to the logic |
+| `rprec` | pad | precision resistor |
 | `padp`, `padn` | out | pads; `padp` - `padn` is positive for a one |
 | `vdd`, `vss` | supply | lane supply and ground |
 
-The pre and post taps subtract from the main tap, so the boost at the pad is
-20·log10(64 / (64 - 2·(pre + post))) with one fixed main unit always on. The logic refuses a tap
-write that would leave pre + post above 28.
+One fixed main unit is always on and the logic keeps main = 63 - pre - post, so the driver carries
+64 units of I_T/64 at every setting. The pre and post pairs are crossed, and the boost at the pad is
+20·log10(64 / (64 - 2·(pre + post))). The logic refuses a tap write that would leave pre + post
+above 28 (18 dB).
 
 ## Blocks
 
 | block | function | bias current at tt |
 |---|---|---|
 | `latch_mux2` | CMOS 2:1 latch mux, four at CK250 and two at CK500 | dynamic only |
-| `tap_align` | six rising-edge flip-flops with true and complement outputs and two half-size relays on ck1 and ck1b, forming the six selector inputs | dynamic only |
-| `cmos2cml` | a CML pair switched by the flip-flop's true and complement outputs, with replica-biased loads, six instances | 0.6 mA each |
-| `clk_dcc` | first CML clock stage with the 8-bit offset-injection DAC | 1.0 mA plus the DAC |
-| `clk_buf` | restoring CML clock stages (0.2, 0.3 and 0.5 mA) | 1.0 mA |
-| `clk_last` | last CML clock stage into the three selectors and clk_cmos | 2.0 mA |
-| `clk_cmos` | two CML-to-CMOS converters on clk_buf's output making ck1 and ck1b | 0.8 mA |
+| `tap_align` | rising-edge flip-flops on ck1 and ck1b forming the six selector inputs | dynamic only |
+| `cmos2cml` | CML pair switched by a flip-flop's true and complement outputs, six instances | 0.6 mA each |
+| `clk_dcc` | first CML clock stage with the 8-bit offset-injection DAC and its local DAC mirror | 1.72 mA |
+| `clk_buf` | restoring CML clock stages of 0.2, 0.3 and 1.3 mA | 1.84 mA |
+| `clk_last` | last CML clock stage, 0.5 V swing from VDD into the three selectors and dcc_sense | 3.08 mA |
+| `clk_cmos` | two CML-to-CMOS converters on clk_buf's output making ck1 and ck1b | 1.14 mA |
 | `sel_mcml` | balanced MCML 2:1 selector, three instances | 1.0 mA each |
 | `predriver` | two-stage tapered CML buffer, 1, 4 and 2 units for pre, main and post | 1.9, 7.6 and 3.8 mA |
-| `driver` | three NMOS switch pairs on segmented tail DACs of 64 units | 11.2 mA nominal |
+| `driver` | three switch pairs in one slice a DAC segment, 64 units, servoed DAC reference | 11.2 mA plus about 1 mA of reference |
 | `term` | two rppd legs to VDD with a 6-bit conductance trim | from the pads |
-| `pad_esd` | the kit's ESD diodes, pad capacitance and the pad wire, 200 fF in all | none |
+| `pad_esd` | the kit's ESD diodes and the pad's capacitance estimate, 200 fF | none |
 | `bias` | 100 µA reference to the tail gate voltage vbn | 0.1 mA |
-| `replica_bias` | half-circuit replica and two-stage OTA setting a family's load gate vbp, three instances | 0.18 mA each |
+| `replica_bias` | half-circuit replica and OTA setting a family's load gate vbp, three instances | 0.18 mA each |
+| `dcc_sense` | two RC sections (rppd, cap_cmim) on each side of the selector clock | none |
+| `term_sense` | 1:8 termination replica with a 7-bit trim and the precision-resistor leg, 500 µA each, swapped with the comparator inputs | 1.0 mA |
+| `det_mux` | transmission-gate matrix picking the sense pair and swapping it | none |
+| `strongarm` | double-tail StrongARM comparator with a set-reset latch | dynamic only |
+
+## Register map
+
+The logic's register port is synchronous to clk125: a 5-bit address, 8-bit data and a write
+strobe, with read-back of the register at the address one cycle later. Reserved addresses read 0
+and ignore writes.
+
+| addr | name | access | reset | bits |
+|---|---|---|---|---|
+| 0x00 | CTRL | rw | 0x07 | [0] run, [1] termination loop enable, [2] DCC loop enable |
+| 0x01 | PRE | rw | 0 | [3:0] pre-cursor tap, 0 to 15 |
+| 0x02 | POST | rw | 0 | [4:0] post-cursor tap, 0 to 31 |
+| 0x03 | MAIN | ro | 63 | [5:0] main = 63 - pre - post switched units |
+| 0x04 | INTERVAL | rw | 2 | [7:0] clk125 cycles a decision, values below 2 act as 2 |
+| 0x05 | TIMEOUT | rw | 32 | [7:0] bring-up time-out of each loop in units of 8 decisions |
+| 0x06 | PRBS | rw | 0 | [1:0] generator, [3:2] checker: 0 off, 1 PRBS7, 2 PRBS31 |
+| 0x07 | ERROR | rw1c | 0 | [0] tap write refused (sticky), write 1 to clear |
+| 0x08 | STATUS | ro | 0 | sequencer status |
+| 0x09 | FLAGS | ro | 0 | [0] term converged, [1] term exhausted, [2] DCC converged, [3] DCC exhausted, [4] traffic, [5] PRBS locked |
+| 0x0a | TERM | ro | 32 | [5:0] driver termination code |
+| 0x0b | RTERM_A | ro | 64 | [6:0] termination tracker for swap 0 |
+| 0x0c | RTERM_B | ro | 64 | [6:0] termination tracker for swap 1 |
+| 0x0d | DCC | ro | 0 | mean of the DCC trackers, two's complement |
+| 0x0e | DCC_A | ro | 0 | DCC tracker for swap 0, two's complement |
+| 0x0f | DCC_B | ro | 0 | DCC tracker for swap 1, two's complement |
+| 0x10 | COUNT_LO | ro, w clears | 0 | PRBS error count [7:0], any write clears the count |
+| 0x11 | COUNT_HI | ro | 0 | PRBS error count [15:8], saturates at 65535 |
+
+A write to PRE or POST is refused when the value is out of range or when it would leave pre + post
+above 28 with the other tap's present value. A refused write changes no register and sets ERROR[0].
+The sequencer, the status codes and the loops' timing are described in the lane logic manual
+(`doc/logic.md`).
 
 ## Results
 
-Figures from the lane bench on the schematic netlists, in the run `signoff run signoff/lane.toml`,
-at zero-forcing taps (pre 1, main 44, post 18), the termination code nearest 50 Ω at each point
-and the DCC code at zero. Each lane point compares 140 bits of PRBS7 at 2 Gb/s, which proves no low
-error rate. ss is 1.14 V and ff is 1.26 V.
+Every figure below comes from the schematic netlists (transistors with junction areas and estimated
+wire loads; nothing is extracted yet), in the run `signoff run signoff/lane.toml` of commit ee5aa1a,
+unless a row names another run. The lane points are tt at 1.2 V and 27 °C, and tt, ss (1.14 V, wcs
+passives) and ff (1.26 V, bcs passives) each at -40 and 125 °C. At each point the lane bench
+measures the blocks, runs the logic on the model for the termination, DCC and tap codes, then runs
+the whole transistor lane on those codes from a 45% bench clock, and compares the model's eye on the
+same codes. Each lane point compares 128 bits of PRBS7 at 2 Gb/s, which proves no low error rate;
+the error rates are estimates from the model.
 
-| figure | tt 27 °C | tt -40 °C | tt 125 °C | ss 125 °C | ss -40 °C | ff -40 °C | ff 125 °C |
+### Specification rows
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| PRBS7 errors, typical corner | 0 | 0 in 128 bits | tt | met on the schematic |
+| PRBS7 errors, every point | 0 | 0 in 128 bits | all seven | met on the schematic; the extracted selectors come with the layout |
+| far-end eye height, slow corner, trained taps | ≥ 60 mVppd | 111.9 | ss 125 °C | met on the schematic |
+| far-end eye width, slow corner, trained taps | ≥ 0.5 UI | 0.89 | ss 125 °C | met on the schematic |
+| pad swing with taps off after calibration | 552 to 648 mVppd | 582.8 | ss 125 °C | met on the schematic |
+| FFE boost range | ≥ 10 dB | 18.0 | ff 125 °C | met on the schematic |
+| FFE boost step from 0 to 10 dB | ≤ 1 dB | 0.83 | tt -40 °C | met on the schematic |
+| differential return loss, 50 MHz to 1 GHz | ≥ 15 dB | 15.9 | ff 125 °C | met on the schematic |
+| duty error after correction, clock bench with mismatch | ≤ 2% | | | clock bench not in the run yet |
+| model eye against the transistor eye | ≤ 20% | 9.1 | ff 125 °C | met on the schematic |
+| AMI eye against the transistor eye | ≤ 20% | | | AMI model not built yet |
+| drift eye over the temperature and supply sweep | ≥ 80% | 82.4 | ff | met on the model (drift bench development runs) |
+| drift errors | 0 | 0 in 10,001,280 bits | all three | met on the model |
+| energy per bit, stretch | ≤ 27 pJ/bit | 25.5 | tt | met on the schematic |
+| selector delay model, stretch | ≤ 10% | 3.4 | ss 125 °C | met on the schematic |
+| logic bench | 0 failures | 0 of 19 cases | | met |
+| logic reset | 0 unknown outputs | 0 of 86 bits | | met |
+| OpenROAD flow rows | | | | flow not built yet |
+
+### Lane
+
+| figure | tt 27 °C | tt -40 °C | tt 125 °C | ss -40 °C | ss 125 °C | ff -40 °C | ff 125 °C |
 |---|---|---|---|---|---|---|---|
-| bit errors in 140 bits | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| far-end eye height (mVppd) | 123 | 130 | 121 | 120 | 117 | 136 | 116 |
-| far-end eye width (UI) | 0.84 | 0.89 | 0.89 | 0.86 | 0.86 | 0.88 | 0.86 |
-| energy (pJ/bit) | 24.0 | 24.0 | 24.2 | 21.6 | 21.3 | 26.7 | 26.8 |
-| worst selector launch margin (ps) | 191 | 183 | 182 | 72 | 103 | 138 | 145 |
-| aligner sampling margin (ps) | 444 | 439 | 453 | 469 | 444 | 418 | 416 |
-| clock edge at the selector pins (ps) | 122 | 114 | 145 | 146 | 117 | 109 | 140 |
-| main switch-gate edge (ps) | 121 | 109 | 167 | 156 | 105 | 112 | 183 |
-| taps-off swing on the DC load (mVppd) | 640 | 639 | 633 | 605 | 603 | 676 | 657 |
-| tail current I_T (mA) | 12.0 | 11.9 | 12.1 | 11.5 | 11.2 | 12.6 | 12.7 |
-| termination code | 30 | 29 | 33 | 54 | 48 | 10 | 13 |
-| driver DAC Vds - Vdsat (V) | 0.21 | 0.21 | 0.19 | 0.08 | 0.12 | 0.32 | 0.29 |
-| selector tail Vds - Vdsat (V) | 0.15 | 0.16 | 0.12 | 0.02 | 0.07 | 0.26 | 0.22 |
-| clk_last tail Vds - Vdsat (V) | 0.14 | 0.15 | 0.11 | 0.01 | 0.06 | 0.25 | 0.22 |
-| selector load Vsg - \|Vtp\| - Vsd (V) | 0.13 | 0.09 | 0.18 | 0.17 | 0.07 | 0.09 | 0.18 |
-| data-family vbp (V) | 0.24 | 0.24 | 0.26 | 0.13 | 0.12 | 0.37 | 0.40 |
+| bit errors in 128 bits | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| far-end eye height (mVppd) | 124.7 | 125.3 | 118.5 | 122.3 | 111.9 | 119.9 | 113.8 |
+| far-end eye width (UI) | 0.91 | 0.91 | 0.91 | 0.91 | 0.89 | 0.86 | 0.86 |
+| model eye height (mVppd) | 121.6 | 122.2 | 121.0 | 119.6 | 117.5 | 125.5 | 124.2 |
+| model eye error (%) | 2.5 | 2.4 | 2.2 | 2.1 | 5.0 | 4.7 | 9.1 |
+| model error rate, log10 (estimate) | -194 | -197 | -193 | -188 | -189 | -205 | -202 |
+| energy (pJ/bit) | 25.5 | 25.5 | 25.6 | 22.8 | 23.0 | 28.0 | 28.2 |
+| termination code | 31 | 29 | 34 | 49 | 53 | 9 | 14 |
+| DCC code | 32 | 32 | 31 | 31 | 31 | 35 | 33 |
+| taps pre, post (main) | 0, 20 (43) | 0, 20 (43) | 0, 20 (43) | 0, 20 (43) | 1, 20 (42) | 1, 19 (43) | 0, 20 (43) |
+| duty at the selector pins from a 45% clock (%) | 49.81 | 49.77 | 49.81 | 49.76 | 49.99 | 49.92 | 49.84 |
+| worst selector launch margin (ps) | 171.5 | 167.1 | 179.1 | 114.9 | 92.1 | 125.5 | 132.9 |
+| aligner sampling margin (ps) | 387 | 384 | 395 | 388 | 406 | 370 | 371 |
+| clock edge at the selector pins (ps) | 90.6 | 86.3 | 105.9 | 88.3 | 106.7 | 84.3 | 104.8 |
+| main switch-gate edge (ps) | 90.1 | 85.8 | 103.2 | 86.3 | 105.7 | 83.7 | 101.6 |
+| driver DAC Vds - Vdsat, least in traffic (V) | 0.18 | 0.18 | 0.16 | 0.09 | 0.05 | 0.29 | 0.27 |
+| clk_dcc tail Vds - Vdsat (V) | 0.20 | 0.20 | 0.18 | 0.11 | 0.09 | 0.30 | 0.28 |
+| predriver tail Vds - Vdsat (V) | 0.18 | 0.19 | 0.16 | 0.10 | 0.06 | 0.29 | 0.27 |
+| predriver load Vsg - \|Vtp\| - Vsd (V) | 0.12 | 0.08 | 0.18 | 0.06 | 0.16 | 0.09 | 0.18 |
+| data-family vbp (V) | 0.24 | 0.24 | 0.26 | 0.12 | 0.13 | 0.37 | 0.40 |
+| pad mean over the compared bits (mV) | -1.1 | -1.3 | -1.1 | -1.0 | -1.2 | 2.9 | 2.2 |
+| block part and training, CPU s | 63 | 63 | 62 | 70 | 63 | 68 | 62 |
+| transistor lane, CPU s | 325 | 324 | 322 | 534 | 318 | 373 | 368 |
 
-The far-end eye is not centred on zero: over the compared bits its levels sit about 15 mV low at
-tt, and the slicer threshold stays at zero. Its cause has not been traced yet.
+The energy stretch row is held at tt; at ff it reaches 28 pJ/bit. The eye plot at tt is
+`doc/img/eye_tt.png`.
+
+### Blocks
+
+| figure | tt -40 °C | tt 125 °C | ss -40 °C | ss 125 °C | ff -40 °C | ff 125 °C |
+|---|---|---|---|---|---|---|
+| taps-off pad swing after calibration (mVppd) | 597.3 | 589.4 | 588.9 | 582.8 | 604.1 | 595.0 |
+| I_T at taps off (mA) | 11.14 | 11.24 | 10.99 | 10.99 | 11.24 | 11.43 |
+| I_T change at pre + post = 28 (%) | +0.38 | +0.46 | +0.36 | +0.44 | +0.40 | +0.50 |
+| largest boost (dB) | 18.06 | 18.03 | 18.06 | 18.04 | 18.05 | 18.00 |
+| largest boost step to 10 dB (dB) | 0.83 | 0.83 | 0.83 | 0.83 | 0.83 | 0.82 |
+| return loss, worst 50 MHz to 1 GHz (dB) | 17.2 | 16.8 | 17.7 | 17.6 | 16.7 | 15.9 |
+| pad capacitance with driver and termination (fF) | 892 | 923 | 846 | 847 | 948 | 1024 |
+| termination code (spare codes below, above) | 29 (29, 34) | 34 (34, 29) | 49 (49, 14) | 53 (53, 10) | 9 (9, 54) | 14 (14, 49) |
+| selector delay, transistors (ps) | 52.3 | 53.8 | 54.8 | 57.4 | 49.6 | 50.6 |
+| selector delay, model (ps) | 52.2 | 55.6 | 55.6 | 59.4 | 48.9 | 52.2 |
+| selector tail Vds - Vdsat (V) | 0.20 | 0.16 | 0.11 | 0.07 | 0.29 | 0.26 |
+| selector off clock device, share of the tail (%) | 0.03 | 0.73 | 0.01 | 0.46 | 0.04 | 0.89 |
+| duty at the selector pins at code 0 from 45% / 55% (%) | 44.3 / 55.7 | 44.2 / 55.9 | 43.9 / 56.1 | 43.7 / 56.3 | 44.6 / 55.4 | 44.5 / 55.5 |
+| DCC gain at the selector pins (% of the period a code) | 0.173 | 0.186 | 0.190 | 0.206 | 0.156 | 0.166 |
+| main switch-gate edge from a 40 ps input ramp (ps) | 74.2 | 82.2 | 76.2 | 87.3 | 71.3 | 77.6 |
+| predriver tail Vds - Vdsat (V) | 0.25 | 0.20 | 0.16 | 0.10 | 0.34 | 0.30 |
+| driver DAC Vds - Vdsat at taps off (V) | 0.26 | 0.22 | 0.16 | 0.12 | 0.36 | 0.32 |
+| channel DC load, measured (Ω) | 116 | 116 | 116 | 116 | 116 | 116 |
+| CPU s | 121 | 92 | 116 | 91 | 111 | 95 |
+
+The boost is measured by DC levels at the pad: with the switch gates held, an isolated bit (pre and
+post against the main tap's bit) over a long run of equal bits, for post = 0 to 28 at pre = 0. The
+return loss is the pads' differential impedance against 100 Ω, with the driver biased at the
+calibrated codes and the channel removed.
+
+### Drift
+
+The drift bench measures the blocks at both temperature ends and ±5% supply around each corner,
+trains at the corner's own condition, then sends 10,001,280 bits of PRBS31 through the model while
+the temperature sweeps from the corner's value to 125 °C, down to -40 °C and back, in 5% supply
+steps, with the termination and DCC loops of the RTL tracking. Figures from development runs
+(`python3 benches/drift.py --corner C`), on the model.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| trained eye, PRBS7 (mVppd) | 122.4 | 117.5 | 125.7 |
+| lowest segment eye, PRBS31 (mVppd) | 102.2 | 99.0 | 103.6 |
+| eye ratio (%) | 83.5 | 84.3 | 82.4 |
+| errors in 10,001,280 bits | 0 | 0 | 0 |
+| error rate estimate, log10, worst segment | -127.7 | -121.3 | -129.6 |
+| termination codes walked | 29 to 34 | 49 to 55 | 10 to 14 |
+| DCC codes walked | 32 to 34 | 29 to 31 | 34 to 36 |
+
+The eye ratio takes the trained PRBS7 eye as its reference. Most of the 16 to 18% it loses comes
+from PRBS31's longer runs at the same taps; the temperature and supply sweep alone costs 2 to 3%.
+The error rates are estimates that assume 2 mV rms of receiver noise and 2 ps rms of random jitter,
+with the residual duty error in the waveform.
+
+### Detector
+
+Development decks in `benches/dev/`, schematic, one run a point; mismatch with the kit's mismatch
+models and fixed seeds (`benches/dev/mismatch.py`).
+
+| figure | tt 27 °C | ss -40 °C | ss 125 °C | ff -40 °C | ff 125 °C |
+|---|---|---|---|---|---|
+| comparator offset sigma (mV) | 2.20 (20 samples) | 2.04 (5 samples) | | | 6.12 (5 samples) |
+| common mode with right decisions at ±1 mV (V) | 0.80 to 1.15 | 0.80 to 1.15 | 0.80 to 1.10 | 0.80 to 1.15 | 0.80 to 1.15 |
+| dcc_sense reading at the sampling phase, 50% duty (mV) | 1.41 | 1.57 | 1.34 | 1.09 | 1.27 |
+| dcc_sense residue 17.45 ns after a 50 mV step (mV) | 7.05 | 9.29 | 9.29 | 5.21 | 4.63 |
+| det_mux swap injection, common mode / differential (mV) | 0.11 / 0.04 | 0.46 / 0.002 | 0.51 / 0.003 | 0.21 / 0.03 | 0.17 / 0.03 |
+| replica code matching 400 Ω (spare below, above) | 62 (62, 65) | 80 (80, 47) | 86 (86, 41) | 41 (41, 86) | 45 (45, 82) |
+| comparator input step a replica code (mV) | 1.03 | 0.82 | 0.87 | 1.28 | 1.23 |
+
+### Logic
+
+The logic bench (cocotb on Icarus, `python3 benches/logic.py`) closes both loops around the loop
+plants and passes all 19 cases in about 8 CPU s: nominal, the corner extremes, ±7.5 mV of
+comparator offset, a precision resistor that no code matches (termination exhausted, nothing else
+lost), a loop that never converges (time-out and status), the tap rule (28 accepted, 29 refused,
+sticky error), PRBS7 and PRBS31 checkers counting injected errors exactly, gearbox order and tap
+training through the register port. The reset test finds no unknown bit on any of the 86 output
+bits. Yosys maps kld_top to 1768 standard cells (298 flip-flops, 28,616 µm² at the typical corner)
+with no latch.
+
+## Design budgets
+
+Each design budget is stated once here. The specification's rows are in the tables above.
+
+| budget | value | status |
+|---|---|---|
+| I_T | 11.2 mA within 3% at every point, within 1% between taps off and pre + post = 28 | met: 10.99 to 11.43 mA (-1.9 to +2.0%), +0.36 to +0.50% |
+| selector launch margin | positive at every point | met: 92 ps at ss 125 °C |
+| selector delay | about 55 ps at tt, ≤ 80 ps on the extracted block | 52.5 ps at tt, 57.4 ps at ss 125 °C on the schematic |
+| selector off clock device | ≤ 2% of the tail | met: 0.89% at ff 125 °C |
+| CML tail headroom | ≥ 0.05 V of Vds - Vdsat outside the clock crossings | met: 0.05 V (driver DAC in traffic) at ss 125 °C |
+| clock edge at the selector pins | ≤ 60 ps at every point (the drawn clk_last's row) | not met: 84 to 107 ps |
+| main switch-gate edge | ≤ 80 ps at ss | not met in the lane: 86 to 106 ps; 76 to 87 ps from a 40 ps input ramp |
+| clock swing at the selectors | ≥ 0.46 V, high at VDD | met: 0.51 to 0.55 V |
+| DCC range | ±16% of the period at clk_dcc's output | met: ±16.0% at ff -40 °C, the least |
+| DCC step | ≤ 0.2% of the period | met at clk_dcc's output (≤ 1.95 ps), not at the selector pins (2.6 to 3.9 ps) |
+| clk_dcc output time constant | ≤ 400 ps | met: 130 to 184 ps |
+| termination spare codes | ≥ 8 at each end of the driver's range | met: 9 below at ff -40 °C, 10 above at ss 125 °C |
+| comparator offset | sigma ≤ 2.5 mV | not met at ff 125 °C: 6.1 mV |
+| dcc_sense settling | within one DAC step in 16 ns | not met for large steps: 4.6 to 9.3 mV left of 50 mV |
+| det_mux charge injection | ≤ 0.5 mV on the RC nodes | met for the swap (0.51 mV common mode at worst), not for a select change (5 to 7 mV common mode) |
+| lane point CPU | transistor run ≤ 450 CPU s at tt and ≤ 900 at ss -40 °C; block part and training ≤ 150 more | met: 325 and 534 CPU s; 62 to 70 CPU s |
+| clock bench CPU | ≤ 4 CPU minutes a run | clock bench not in the run yet |
+
+The budgets not met stand in `signoff/pending` with their figures.
+
+## Selector sizing
+
+The selector's sizes come from the delay model tPD = τo·ln2 + τa·ln3 of "Simple and Accurate Model
+for the Propagation Delay in MCML Gates" (Sections 3.3 and 3.4, Appendix B), with τo and τa
+averaged over both logic states and branches from ngspice operating points. The data and clock
+devices are as narrow as the tail's headroom at ss and 125 °C allows, because their junction and
+overlap charge make most of Co and Ca. At tt, τo is 36.7 ps (Co about 99 fF on gdp of 2.69 mS) and
+τa is 20.2 ps, and the model predicts 53.1 ps against 52.5 ps from the transistors. The sizing,
+the breakdown of Co and Ca and the three corrections made to the model are in
+`doc/selector_delay.md`.
+
+## Crossed corners
+
+Outside CI the blocks bench ran once at three crossings that the specification's ranges allow: ff
+at 125 °C and 1.14 V, ss at 125 °C with bcs passives, and ff at -40 °C with wcs passives
+(`benches/lane.py blocks --corner ... --vdd ... --passives ...`). Every block row held: swing 583 to
+603 mVppd, boost 18.0 dB, boost step 0.83 dB, return loss 15.8 to 17.3 dB, selector tail margin
+0.063 V, termination spare codes at least 13, predriver load triode margin 0.014 V at ff -40 °C with
+wcs passives. The ss and -40 °C crossing at 1.14 V is a signoff point.
+
+## Not run
+
+- The extracted selectors and clk_last: the layout comes later, so every lane figure is on the
+  schematic.
+- The clock bench with mismatch (duty error after correction on transistors with the logic in
+  d_cosim).
+- The AMI model, the IBIS tables and the logic's OpenROAD flow.
+- The pad wire's 0.5 Ω in any signoff run (signoff's schematic reader refuses the kit's
+  `Rparasitic`); `benches/dev/pad_wire.sp` shows it adds 1% to a termination leg.
+- A boost sweep with DAC mismatch samples.

@@ -49,30 +49,7 @@ The DAC enables reset to taps off (pre = post = 0, main = 63, every main bit hig
 
 ## Register map
 
-Writes take effect at the clk125 edge that samples `reg_write`. Reserved addresses read 0 and ignore writes.
-
-| addr | name | access | reset | bits |
-|---|---|---|---|---|
-| 0x00 | CTRL | rw | 0x07 | [0] run, [1] termination loop enable, [2] DCC loop enable |
-| 0x01 | PRE | rw | 0 | [3:0] pre-cursor tap, 0 to 15 |
-| 0x02 | POST | rw | 0 | [4:0] post-cursor tap, 0 to 31 |
-| 0x03 | MAIN | ro | 63 | [5:0] main = 63 - pre - post switched units |
-| 0x04 | INTERVAL | rw | 2 | [7:0] clk125 cycles a decision, values below 2 act as 2 |
-| 0x05 | TIMEOUT | rw | 32 | [7:0] bring-up time-out of each loop in units of 8 decisions |
-| 0x06 | PRBS | rw | 0 | [1:0] generator, [3:2] checker: 0 off, 1 PRBS7, 2 PRBS31 |
-| 0x07 | ERROR | rw1c | 0 | [0] tap write refused (sticky), write 1 to clear |
-| 0x08 | STATUS | ro | 0 | sequencer status, as the status port |
-| 0x09 | FLAGS | ro | 0 | [0] term converged, [1] term exhausted, [2] DCC converged, [3] DCC exhausted, [4] traffic, [5] PRBS locked |
-| 0x0a | TERM | ro | 32 | [5:0] driver termination code |
-| 0x0b | RTERM_A | ro | 64 | [6:0] termination tracker for swap 0 |
-| 0x0c | RTERM_B | ro | 64 | [6:0] termination tracker for swap 1 |
-| 0x0d | DCC | ro | 0 | mean of the DCC trackers, two's complement |
-| 0x0e | DCC_A | ro | 0 | DCC tracker for swap 0, two's complement |
-| 0x0f | DCC_B | ro | 0 | DCC tracker for swap 1, two's complement |
-| 0x10 | COUNT_LO | ro, w clears | 0 | PRBS error count [7:0], any write clears the count |
-| 0x11 | COUNT_HI | ro | 0 | PRBS error count [15:8], saturates at 65535 |
-
-A write to PRE or POST is refused when the value is out of its range or when it would leave pre + post above 28 with the other tap's present value. A refused write changes no register and sets ERROR[0], which stays set until it is cleared. A link partner that moves both taps must write the one that falls first, so that no intermediate pair exceeds the sum. The DAC decode is registered, so the enables follow an accepted write one cycle later. One fixed main unit is always on in the driver, so the driver carries 64 units at every accepted setting.
+The register map is in the datasheet. A link partner that moves both taps must write the one that falls first, so that no intermediate pair exceeds the sum. The DAC decode is registered, so the enables follow an accepted write one cycle later.
 
 ## Sequencer
 
