@@ -4,9 +4,11 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and worked from the
 specification, the plan and the limits alone. Each finding below is a failing case that was
 shown, with its severity, the change made to the plan and the run that shows the case again. A
-run named as "lane" is the lane bench (``benches/lane.py``), which signoff runs at every corner
-and both temperature ends. Where the covering run belongs to a later part of the work, the row
-says so and the item stands in ``signoff/pending``.
+run named "lane" or "blocks" is that bench of ``benches/lane.py``, which signoff runs at every
+corner and both temperature ends; "drift" is ``benches/drift.py`` at tt, ss and ff, and "logic" the
+cocotb bench. The results are from the schematic netlists in the signoff run of commit ee5aa1a
+unless the row names another run. Where the covering run belongs to a later part of the work, the
+row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -24,110 +26,226 @@ says so and the item stands in ``signoff/pending``.
        135 ps to 310 ps over corners.
      - high
      - The window is stated from the ckp fall (A) and rise (B), and ck1 and ck1b launch on
-       rising edges. In the built lane clk_cmos takes clk_buf's output, one stage ahead of the
-       selector clock, and each aligner flip-flop drives its converter with true and complement
-       outputs, which centres D and sharpens the data edge at the slow corner.
+       rising edges. clk_cmos takes clk_buf's output, one stage ahead of the selector clock, and
+       each aligner flip-flop drives its converter with true and complement outputs.
      - lane: ``window_margin_ps``, the worst of the six inputs, and each input's own figure.
-     - 191 ps at tt, 72 ps at ss and 125 °C, 103 ps at ss and -40 °C, 138 ps at ff and -40 °C; no errors at any lane point.
+     - 171 ps at tt, 92 ps at ss and 125 °C, 115 ps at ss and -40 °C, 126 ps at ff and -40 °C; no errors at any lane point.
    * - R2
      - With clk_dcc slowed to τ = 625 ps a 45% bench clock reaches the DAC node at 36.8%, and
        restoring it needs more offset than the full scale.
      - high
      - τ ≤ 400 ps, an 8-bit signed DAC at ≤ 0.2% of the period a step, ±16% range at the
        stage's output.
-     - Clock bench with the detector and the logic (later part, pending as
-       ``lane:spec:duty_error``). The development deck ``benches/dev/clock_chain.sp`` prints the
-       range and step of the DAC today.
-     - Not run yet. The development deck gives ±165 ps at tt but ±129 ps at ff and 125 °C (pending).
+     - blocks: ``duty_code0_45_pct``, ``duty_code0_55_pct`` and ``dcc_gain_pct_per_code``; lane:
+       ``dcc_code`` and ``selector_duty_pct``; ``benches/dev/clk_dcc_range.sp`` for the range and step. The
+       clock bench with each tracker's share of full scale is pending (``lane:spec:duty_error``).
+     - τ is 130 to 184 ps. A 45% clock reaches the selector pins at 43.7 to 44.6% at code 0, and the
+       logic's codes of 31 to 35 (24 to 27% of full scale) bring it to 49.76 to 49.99%. The range at
+       clk_dcc's output is ±16.0% at ff and -40 °C, the least; the step is at most 1.95 ps there but
+       up to 3.9 ps at the selector pins (pending as a design budget).
    * - R3
      - A 2 mA main predriver drives the 230 µm switch with a 136 ps edge against 80 ps.
      - medium
      - Main predriver 4 mA, post 2 mA, pre 1 mA, tapered in two stages. Switch kept for about
        0.78 V of gate drive.
-     - lane: ``switch_edge_ps`` at the main switch gates and ``driver_dac_vds_margin_v``.
-     - 121 ps at tt and 156 ps at ss against 80 ps (pending). DAC margin 0.21 V at tt, 0.08 V at ss.
+     - blocks: ``switch_edge_ps`` from a 40 ps input ramp and ``driver_dac_vds_margin_v``; lane:
+       ``switch_edge_ps`` from the real selectors.
+     - 76 to 87 ps at ss from the 40 ps ramp; 86 to 106 ps in the lane, where the selector's own edge
+       adds (pending as a design budget). DAC margin 0.12 V at ss and 125 °C at taps off, 0.05 V least in
+       traffic.
    * - R4
      - PMOS triode loads saturate at a 0.5 V swing at ss and -40 °C, and the replica loses
        regulation.
      - medium to high
      - Every CML family swings 0.4 V, with an rppd in parallel that carries at least 60% of the
        current.
-     - lane: ``selector_load_triode_margin_v``, ``predriver_load_triode_margin_v``,
-       ``clk_last_load_triode_margin_v`` and the replica outputs ``vbp_data_v``,
-       ``vbp_clock_v`` and ``vbp_pre_v``.
-     - At least 0.08 V at every lane point; vbp from 0.13 V (ss) to 0.40 V (ff at 125 °C).
+     - blocks: ``predriver_load_triode_margin_v`` and ``vbp_pre_v``; lane:
+       ``predriver_load_triode_margin_v`` and the replica outputs ``vbp_data_v``, ``vbp_clock_v`` and
+       ``vbp_pre_v``.
+     - At least 0.06 V at every lane point; vbp from 0.12 V (ss) to 0.40 V (ff at 125 °C).
    * - R5
      - A bench clock centred at 0.8 V leaves clk_dcc's tail in triode at the crossings at ss
        and -40 °C.
      - medium
      - The bench clock arrives at CML levels, VDD to VDD - 0.4 V on each side.
-     - lane: ``clk_dcc_tail_vds_margin_v``, the least Vds - Vdsat of clk_dcc's tail over the
-       compared bits.
-     - 0.20 V at tt, 0.08 V at ss.
+     - lane: ``clk_dcc_tail_vds_margin_v``, the least Vds - Vdsat of clk_dcc's tail over the compared bits.
+     - 0.20 V at tt, 0.09 V at ss and 125 °C.
    * - R6
      - With main = 64 - pre - post on six bits, taps off wraps to zero current, and the tap
        check can never fire.
      - high
      - One fixed main unit plus main = 63 - pre - post switched units. A tap write that would
        leave pre + post above 28 is refused.
-     - lane: ``taps_off_units`` (the DAC current at taps off in units of I_T/64) and
-       ``taps_off_swing_mvppd``. The register checks with sums of 28 and 29 come with the logic
-       bench (pending as ``lane:spec:logic_bench``).
-     - 62.7 units at tt (the DAC's output conductance loses 1.3 units to the taps-on setting), 640 mVppd.
+     - blocks: ``swing_mvppd`` and ``tail_total_taps28_ma``; logic: the ``tap_write`` case with
+       sums of 28 and 29.
+     - Taps-off swing 583 to 604 mVppd; the tap rule holds in the logic bench.
    * - R7
      - At ss and 125 °C a 4 mV comparator offset pins a termination tracker at code 0 and raises
        the exhausted flag on a good part.
      - high
      - A 7-bit replica trim spanning driver codes -32 to 95, the flag taken on the mean code,
        200 mV drops and 8 spare codes at each end of the driver's range.
-     - lane: ``term_code`` and ``term_ohm`` at every corner; ``benches/dev/term.sp`` prints
-       the spare codes. The replica and the ±7.5 mV logic-bench cases come with the detector and
-       the logic (pending).
-     - Code 30 at tt, 54 at ss, 10 at ff and -40 °C; 9 spare codes at ss in the term deck.
+     - blocks: ``term_code_spare_low`` and ``term_code_spare_high``; logic: ``offset_plus``,
+       ``offset_minus`` and the corner cases with ±7.5 mV; ``benches/dev/term_sense.sp``.
+     - At least 9 spare codes below (ff, -40 °C) and 10 above (ss, 125 °C). The ±7.5 mV cases pass with
+       the trackers 14 to 16 codes apart and the mean on the match. The replica matches 400 Ω at codes 41
+       to 86 of 0 to 127, with 200 to 223 mV drops.
    * - R8
      - From reset the clock bench needs 50 to 76 updates at 1 GHz transistor time, far over the
        CI time.
      - high
      - Successive-approximation acquisition, then one step per update, five mismatch samples,
        and a CPU time printed by each bench.
-     - Clock bench (later part, pending).
-     - Not run yet (pending).
+     - logic: acquisition and tracking in every loop case; every bench prints ``cpu_s``. The clock bench is pending.
+     - Acquisition takes 14 decisions for the termination and 16 for the DCC loop, 88 clk125 cycles in
+       all at the bench interval. The clock bench's CPU time is not measured yet (pending).
    * - R9
      - An open termination segment cannot move the model's drift row, because the row is a
        ratio to the trained eye.
      - high
      - The model-row fault crosses clk_dcc's DAC outputs so the DCC gain changes sign.
-     - The fault entries (pending as ``fault_dcc_dac_crossed``).
-     - Not planted yet (pending).
+     - drift: the ``[[fault]]`` ``tests/faults/dcc_dac_crossed.patch`` on ``spec:drift_eye``.
+     - With the patch the blocks measure a DCC gain of -0.18% a code at tt, the loop runs to its range
+       end and the drift eye ratio turns negative, with errors (development run on a patched copy).
    * - R10
      - The channel's DC resistance makes the DC load 116 Ω, so 12 mA overdrives the pad swing.
      - high
      - The channel description states R_dc and I_T is centred on the real DC load (about
        11.2 mA). The swing budget is the table below.
-     - lane: ``r_dc_ohm``, ``dc_load_ohm``, ``tail_total_ma`` and ``taps_off_swing_mvppd``.
-     - 8 Ω and 116 Ω; I_T is 12.0 mA at tt, above the 11.2 mA centre (pending).
+     - blocks: ``dc_load_ohm`` measured at the pads, ``tail_total_ma`` and ``swing_mvppd``.
+     - 116 Ω; I_T 10.99 to 11.43 mA; swing 583 to 604 mVppd.
    * - R11
      - A 0.25 unit DNL in each DAC turns the 21 to 22 boost step into 1.05 dB.
      - medium
      - Unary upper bits so no major carry falls on the boost path, DNL ≤ 0.15 unit there.
-     - Boost sweep with mismatch samples as a make target (later part, pending with the blocks
-       bench).
-     - Not run yet (pending).
+     - blocks: ``boost_step_db`` from 0 to 10 dB by DC levels at the pad; ``benches/dev/driver_dc.sp``
+       for the DNL. A sweep with DAC mismatch samples is not run.
+     - 0.82 to 0.83 dB at every point, the 21 to 22 step itself; the worst post-step DNL is 0.007 unit
+       without mismatch.
    * - R12
      - clk_last alone cannot restore clk_dcc's slow edge, so the step-input delay model reads low.
      - medium
      - A restoring clk_buf before clk_last, and clock edges of 40 ps or less at the selector
-       pins.
-     - lane: ``clock_edge_ps`` at the selector pins.
-     - 122 ps at tt and 146 ps at ss against 40 ps (pending).
+       pins (60 ps since C1).
+     - lane: ``clock_edge_ps``; blocks: the selector model with the measured clock slope.
+     - 84 to 107 ps against 60 ps (pending as a design budget). The model takes the measured slope and
+       predicts the transistor delay within 3.4%.
    * - R13
      - Each lane point repeats the block measurements and the logic run, so seven lane points cost
        about 63 CPU minutes.
      - medium
-     - The budget is recounted at about 210 CPU minutes for a whole run, and each bench prints
-       its own CPU time.
-     - lane: ``cpu_s``.
-     - 850 to 970 CPU s a point with eight running at once, 1880 CPU s at ss and -40 °C (pending).
+     - The budget is recounted for a whole run, and each bench prints its own CPU time.
+     - every bench: ``cpu_s``; lane: ``block_cpu_s`` and ``lane_cpu_s``.
+     - Lane points 384 to 604 CPU s, blocks 91 to 121, drift about 190 to 210, logic 8. See S4 and C5.
+   * - S1
+     - At ff and -40 °C the driver DAC's reference drain sat at 0.29 V against 0.52 V on the tails,
+       so each unit carried 197 µA, I_T was 12.6 mA and the taps-off swing 676 mVppd; I_T rose 2.5% with
+       taps on.
+     - high
+     - One switch slice a DAC segment, so every enabled unit sees the same tail voltage, and a
+       servo that sets the DAC gate from a reference leg at the tails' drain voltage.
+     - blocks: ``tail_total_ma``, ``tail_total_taps28_ma``, ``tail_error_pct``, ``tail_taps28_change_pct``.
+     - I_T within -1.9 to +2.0% of 11.2 mA and within +0.50% between taps off and pre + post = 28 at every point.
+   * - S2
+     - The clock route to the selectors was counted twice; the clock edge at the selector pins was
+       146 ps at ss; the selector's off clock device carried 7% of the tail at ff and 125 °C; clk_dcc's
+       loads went into triode at code +127.
+     - high
+     - One route estimate, in tx_lane. clk_buf's last stage at 1.3 mA, clk_last at 3 mA with a
+       0.5 V swing from VDD, clk_dcc's loads for the tail and the whole DAC, and a local DAC mirror.
+     - lane: ``clock_edge_ps``; blocks: ``sel_clock_off_share_pct``; ``benches/dev/clock_chain.sp`` for
+       the swing, the load margins and the range.
+     - Off share at most 0.89%; clk_dcc load margin at least 0.10 V at either end code; swing 0.51 to
+       0.55 V. The edge is 84 to 107 ps against 60 ps (pending).
+   * - S3
+     - One 16 µm finger carries 1.10 mA at ss and -40 °C where four 4 µm fingers carry 0.82 mA, and
+       the selector and clk_last tails kept 0.02 V and 0.01 V at ss and 125 °C.
+     - high
+     - The drawn finger counts (``ng``) in sel_mcml and clk_last, and the selector's pairs at 32 µm in 8 fingers.
+     - blocks: ``sel_tail_vds_margin_v``; ``benches/dev/clock_chain.sp`` for clk_last's tail.
+     - Selector tail 0.066 V and clk_last tail 0.066 V at ss and 125 °C, the least.
+   * - S4
+     - A lane point cost 13.7 to 27.5 CPU s per simulated ns, with 85% of the steps at the 5 ps
+       limit and 192 static decoder devices.
+     - high
+     - The decode moved into the logic, the compare window starts 10 ns after the first word with
+       128 bits, and the largest step is 15 ps after a comparison with 5 ps at tt and at ss and -40 °C
+       (the lane time-step note).
+     - lane: ``block_cpu_s`` and ``lane_cpu_s``.
+     - Transistor run 318 to 534 CPU s (at most 450 at tt and 900 at ss and -40 °C), block part and
+       training 62 to 70 CPU s (at most 150). At 15 ps the eye moved at most 0.26 mV and the margins 1.7 ps.
+   * - S5
+     - A data edge that never settled counted as zero width in the launch margin, and a clock edge
+       that never reached 80% was dropped; two figures were printed constants.
+     - medium
+     - Both fail on a runt edge; the DC load is measured at the pads; the channel's AC comparison
+       runs from 1 MHz to 3 GHz and checks the two cursors that the FFE fit uses.
+     - ``tests/test_measure.py`` and ``tests/test_channel.py``.
+     - Runt-edge, energy-window, late-launch and garbled-input tests pass.
+   * - S6
+     - The far-end eye sat about 15 mV below zero while the pad's mean was positive, which a
+       linear channel cannot give.
+     - medium
+     - The channel's slow skin branches held the static state of the operating point. The bench
+       receiver is connected just after the operating point, so the channel starts with no DC current.
+     - ``benches/dev/channel_start.py``; lane: ``pad_mean_mv`` and ``far_mean_mv``.
+     - The channel alone sits 67 mV off its steady state from 12 ns with the old start and within 1.5 mV
+       with the new one. In the lane the far-end mean is within 3 mV of zero at every point.
+   * - S7
+     - The bench clock was exactly 50% duty, so no duty error reached the eye.
+     - medium
+     - The lane runs from a 45% bench clock at the DCC code that the logic finds on the model, and
+       the blocks part measures the duty transfer from 45% and 55% clocks and the DCC gain.
+     - lane: ``selector_duty_pct`` and ``duty_error_residual_pct``.
+     - Residual duty error 0.01 to 0.24% of the period.
+   * - S8
+     - Rows passed under weaker conditions than the specification's, the pad wire's tool row
+       claimed what no run showed, and the documents disagreed on figures.
+     - medium
+     - Own-key rows for conditions not met, a tool row that quotes signoff and names
+       ``benches/dev/pad_wire.sp``, and one source for each figure.
+     - ``signoff/pending``; the datasheet.
+     - The codes are the logic's on the model at every point; ``lane_extracted`` stands until the layout.
+   * - C1
+     - The locked clk_last edge cannot be reached by clk_last alone.
+     - high
+     - clk_buf's last stage is budgeted with clk_last (1.3 mA).
+     - lane: ``clock_edge_ps``; the drawn clk_last's ``edge.edge_ps`` comes with the layout.
+     - 84 to 107 ps on the schematic; from an ideal step a 3 mA clk_last gives 58 and 68 ps at tt (pending).
+   * - C2
+     - A lower clock common mode does not cure the selector's clock leakage.
+     - high
+     - The clock's high level stays at VDD and its swing rises to at least 0.46 V.
+     - blocks: ``sel_clock_off_share_pct``.
+     - At most 0.89% at ff and 125 °C.
+   * - C3
+     - Extraction renumbers the devices of a drawn block, so probes inside it break.
+     - high
+     - The lane reads no device inside sel_mcml or clk_last; the selector's device figures come
+       from its schematic run inside the same bench.
+     - lane and blocks: ``benches/selector.py`` runs the schematic under its own name.
+     - No lane probe reaches inside a drawn block; the run on extracted blocks comes with the layout.
+   * - C4
+     - The clock bench's preloaded fallback was neither cheaper nor sufficient.
+     - medium
+     - Acquisition from reset with a 16 ns update and a faster RC.
+     - The clock bench (pending).
+     - The RC is two sections of about 2 ns a side; its settling misses one DAC step for large steps (pending).
+   * - C5
+     - The CPU budget was counted low.
+     - medium
+     - The budget is held per bench, with the largest step carrying most of the lane's saving.
+     - every bench: ``cpu_s``.
+     - See S4; the README gives the sum of a whole run.
+   * - C6
+     - The model would miss the clock path's own duty shift.
+     - medium
+     - The blocks part measures the duty transfer at code 0 from 45% and 55% clocks as well as the gain.
+     - blocks: ``duty_code0_45_pct`` and ``duty_code0_55_pct``; lane: ``duty_error_residual_pct``.
+     - A 45% clock reaches the selectors at 43.7 to 44.6%; the residual after correction is at most 0.24%.
+
+Rows S1 to S8 are the repairs of the faults found in the first transistor lane, and C1 to C6 the
+findings on the plan's changes that followed from them.
 
 Swing budget
 ------------
@@ -157,7 +275,5 @@ termination enters with weight 0.54 and one of the DC load with weight 0.46.
    * - Total
      - ±6.0%
 
-The built lane does not hold the first line yet: its tail current runs from 11.2 to 12.7 mA over
-the lane points, against 11.2 mA within 3%, because the tail unit's current follows its drain
-voltage. The taps-off swing on the DC load is therefore 603 to 676 mVppd, and the item stands in
-``signoff/pending``.
+The built lane holds the first line: I_T is 10.99 to 11.43 mA over the block points (-1.9 to
++2.0%), and the taps-off swing after calibration is 583 to 604 mVppd, inside 600 mVppd ±3%.
