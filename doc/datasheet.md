@@ -283,12 +283,12 @@ the breakdown of Co and Ca and the three corrections made to the model are in
 
 ## Crossed corners
 
-Outside CI the blocks bench ran once at three crossings that the specification's ranges allow: ff
-at 125 °C and 1.14 V, ss at 125 °C with bcs passives, and ff at -40 °C with wcs passives
-(`benches/lane.py blocks --corner ... --vdd ... --passives ...`). Every block row held: swing 583 to
-603 mVppd, boost 18.0 dB, boost step 0.83 dB, return loss 15.8 to 17.3 dB, selector tail margin
-0.063 V, termination spare codes at least 13, predriver load triode margin 0.014 V at ff -40 °C with
-wcs passives. The ss and -40 °C crossing at 1.14 V is a signoff point.
+Outside CI the lane, the blocks bench and the development decks of the other blocks ran once at
+three crossings that the specification's ranges allow: ff at 125 °C and 1.14 V, ss at 125 °C with
+bcs passives, and ff at -40 °C with wcs passives. The lane carried PRBS7 with no error at all three
+(eye 110 to 124 mVppd), and every block row held. One block missed: at ff, 125 °C and 1.14 V the
+comparator's common-mode range ends at 0.95 V, with the termination sense nodes at 0.94 V. The runs
+and their figures are in `doc/crossed_corners.md`.
 
 ## Not run
 

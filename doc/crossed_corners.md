@@ -1,0 +1,66 @@
+# Crossed corners
+
+The locked corners put fast transistors with high supply and cold junctions, and slow ones with low
+supply and hot junctions, each with the passives that match them. The specification's ranges also
+allow the crossings, and each block's shortest bench ran once at three of them, outside CI, on the
+schematic netlists. The slow, cold, low-supply crossing (ss, -40 °C, 1.14 V) is itself a signoff
+point of the lane and blocks benches.
+
+| crossing | process | temperature | supply | resistors and capacitors |
+|---|---|---|---|---|
+| fast, hot, low supply | ff | 125 °C | 1.14 V | bcs |
+| slow with fast passives | ss | 125 °C | 1.14 V | bcs |
+| fast with slow passives | ff | -40 °C | 1.26 V | wcs |
+
+The runs were `python3 benches/lane.py blocks` and `python3 benches/lane.py lane` with `--corner`,
+`--temp`, `--vdd` and `--passives`, and the development decks of the blocks that the blocks bench
+does not exercise (`cmos2cml`, `bias`, `strongarm`, `det_mux`, `dcc_sense`, `term_sense`) through
+`benches/spice.py` with the same options.
+
+## Blocks bench
+
+| figure | ff 125 °C 1.14 V | ss 125 °C bcs | ff -40 °C wcs |
+|---|---|---|---|
+| taps-off pad swing after calibration (mVppd) | 590.0 | 582.8 | 603.3 |
+| largest boost (dB) | 18.00 | 18.04 | 18.05 |
+| largest boost step to 10 dB (dB) | 0.82 | 0.83 | 0.83 |
+| return loss (dB) | 15.8 | 16.9 | 17.3 |
+| termination code (spare below, above) | 14 (14, 49) | 13 (13, 50) | 47 (47, 16) |
+| selector delay error of the model (%) | 3.7 | 4.5 | 2.5 |
+| selector tail Vds - Vdsat (V) | 0.155 | 0.063 | 0.297 |
+| selector off clock device (% of the tail) | 0.81 | 0.44 | 0.05 |
+| predriver load Vsg - \|Vtp\| - Vsd (V) | 0.194 | 0.267 | 0.014 |
+| I_T error against 11.2 mA (%) | +1.1 | -1.9 | +0.5 |
+
+Every block row holds at the three crossings. The predriver's triode load keeps only 0.014 V at ff,
+-40 °C with wcs passives, where the replica sets the PMOS gate highest.
+
+## Lane
+
+| figure | ff 125 °C 1.14 V | ss 125 °C bcs | ff -40 °C wcs |
+|---|---|---|---|
+| bit errors in 128 bits | 0 | 0 | 0 |
+| far-end eye height (mVppd) | 110.0 | 110.3 | 123.6 |
+| far-end eye width (UI) | 0.88 | 0.91 | 0.91 |
+| model eye error (%) | 11.3 | 10.2 | 0.8 |
+| worst launch margin (ps) | 160 | 92 | 121 |
+| residual duty error (% of the period) | 0.24 | 0.03 | 0.19 |
+
+## Detector and converter decks
+
+| figure | ff 125 °C 1.14 V | ss 125 °C bcs | ff -40 °C wcs |
+|---|---|---|---|
+| comparator common mode with right decisions at ±1 mV (V) | 0.80 to 0.95 | 0.80 to 1.10 | 0.80 to 1.10 |
+| comparator offset, nominal devices (mV) | 0.13 | 0.01 | -0.20 |
+| dcc_sense residue 17 ns after a 50 mV step (mV) | 4.7 | 4.8 | 9.7 |
+| det_mux swap injection, common mode (mV) | 0.14 | 0.07 | 0.12 |
+| term_sense replica code for 400 Ω (spare below, above) | 45 (45, 82) | 47 (47, 80) | 77 (77, 50) |
+| cmos2cml tail's lowest level (V), delay (ps) | 0.152, 33 | 0.087, 40 | 0.184, 34 |
+| bias unit current error at 0.25 V and 0.40 V of drain (%) | -2.7, +5.6 | -4.2, +4.1 | -4.3, +3.7 |
+
+One block misses at a crossing: at ff, 125 °C and 1.14 V the StrongARM decides right only up to a
+common mode of 0.95 V, against 1.15 V at the ff corner's own 1.26 V. The termination sense nodes sit
+about 0.2 V below VDD, 0.94 V at that supply, so the comparator reads them with no margin left. The
+case stands in `signoff/pending` as `crossed_comparator_common_mode`, because no mend was made. The
+bias unit's current error with drain voltage (up to +5.6% at 0.40 V) is that of every corner (+4.0%
+at tt) and is why the driver has its own servoed reference.
