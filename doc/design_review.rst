@@ -6,7 +6,7 @@ specification, the plan and the limits alone. Each finding below is a failing ca
 shown, with its severity, the change made to the plan and the run that shows the case again. A
 run named "lane" or "blocks" is that bench of ``benches/lane.py``, which signoff runs at every
 corner and both temperature ends; "drift" is ``benches/drift.py`` at tt, ss and ff, and "logic" the
-cocotb bench. The results are from the schematic netlists in the signoff run of commit ee5aa1a
+cocotb bench. The results are from the schematic netlists in the signoff run of commit b9fb41e
 unless the row names another run. Where the covering run belongs to a later part of the work, the
 row says so and the item stands in ``signoff/pending``.
 
@@ -29,7 +29,7 @@ row says so and the item stands in ``signoff/pending``.
        rising edges. clk_cmos takes clk_buf's output, one stage ahead of the selector clock, and
        each aligner flip-flop drives its converter with true and complement outputs.
      - lane: ``window_margin_ps``, the worst of the six inputs, and each input's own figure.
-     - 171 ps at tt, 92 ps at ss and 125 °C, 115 ps at ss and -40 °C, 126 ps at ff and -40 °C; no errors at any lane point.
+     - 170 ps at tt, 94 ps at ss and 125 °C, 117 ps at ss and -40 °C, 124 ps at ff and -40 °C; no errors at any lane point.
    * - R2
      - With clk_dcc slowed to τ = 625 ps a 45% bench clock reaches the DAC node at 36.8%, and
        restoring it needs more offset than the full scale.
@@ -128,7 +128,7 @@ row says so and the item stands in ``signoff/pending``.
      - A restoring clk_buf before clk_last, and clock edges of 40 ps or less at the selector
        pins (60 ps since C1).
      - lane: ``clock_edge_ps``; blocks: the selector model with the measured clock slope.
-     - 84 to 107 ps against 60 ps (pending as a design budget). The model takes the measured slope and
+     - 86 to 109 ps against 60 ps (pending as a design budget). The model takes the measured slope and
        predicts the transistor delay within 3.4%.
    * - R13
      - Each lane point repeats the block measurements and the logic run, so seven lane points cost
@@ -136,7 +136,7 @@ row says so and the item stands in ``signoff/pending``.
      - medium
      - The budget is recounted for a whole run, and each bench prints its own CPU time.
      - every bench: ``cpu_s``; lane: ``block_cpu_s`` and ``lane_cpu_s``.
-     - Lane points 384 to 604 CPU s, blocks 91 to 121, drift about 190 to 210, logic 8. See S4 and C5.
+     - Lane points 423 to 622 CPU s, blocks 87 to 133, drift 185 to 210, logic 8. See S4 and C5.
    * - S1
      - At ff and -40 °C the driver DAC's reference drain sat at 0.29 V against 0.52 V on the tails,
        so each unit carried 197 µA, I_T was 12.6 mA and the taps-off swing 676 mVppd; I_T rose 2.5% with
@@ -156,7 +156,7 @@ row says so and the item stands in ``signoff/pending``.
      - lane: ``clock_edge_ps``; blocks: ``sel_clock_off_share_pct``; ``benches/dev/clock_chain.sp`` for
        the swing, the load margins and the range.
      - Off share at most 0.89%; clk_dcc load margin at least 0.10 V at either end code; swing 0.51 to
-       0.55 V. The edge is 84 to 107 ps against 60 ps (pending).
+       0.55 V. The edge is 86 to 109 ps against 60 ps (pending).
    * - S3
      - One 16 µm finger carries 1.10 mA at ss and -40 °C where four 4 µm fingers carry 0.82 mA, and
        the selector and clk_last tails kept 0.02 V and 0.01 V at ss and 125 °C.
@@ -172,8 +172,8 @@ row says so and the item stands in ``signoff/pending``.
        128 bits, and the largest step is 15 ps after a comparison with 5 ps at tt and at ss and -40 °C
        (the lane time-step note).
      - lane: ``block_cpu_s`` and ``lane_cpu_s``.
-     - Transistor run 318 to 534 CPU s (at most 450 at tt and 900 at ss and -40 °C), block part and
-       training 62 to 70 CPU s (at most 150). At 15 ps the eye moved at most 0.26 mV and the margins 1.7 ps.
+     - Transistor run 369 to 564 CPU s (432 at tt against 450, 564 at ss and -40 °C against 900),
+       block part and training 52 to 58 CPU s (at most 150). At 15 ps the eye moved at most 0.26 mV and the margins 1.7 ps.
    * - S5
      - A data edge that never settled counted as zero width in the launch margin, and a clock edge
        that never reached 80% was dropped; two figures were printed constants.
@@ -211,7 +211,7 @@ row says so and the item stands in ``signoff/pending``.
      - high
      - clk_buf's last stage is budgeted with clk_last (1.3 mA).
      - lane: ``clock_edge_ps``; the drawn clk_last's ``edge.edge_ps`` comes with the layout.
-     - 84 to 107 ps on the schematic; from an ideal step a 3 mA clk_last gives 58 and 68 ps at tt (pending).
+     - 86 to 109 ps on the schematic; from an ideal step a 3 mA clk_last gives 58 and 68 ps at tt (pending).
    * - C2
      - A lower clock common mode does not cure the selector's clock leakage.
      - high

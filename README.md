@@ -28,7 +28,7 @@ pads.
 ## Results
 
 The figures come from the schematic netlists (transistors with estimated junction areas and wire
-loads; nothing is extracted yet) in the run `signoff run signoff/lane.toml` of commit ee5aa1a, and
+loads; nothing is extracted yet) in the run `signoff run signoff/lane.toml` of commit b9fb41e, and
 from the model where a row says so. At each point the lane bench measures the blocks, runs the
 logic on the model for the termination, DCC and tap codes, then runs the whole transistor lane with
 PRBS7 from a 45% bench clock on those codes. The points are tt at 27 °C, and tt, ss and ff at -40
@@ -39,18 +39,18 @@ and 125 °C.
 | row | limit | worst figure | status |
 |---|---|---|---|
 | PRBS7 errors at 2 Gb/s through pads and channel, every point | 0 | 0 in 128 bits at each of 7 points | met on the schematic; extracted selectors come with the layout |
-| far-end eye height, slow corner, trained taps | ≥ 60 mVppd | 111.9 mVppd (ss, 125 °C) | met on the schematic |
+| far-end eye height, slow corner, trained taps | ≥ 60 mVppd | 109.8 mVppd (ss, 125 °C) | met on the schematic |
 | far-end eye width, slow corner, trained taps | ≥ 0.5 UI | 0.89 UI (ss, 125 °C) | met on the schematic |
 | pad swing with taps off after calibration | 600 mVppd ±8% | 582.8 to 604.1 mVppd | met on the schematic |
 | FFE boost range | 0 to ≥ 10 dB | 18.0 dB | met on the schematic |
 | FFE boost step | ≤ 1 dB | 0.83 dB | met on the schematic |
 | differential return loss, 50 MHz to 1 GHz | ≥ 15 dB | 15.9 dB (ff, 125 °C) | met on the schematic |
 | duty error after correction, clock bench with mismatch | ≤ 2% of the period | | clock bench not in the run yet; the lane's residual is 0.01 to 0.24% |
-| model eye against transistors | within 20% | 9.1% (ff, 125 °C) | met on the schematic |
+| model eye against transistors | within 20% | 9.2% (ff, 125 °C) | met on the schematic |
 | AMI eye against transistors | within 20% | | AMI model not built yet |
-| drift eye over temperature and supply, PRBS31 | ≥ 80% of trained | 82.4% (ff) | met on the model, development runs |
-| drift errors and bits | 0 in ≥ 10⁷ | 0 in 10,001,280 | met on the model, development runs |
-| energy per bit at typical, stretch | ≤ 27 pJ/bit | 25.5 pJ/bit | met on the schematic |
+| drift eye over temperature and supply, PRBS31 | ≥ 80% of trained | 82.4% (ff) | met on the model |
+| drift errors and bits | 0 in ≥ 10⁷ | 0 in 10,001,280 at tt, ss and ff | met on the model |
+| energy per bit at typical, stretch | ≤ 27 pJ/bit | 25.7 pJ/bit | met on the schematic |
 | selector delay model, stretch | within 10% | 3.4% (ss, 125 °C) | met on the schematic |
 | logic bench and reset test | 0 failures, 0 unknowns | 0 of 19 cases, 0 of 86 bits | met |
 | OpenROAD flow: violations and slack at slow and fast | 0, ≥ 0 ns | | flow not built yet |
@@ -61,11 +61,11 @@ devices are silent in transient. The error rates that the model gives are estima
 and what was not run are in the datasheet (`doc/datasheet.md`); the rows and budgets still open
 are in `signoff/pending`.
 
-The CPU time of one whole run is the sum of the benches' printed `cpu_s`: the lane's 7 points
-(about 2,840 CPU s), the blocks bench's 6 points (about 630 CPU s), the drift bench's 3 points (about
-580 CPU s), the logic bench (about 8 CPU s) and the three faults that rerun their rows (the blocks
-bench at 6 points, the drift bench at 3 and the logic bench), with pytest about 60 CPU s, about 82
-CPU minutes in all.
+The CPU time of one whole run is the sum of the benches' printed `cpu_s` in that run: the lane's
+7 points 3,385 CPU s, the blocks bench's 6 points 626, the drift bench's 3 points 588 and the
+logic bench 8, then the three faults, which rerun the blocks bench at 6 points, the drift bench at 3
+and the logic bench (about 1,220 CPU s), and pytest (about 60 CPU s): about 98 CPU minutes in all,
+within the 240 that a run may take.
 
 ## Set-up and use
 

@@ -104,7 +104,7 @@ The sequencer, the status codes and the loops' timing are described in the lane 
 ## Results
 
 Every figure below comes from the schematic netlists (transistors with junction areas and estimated
-wire loads; nothing is extracted yet), in the run `signoff run signoff/lane.toml` of commit ee5aa1a,
+wire loads; nothing is extracted yet), in the run `signoff run signoff/lane.toml` of commit b9fb41e,
 unless a row names another run. The lane points are tt at 1.2 V and 27 °C, and tt, ss (1.14 V, wcs
 passives) and ff (1.26 V, bcs passives) each at -40 and 125 °C. At each point the lane bench
 measures the blocks, runs the logic on the model for the termination, DCC and tap codes, then runs
@@ -118,18 +118,18 @@ the error rates are estimates from the model.
 |---|---|---|---|---|
 | PRBS7 errors, typical corner | 0 | 0 in 128 bits | tt | met on the schematic |
 | PRBS7 errors, every point | 0 | 0 in 128 bits | all seven | met on the schematic; the extracted selectors come with the layout |
-| far-end eye height, slow corner, trained taps | ≥ 60 mVppd | 111.9 | ss 125 °C | met on the schematic |
+| far-end eye height, slow corner, trained taps | ≥ 60 mVppd | 109.8 | ss 125 °C | met on the schematic |
 | far-end eye width, slow corner, trained taps | ≥ 0.5 UI | 0.89 | ss 125 °C | met on the schematic |
 | pad swing with taps off after calibration | 552 to 648 mVppd | 582.8 | ss 125 °C | met on the schematic |
 | FFE boost range | ≥ 10 dB | 18.0 | ff 125 °C | met on the schematic |
 | FFE boost step from 0 to 10 dB | ≤ 1 dB | 0.83 | tt -40 °C | met on the schematic |
 | differential return loss, 50 MHz to 1 GHz | ≥ 15 dB | 15.9 | ff 125 °C | met on the schematic |
 | duty error after correction, clock bench with mismatch | ≤ 2% | | | clock bench not in the run yet |
-| model eye against the transistor eye | ≤ 20% | 9.1 | ff 125 °C | met on the schematic |
+| model eye against the transistor eye | ≤ 20% | 9.2 | ff 125 °C | met on the schematic |
 | AMI eye against the transistor eye | ≤ 20% | | | AMI model not built yet |
-| drift eye over the temperature and supply sweep | ≥ 80% | 82.4 | ff | met on the model (drift bench development runs) |
+| drift eye over the temperature and supply sweep | ≥ 80% | 82.4 | ff | met on the model |
 | drift errors | 0 | 0 in 10,001,280 bits | all three | met on the model |
-| energy per bit, stretch | ≤ 27 pJ/bit | 25.5 | tt | met on the schematic |
+| energy per bit, stretch | ≤ 27 pJ/bit | 25.7 | tt | met on the schematic |
 | selector delay model, stretch | ≤ 10% | 3.4 | ss 125 °C | met on the schematic |
 | logic bench | 0 failures | 0 of 19 cases | | met |
 | logic reset | 0 unknown outputs | 0 of 86 bits | | met |
@@ -140,30 +140,30 @@ the error rates are estimates from the model.
 | figure | tt 27 °C | tt -40 °C | tt 125 °C | ss -40 °C | ss 125 °C | ff -40 °C | ff 125 °C |
 |---|---|---|---|---|---|---|---|
 | bit errors in 128 bits | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| far-end eye height (mVppd) | 124.7 | 125.3 | 118.5 | 122.3 | 111.9 | 119.9 | 113.8 |
-| far-end eye width (UI) | 0.91 | 0.91 | 0.91 | 0.91 | 0.89 | 0.86 | 0.86 |
-| model eye height (mVppd) | 121.6 | 122.2 | 121.0 | 119.6 | 117.5 | 125.5 | 124.2 |
-| model eye error (%) | 2.5 | 2.4 | 2.2 | 2.1 | 5.0 | 4.7 | 9.1 |
+| far-end eye height (mVppd) | 120.1 | 121.9 | 116.7 | 120.4 | 109.8 | 120.0 | 113.7 |
+| far-end eye width (UI) | 0.86 | 0.91 | 0.88 | 0.89 | 0.89 | 0.88 | 0.86 |
+| model eye height (mVppd) | 121.6 | 122.2 | 121.0 | 119.6 | 117.5 | 125.6 | 124.2 |
+| model eye error (%) | 1.3 | 0.3 | 3.7 | 0.6 | 7.0 | 4.6 | 9.2 |
 | model error rate, log10 (estimate) | -194 | -197 | -193 | -188 | -189 | -205 | -202 |
-| energy (pJ/bit) | 25.5 | 25.5 | 25.6 | 22.8 | 23.0 | 28.0 | 28.2 |
+| energy (pJ/bit) | 25.7 | 25.6 | 25.9 | 23.1 | 23.2 | 28.3 | 28.5 |
 | termination code | 31 | 29 | 34 | 49 | 53 | 9 | 14 |
 | DCC code | 32 | 32 | 31 | 31 | 31 | 35 | 33 |
 | taps pre, post (main) | 0, 20 (43) | 0, 20 (43) | 0, 20 (43) | 0, 20 (43) | 1, 20 (42) | 1, 19 (43) | 0, 20 (43) |
-| duty at the selector pins from a 45% clock (%) | 49.81 | 49.77 | 49.81 | 49.76 | 49.99 | 49.92 | 49.84 |
-| worst selector launch margin (ps) | 171.5 | 167.1 | 179.1 | 114.9 | 92.1 | 125.5 | 132.9 |
-| aligner sampling margin (ps) | 387 | 384 | 395 | 388 | 406 | 370 | 371 |
-| clock edge at the selector pins (ps) | 90.6 | 86.3 | 105.9 | 88.3 | 106.7 | 84.3 | 104.8 |
-| main switch-gate edge (ps) | 90.1 | 85.8 | 103.2 | 86.3 | 105.7 | 83.7 | 101.6 |
-| driver DAC Vds - Vdsat, least in traffic (V) | 0.18 | 0.18 | 0.16 | 0.09 | 0.05 | 0.29 | 0.27 |
+| duty at the selector pins from a 45% clock (%) | 49.81 | 49.77 | 49.81 | 49.76 | 49.98 | 49.93 | 49.84 |
+| worst selector launch margin (ps) | 170.1 | 165.8 | 177.3 | 116.8 | 94.3 | 124.1 | 131.4 |
+| aligner sampling margin (ps) | 387 | 385 | 395 | 388 | 406 | 369 | 371 |
+| clock edge at the selector pins (ps) | 92.2 | 88.0 | 107.3 | 90.0 | 108.5 | 85.6 | 105.7 |
+| main switch-gate edge (ps) | 90.0 | 85.6 | 103.4 | 86.3 | 106.1 | 83.9 | 102.3 |
+| driver DAC Vds - Vdsat, least in traffic (V) | 0.18 | 0.19 | 0.16 | 0.09 | 0.05 | 0.29 | 0.27 |
 | clk_dcc tail Vds - Vdsat (V) | 0.20 | 0.20 | 0.18 | 0.11 | 0.09 | 0.30 | 0.28 |
-| predriver tail Vds - Vdsat (V) | 0.18 | 0.19 | 0.16 | 0.10 | 0.06 | 0.29 | 0.27 |
+| predriver tail Vds - Vdsat (V) | 0.18 | 0.19 | 0.16 | 0.10 | 0.07 | 0.29 | 0.27 |
 | predriver load Vsg - \|Vtp\| - Vsd (V) | 0.12 | 0.08 | 0.18 | 0.06 | 0.16 | 0.09 | 0.18 |
 | data-family vbp (V) | 0.24 | 0.24 | 0.26 | 0.12 | 0.13 | 0.37 | 0.40 |
-| pad mean over the compared bits (mV) | -1.1 | -1.3 | -1.1 | -1.0 | -1.2 | 2.9 | 2.2 |
-| block part and training, CPU s | 63 | 63 | 62 | 70 | 63 | 68 | 62 |
-| transistor lane, CPU s | 325 | 324 | 322 | 534 | 318 | 373 | 368 |
+| pad mean over the compared bits (mV) | 2.3 | -1.3 | 1.8 | -1.4 | -1.3 | 2.9 | 2.2 |
+| block part and training, CPU s | 56 | 53 | 52 | 58 | 54 | 57 | 55 |
+| transistor lane, CPU s | 432 | 377 | 405 | 564 | 369 | 433 | 419 |
 
-The energy stretch row is held at tt; at ff it reaches 28 pJ/bit. The eye plot at tt is
+The energy stretch row is held at tt; at ff it reaches 28.5 pJ/bit. The eye plot at tt is
 `doc/img/eye_tt.png`.
 
 ### Blocks
@@ -200,8 +200,8 @@ calibrated codes and the channel removed.
 The drift bench measures the blocks at both temperature ends and ±5% supply around each corner,
 trains at the corner's own condition, then sends 10,001,280 bits of PRBS31 through the model while
 the temperature sweeps from the corner's value to 125 °C, down to -40 °C and back, in 5% supply
-steps, with the termination and DCC loops of the RTL tracking. Figures from development runs
-(`python3 benches/drift.py --corner C`), on the model.
+steps, with the termination and DCC loops of the RTL tracking. Figures from the model, in the same
+signoff run.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -251,11 +251,11 @@ Each design budget is stated once here. The specification's rows are in the tabl
 | budget | value | status |
 |---|---|---|
 | I_T | 11.2 mA within 3% at every point, within 1% between taps off and pre + post = 28 | met: 10.99 to 11.43 mA (-1.9 to +2.0%), +0.36 to +0.50% |
-| selector launch margin | positive at every point | met: 92 ps at ss 125 °C |
+| selector launch margin | positive at every point | met: 94 ps at ss 125 °C |
 | selector delay | about 55 ps at tt, ≤ 80 ps on the extracted block | 52.5 ps at tt, 57.4 ps at ss 125 °C on the schematic |
 | selector off clock device | ≤ 2% of the tail | met: 0.89% at ff 125 °C |
 | CML tail headroom | ≥ 0.05 V of Vds - Vdsat outside the clock crossings | met: 0.05 V (driver DAC in traffic) at ss 125 °C |
-| clock edge at the selector pins | ≤ 60 ps at every point (the drawn clk_last's row) | not met: 84 to 107 ps |
+| clock edge at the selector pins | ≤ 60 ps at every point (the drawn clk_last's row) | not met: 86 to 109 ps |
 | main switch-gate edge | ≤ 80 ps at ss | not met in the lane: 86 to 106 ps; 76 to 87 ps from a 40 ps input ramp |
 | clock swing at the selectors | ≥ 0.46 V, high at VDD | met: 0.51 to 0.55 V |
 | DCC range | ±16% of the period at clk_dcc's output | met: ±16.0% at ff -40 °C, the least |
@@ -265,7 +265,7 @@ Each design budget is stated once here. The specification's rows are in the tabl
 | comparator offset | sigma ≤ 2.5 mV | not met at ff 125 °C: 6.1 mV |
 | dcc_sense settling | within one DAC step in 16 ns | not met for large steps: 4.6 to 9.3 mV left of 50 mV |
 | det_mux charge injection | ≤ 0.5 mV on the RC nodes | met for the swap (0.51 mV common mode at worst), not for a select change (5 to 7 mV common mode) |
-| lane point CPU | transistor run ≤ 450 CPU s at tt and ≤ 900 at ss -40 °C; block part and training ≤ 150 more | met: 325 and 534 CPU s; 62 to 70 CPU s |
+| lane point CPU | transistor run ≤ 450 CPU s at tt and ≤ 900 at ss -40 °C; block part and training ≤ 150 more | met: 432 and 564 CPU s; 52 to 58 CPU s |
 | clock bench CPU | ≤ 4 CPU minutes a run | clock bench not in the run yet |
 
 The budgets not met stand in `signoff/pending` with their figures.
