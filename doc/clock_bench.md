@@ -28,7 +28,7 @@ Every bridge and the d_cosim instance has its delay set, because XSPICE defaults
 | logic | d_cosim, `simulation="ivlng"` | 100 ps output delay |
 | dcc[7:0], det_sel, det_swap, cmp_clk out of the logic | dac_bridge | 0 to VDD, 50 ps edges, then 1 kΩ in series as the output impedance |
 
-The Verilog is compiled with `iverilog -g2012` into the run folder (`dcc_loop.vvp`) on every run. clk125 and clk250 share their rising edges, and kld_det samples a clk125 register on clk250. The bridges deliver both edges at the same time step, so Icarus resolves them as a single event and cmp_clk stays high for one full clk125 period (8 ns), as in the RTL testbench.
+The Verilog is compiled with `iverilog -g2012` into the run folder (`dcc_loop.vvp`) on every run. clk125 and clk250 share their rising edges, and kld_det samples a clk125 register on clk250, so the two edges must reach Icarus together. Both clocks pass identical bridges, and in the runs cmp_clk stays high for one full clk125 period (8 ns), as in the RTL testbench.
 
 ## Sequence
 
@@ -76,11 +76,32 @@ python3 benches/clock.py --corner ss --duty 0.55 --seed 3 --out build/clock/ss55
 
 ## Results
 
-Development runs, mismatch sample seed 1, 10 ps maximum step:
+Development runs with `benches/clock.py --corner C --duty D --seed N`, each corner at its own temperature and supply. The runs with seed 1 were made at 10 ps and repeated in part at 5 ps and 20 ps. The others were made at 20 ps, the bench default. The last row ran through the signoff path, with the environment and header that signoff gives a command bench.
 
-| corner | duty | duty_error_pct | tracker A | tracker B | converged | cpu_s |
-|---|---|---|---|---|---|---|
+| corner | duty | seed | step | duty_error_pct | duty A, B (%) | tracker A, B | converged | cpu_s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 45% | 1 | 10 ps | 0.02 | 49.83, 50.21 | 24, 26 | 1 | 221 |
+| tt | 45% | 1 | 20 ps | 0.01 | 49.81, 50.21 | 24, 26 | 1 | 216 |
+| tt | 55% | 1 | 10 ps | 0.18 | 49.54, 50.09 | -39, -36 | 1 | 223 |
+| ss | 45% | 1 | 10 ps | 0.05 | 49.73, 50.36 | 22, 25 | 1 | 189 |
+| ss | 55% | 1 | 10 ps | 0.15 | 49.54, 50.17 | -36, -34 | 1 | 240 |
+| ss | 55% | 1 | 20 ps | 0.14 | 49.55, 50.18 | -36, -34 | 1 | 180 |
+| ff | 45% | 1 | 5 ps | 0.15 | 49.68, 50.01 | 25, 27 | 1 | 364 |
+| ff | 45% | 1 | 10 ps | 0.16 | 49.67, 50.01 | 25, 27 | 1 | 262 |
+| ff | 45% | 1 | 20 ps | 0.16 | 49.67, 50.00 | 25, 27 | 1 | 213 |
+| ff | 55% | 1 | 10 ps | 0.28 | 49.55, 49.88 | -41, -39 | 1 | 254 |
+| ff | 55% | 2 | 20 ps | 0.83 | 49.25, 49.08 | -34, -35 | 1 | 252 |
+| ss | 45% | 3 | 20 ps | 0.45 | 50.45, 50.45 | 38, 38 | 1 | 176 |
+| tt | 45% | 4 | 20 ps | 0.23 | 49.83, 50.62 | 23, 27 | 1 | 221 |
+| ff | 45% | 5 | 20 ps | 0.20 | 50.36, 50.04 | 29, 27 | 1 | 255 |
+| tt | 55% | 2 | 20 ps | 0.63 | 49.37, 49.37 | -29, -31 | 0 | 181 |
+
+Every run acquired in 16 decisions. All but one converged in the 4 tracking updates. In the tt, 55%, seed 2 run the successive approximation left tracker A at least two codes below its null, most likely because dcc_sense does not settle fully within a slot after the large early steps, and A was still stepping up after its two updates, so converged is 0 there. The trackers differ by at most four codes, so the comparator's offset is small against the DCC step. The residual error does not come from the loop's resolution. The loop settles where the filtered ckp and ckn are equal, that is where the mean of ckp − ckn is zero, while the figure is taken at the zero crossings of ckp − ckn. The two agree only when the differential clock swings equally above and below zero. In the ff sample with seed 2 the clock reaches +517 mV and −501 mV, and a square wave with those levels averages to zero at 49.2% duty, which is what was measured (49.17%). The mismatch of the clock path's two sides therefore sets the figure, and the 2% limit allows a level difference of about 40 mV.
 
 ## CPU time
 
+A run simulates 360 ns. The transient step sits at its maximum for most of the run, so the maximum step sets much of the cost. At 10 ps the runs took 0.52 to 0.73 CPU s per simulated ns (189 to 262 s a run). A 5 ps run at ff, −40 °C, 45% (seed 1) took the same 20 decisions as the 10 ps and 20 ps runs, with comparator inputs within 0.2 mV at every decision and the duty within 0.011% of the period, so the bench uses 20 ps. At 20 ps a run takes 176 to 221 CPU s at tt and ss and 213 to 255 s at ff, −40 °C, that is 0.49 to 0.71 CPU s per simulated ns. The budget is 240 s a run, which the ff runs exceed on a busy host. The same number of time points (37,280) took 213 s in one ff run and 252 s in another, with a load average of 9 on the 8 cores, so the spread is the host's and the ff runs sit at the budget. Compiling and running the logic adds well under a second.
+
 ## Failures
+
+CPU over budget at ff. The first bench used a 10 ps maximum step and took 262 CPU s at ff, −40 °C against a budget of 240 s, with most time points at the maximum step. The step was raised to 20 ps after a comparison with a 5 ps run. This cut the ss run from 240 s to 180 s and the ff run to 213 s, but later ff runs on a loaded host took 252 and 255 s, so the budget is still unmet at ff by about 6%.
