@@ -45,7 +45,7 @@ and 125 °C.
 | FFE boost range | 0 to ≥ 10 dB | 18.0 dB | met on the schematic |
 | FFE boost step | ≤ 1 dB | 0.83 dB | met on the schematic |
 | differential return loss, 50 MHz to 1 GHz | ≥ 15 dB | 15.9 dB (ff, 125 °C) | met on the schematic |
-| duty error after correction, clock bench with mismatch | ≤ 2% of the period | | clock bench not in the run yet; the lane's residual is 0.01 to 0.24% |
+| duty error after correction, clock bench with mismatch | ≤ 2% of the period | 0.63% at tt (5 samples each at 45% and 55%), 0.83% at ff | met on the schematic; ss and ff from development runs with one or two samples |
 | model eye against transistors | within 20% | 9.2% (ff, 125 °C) | met on the schematic |
 | AMI eye against transistors | within 20% | | AMI model not built yet |
 | drift eye over temperature and supply, PRBS31 | ≥ 80% of trained | 82.4% (ff) | met on the model |
@@ -61,11 +61,12 @@ devices are silent in transient. The error rates that the model gives are estima
 and what was not run are in the datasheet (`doc/datasheet.md`); the rows and budgets still open
 are in `signoff/pending`.
 
-The CPU time of one whole run is the sum of the benches' printed `cpu_s` in that run: the lane's
-7 points 3,385 CPU s, the blocks bench's 6 points 626, the drift bench's 3 points 588 and the
-logic bench 8, then the three faults, which rerun the blocks bench at 6 points, the drift bench at 3
-and the logic bench (about 1,220 CPU s), and pytest (about 60 CPU s): about 98 CPU minutes in all,
-within the 240 that a run may take.
+The CPU time of one whole run is the sum of the benches' printed `cpu_s`: in the run of commit
+b9fb41e the lane's 7 points took 3,385 CPU s, the blocks bench's 6 points 626, the drift bench's 3
+points 588 and the logic bench 8, and the three faults, which rerun the blocks bench at 6 points,
+the drift bench at 3 and the logic bench, about 1,220; pytest takes about 60 CPU s. The clock bench,
+added after that run, takes 30 runs of 171 to 255 CPU s, about 110 CPU minutes. A whole run is
+therefore about 210 CPU minutes, within the 240 that it may take.
 
 ## Set-up and use
 
@@ -111,6 +112,7 @@ development option only, never by a signoff bench. `python3 benches/spice.py DEC
 | `lane` | tt, and tt, ss, ff at -40 and 125 °C | the block part, the logic on the model for the codes, the whole transistor lane with PRBS7 from a 45% bench clock, and the model's eye on the same codes |
 | `blocks` | tt, ss, ff at -40 and 125 °C | the block part with the boost sweep and the return loss |
 | `drift` | tt, ss, ff | the blocks at both temperature ends and ±5% supply, training, then 10⁷ bits of PRBS31 on the model over a temperature and supply sweep with the loops of the RTL tracking |
+| `clock` | tt, ss, ff, 5 mismatch samples, 45% and 55% bench clocks | the DCC loop on transistors (clk_dcc to clk_last, dcc_sense, det_mux, strongarm) with the logic in ngspice's d_cosim on Icarus |
 | `logic` | none | the cocotb bench of the RTL with both loops closed around the loop plants, and the reset test |
 
 The lane's clocks and data enter through real source impedances: the 1 GHz clock at CML levels
