@@ -41,8 +41,8 @@ row says so and the item stands in ``signoff/pending``.
        ``tracker_b_share_pct``; ``benches/dev/clk_dcc_range.sp`` for the range and step.
      - τ is 130 to 184 ps. A 45% clock reaches the selector pins at 43.7 to 44.6% at code 0, and the
        logic's codes of 31 to 35 (24 to 27% of full scale) bring it to 49.76 to 49.99%. On transistors
-       with mismatch the trackers sit at 17 to 33% of full scale and the duty error is at most 0.63% at
-       tt (10 runs) and 0.83% at ff (development runs). The range at
+       with mismatch the trackers sit at 16 to 35% of full scale and the duty error is at most 0.83%
+       (clock bench, 30 runs in the ``.ci/run`` of commit 3a09d11). The range at
        clk_dcc's output is ±16.0% at ff and -40 °C, the least; the step is at most 1.95 ps there but
        up to 3.9 ps at the selector pins (pending as a design budget).
    * - R3
@@ -100,8 +100,8 @@ row says so and the item stands in ``signoff/pending``.
        and a CPU time printed by each bench.
      - logic: acquisition and tracking in every loop case; clock: ``cpu_s`` of each of its 30 runs.
      - Acquisition takes 14 decisions for the termination and 16 for the DCC loop, 88 clk125 cycles in
-       all at the bench interval. A clock-bench run simulates 360 ns in 171 to 221 CPU s at tt and ss
-       and 213 to 255 CPU s at ff, over the 240 s budget there (pending).
+       all at the bench interval. A clock-bench run simulates 360 ns in 182 to 234 CPU s at tt and ss
+       and 221 to 276 CPU s at ff, over the 240 s budget there (pending).
    * - R9
      - An open termination segment cannot move the model's drift row, because the row is a
        ratio to the trained eye.
@@ -233,7 +233,7 @@ row says so and the item stands in ``signoff/pending``.
      - medium
      - Acquisition from reset with a 16 ns update and a faster RC.
      - clock: acquisition from reset and 4 tracking updates in every run, ``converged``.
-     - Every run acquires in 16 decisions; one tt sample of ten had not converged after its 4 updates,
+     - Every run acquires in 16 decisions; two of 30 runs had not converged after their 4 updates,
        because the RC's settling misses one DAC step after the large acquisition steps (pending).
    * - C5
      - The CPU budget was counted low.

@@ -45,7 +45,7 @@ and 125 °C.
 | FFE boost range | 0 to ≥ 10 dB | 18.0 dB | met on the schematic |
 | FFE boost step | ≤ 1 dB | 0.83 dB | met on the schematic |
 | differential return loss, 50 MHz to 1 GHz | ≥ 15 dB | 15.9 dB (ff, 125 °C) | met on the schematic |
-| duty error after correction, clock bench with mismatch | ≤ 2% of the period | 0.63% at tt (5 samples each at 45% and 55%), 0.83% at ff | met on the schematic; ss and ff from development runs with one or two samples |
+| duty error after correction, clock bench with mismatch | ≤ 2% of the period | 0.83% (ff, 55%, 30 runs) | met on the schematic, in the `.ci/run` of commit 3a09d11 |
 | model eye against transistors | within 20% | 9.2% (ff, 125 °C) | met on the schematic |
 | AMI eye against transistors | within 20% | | AMI model not built yet |
 | drift eye over temperature and supply, PRBS31 | ≥ 80% of trained | 82.4% (ff) | met on the model |
@@ -61,12 +61,12 @@ devices are silent in transient. The error rates that the model gives are estima
 and what was not run are in the datasheet (`doc/datasheet.md`); the rows and budgets still open
 are in `signoff/pending`.
 
-The CPU time of one whole run is the sum of the benches' printed `cpu_s`: in the run of commit
-b9fb41e the lane's 7 points took 3,385 CPU s, the blocks bench's 6 points 626, the drift bench's 3
-points 588 and the logic bench 8, and the three faults, which rerun the blocks bench at 6 points,
-the drift bench at 3 and the logic bench, about 1,220; pytest takes about 60 CPU s. The clock bench,
-added after that run, takes 30 runs of 171 to 255 CPU s, about 110 CPU minutes. A whole run is
-therefore about 210 CPU minutes, within the 240 that it may take.
+The CPU time of one whole run is the sum of the benches' printed `cpu_s`. In the `.ci/run` of
+commit 3a09d11 on a clean clone the lane's 7 points took 3,286 CPU s, the clock bench's 30 runs
+6,637, the drift bench's 3 points 670, the blocks bench's 6 points 646 and the logic bench 9; the
+three faults, which rerun the blocks bench at 6 points, the drift bench at 3 and the logic bench,
+took 1,297, and pytest about 60. That is 12,605 CPU s, or 210 CPU minutes, within the 240 that a
+run may take; on this machine's 8 cores the whole `.ci/run` took 36 minutes.
 
 ## Set-up and use
 

@@ -124,7 +124,7 @@ the error rates are estimates from the model.
 | FFE boost range | ≥ 10 dB | 18.0 | ff 125 °C | met on the schematic |
 | FFE boost step from 0 to 10 dB | ≤ 1 dB | 0.83 | tt -40 °C | met on the schematic |
 | differential return loss, 50 MHz to 1 GHz | ≥ 15 dB | 15.9 | ff 125 °C | met on the schematic |
-| duty error after correction, clock bench with mismatch | ≤ 2% | 0.83 | ff, 55%, sample 2 | met on the schematic (clock bench runs below) |
+| duty error after correction, clock bench with mismatch | ≤ 2% | 0.83 | ff, 55%, sample 2 | met on the schematic (clock bench, 30 runs) |
 | model eye against the transistor eye | ≤ 20% | 9.2 | ff 125 °C | met on the schematic |
 | AMI eye against the transistor eye | ≤ 20% | | | AMI model not built yet |
 | drift eye over the temperature and supply sweep | ≥ 80% | 82.4 | ff | met on the model |
@@ -225,22 +225,20 @@ clk_last into the three selectors' clock pairs, dcc_sense, det_mux and the Stron
 logic's sequencer, detector timing and DCC loop from `rtl/` in ngspice's d_cosim on Icarus. The
 logic starts from reset, acquires each tracker in 8 decisions and takes 4 tracking updates at one
 decision every 16 ns, 360 ns in all. The duty error is the duty of ckp - ckn at the selector pins
-over the last four decisions, two for each tracker, against 50%. Figures from `signoff sim
-signoff/lane.toml clock --corner tt` (5 mismatch samples at each bench duty) and from development
-runs at ss and ff with one to two samples (`benches/clock.py --corner C --duty D --seed N`).
+over the last four decisions, two for each tracker, against 50%. Figures from the `.ci/run` of
+commit 3a09d11 on a clean clone, 5 mismatch samples at each corner and bench duty.
 
 | figure | tt 45% | tt 55% | ss 45% | ss 55% | ff 45% | ff 55% |
 |---|---|---|---|---|---|---|
-| duty error, worst sample (% of the period) | 0.41 | 0.63 | 0.45 | 0.14 | 0.20 | 0.83 |
-| samples | 5 | 5 | 2 | 1 | 2 | 2 |
-| trackers' codes, share of full scale (%) | 18 to 32 | -33 to -20 | 17 to 30 | -28 to -27 | 20 to 23 | -32 to -27 |
-| converged | 5 of 5 | 4 of 5 | 2 of 2 | 1 of 1 | 2 of 2 | 2 of 2 |
-| CPU s a run | 171 to 191 | 172 to 195 | 176 to 189 | 180 | 213 to 255 | 252 to 254 |
+| duty error, worst sample (% of the period) | 0.41 | 0.63 | 0.45 | 0.54 | 0.58 | 0.83 |
+| trackers' codes, share of full scale (%) | 18 to 32 | -33 to -20 | 16 to 30 | -31 to -20 | 18 to 34 | -35 to -22 |
+| converged | 5 of 5 | 4 of 5 | 5 of 5 | 4 of 5 | 5 of 5 | 5 of 5 |
+| CPU s a run | 217 to 232 | 215 to 234 | 197 to 207 | 182 to 188 | 221 to 251 | 243 to 276 |
 
 The residual error comes from the clock's unequal swing above and below zero, which mismatch sets:
-the loop nulls the mean of ckp - ckn while the figure is read at its crossings. In one tt sample at
-55% one tracker was still stepping after its four updates, so the loop reported no convergence,
-with 0.63% of error.
+the loop nulls the mean of ckp - ckn while the figure is read at its crossings. In two of the 30
+runs (tt and ss, 55%, sample 2) one tracker was still stepping after its four updates, so the loop
+reported no convergence, with 0.63% and 0.54% of error.
 
 ### Detector
 
@@ -290,7 +288,7 @@ Each design budget is stated once here. The specification's rows are in the tabl
 | dcc_sense settling | within one DAC step in 16 ns | not met for large steps: 4.6 to 9.3 mV left of 50 mV |
 | det_mux charge injection | ≤ 0.5 mV on the RC nodes | met for the swap (0.51 mV common mode at worst), not for a select change (5 to 7 mV common mode) |
 | lane point CPU | transistor run ≤ 450 CPU s at tt and ≤ 900 at ss -40 °C; block part and training ≤ 150 more | met: 432 and 564 CPU s; 52 to 58 CPU s |
-| clock bench CPU | ≤ 4 CPU minutes a run | met at tt and ss (171 to 221 CPU s), not at ff (213 to 255 CPU s) |
+| clock bench CPU | ≤ 4 CPU minutes a run | met at tt and ss (182 to 234 CPU s), not at ff (221 to 276 CPU s) |
 
 The budgets not met stand in `signoff/pending` with their figures.
 
