@@ -250,15 +250,6 @@ def loop_figures(slots, decisions, states):
     }
 
 
-def read_columns(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise BenchError(f"{path} does not hold the saved vectors")
-    return {name: data[:, index] for index, name in enumerate(names)}
-
-
 def run_bench(header, netlist, vdd, duty, rundir, max_step=MAX_STEP):
     text = pathlib.Path(netlist).read_text()
     missing = [name for name in CELLS
@@ -267,7 +258,7 @@ def run_bench(header, netlist, vdd, duty, rundir, max_step=MAX_STEP):
         raise BenchError(f"the cell netlist lacks {', '.join(missing)}")
     image = compile_logic(rundir)
     spice.run(clock_deck(header, netlist, image, vdd, duty, max_step), rundir, name="clock")
-    columns = read_columns(rundir / "clock.txt")
+    columns = spice.read_columns(rundir / "clock.txt")
     t = columns["time"]
     if t[-1] < 0.99 * STOP:
         raise BenchError(f"the run in {rundir} stopped at {t[-1]:.3e} s")

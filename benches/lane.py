@@ -184,15 +184,6 @@ def lane_deck(header, netlist, codes, sent, vdd, standins, max_step=MAX_STEP, du
     ]) + "\n"
 
 
-def read_columns(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise RuntimeError(f"{path} does not hold the saved vectors")
-    return {name: data[:, index] for index, name in enumerate(names)}
-
-
 def measure_lane(columns, sent, vdd, probes=True):
     t = columns["time"]
     far = columns["v(rxp)"] - columns["v(rxn)"]
@@ -368,7 +359,7 @@ def main(argv):
             standins.write_text(spice.standins(exclude=real))
         deck = lane_deck(header, netlist, codes, sent, vdd, standins, args.max_step, args.duty)
         spice.run(deck, rundir, name="lane")
-        columns = read_columns(rundir / "lane.txt")
+        columns = spice.read_columns(rundir / "lane.txt")
         figures, result = measure_lane(columns, sent, vdd, probes=args.standins is None)
         np.savez_compressed(rundir / "eye.npz", time=columns["time"],
                             far=columns["v(rxp)"] - columns["v(rxn)"], centre=result["centre"],

@@ -5,6 +5,8 @@ import pathlib
 import subprocess
 import sys
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 ANALOG = ROOT / "analog"
 PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -90,6 +92,16 @@ def leaf_netlist(blocks=None):
         if path.exists():
             parts.append(path.read_text())
     return "\n".join(parts)
+
+
+def read_columns(path):
+    """Vectors of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    with open(path) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise RuntimeError(f"{path} does not hold the saved vectors")
+    return {name: data[:, index] for index, name in enumerate(names)}
 
 
 def run(deck_text, rundir, name="deck", timeout=None):
