@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup lane test pytest signoff plots clean
+.PHONY: setup lane layout extract layout-plots test pytest signoff plots clean
 
 setup: build/.setup
 
@@ -10,13 +10,36 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-lane: setup
+lane: setup extract
 	signoff sim signoff/lane.toml lane --corner tt
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+KLAYOUT ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+DRAWN := sel_mcml clk_last
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r $< -rd gds=$@
+
+extract: layout
+	for cell in $(DRAWN); do \
+	  signoff extract -D merged= --to build/magic --out build/magic/$$cell signoff/$$cell.toml $$cell || exit 1; \
+	  mkdir -p build/extracted; \
+	  $(PYTHON) benches/merge_fingers.py build/magic/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
+	done
+
+layout-plots: layout
+	for cell in $(DRAWN); do \
+	  KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/$$cell.py \
+	    -rd gds=build/layout/$$cell.gds -rd png=doc/img/layout_$$cell.png || exit 1; \
+	done
+
+signoff: setup extract
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1; status=$$?; \

@@ -9,13 +9,8 @@ xmlp outp vbp vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=4 ad=1.824p as=2.544p pd=11
 xmln outn vbp vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=4 ad=1.824p as=2.544p pd=11.12u ps=16.52u ; matches xmlp
 
 * input pair and tail
-xm1 outn inp tail vss sg13_lv_nmos w=52u l=0.13u ng=26 ad=9.88p as=10.48p pd=61.88u ps=66.48u ; low vgs at 3 mA keeps the tail saturated at ss 125 C
-xm2 outp inn tail vss sg13_lv_nmos w=52u l=0.13u ng=26 ad=9.88p as=10.48p pd=61.88u ps=66.48u ; matches xm1
-xmt tail vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=60 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 3 mA tail, 60 units of 50 uA
-
-* wire estimates
-xcw_outp outp vss cparasitic c=10f ; drain and load straps inside the cell
-xcw_outn outn vss cparasitic c=10f ; drain and load straps inside the cell
-xcw_tail tail vss cparasitic c=6f ; strap over the tail array
+xm1 outn inp tail vss sg13_lv_nmos w=52u l=0.13u ng=26 ad=10.48p as=9.88p pd=66.48u ps=61.88u ; low vgs at 3 mA keeps the tail saturated at ss 125 C
+xm2 outp inn tail vss sg13_lv_nmos w=52u l=0.13u ng=26 ad=10.48p as=9.88p pd=66.48u ps=61.88u ; matches xm1
+xmt tail vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=60 ad=0.76p as=0.76p pd=4.38u ps=4.38u ; 3 mA tail, 60 units of 50 uA
 
 .ends clk_last

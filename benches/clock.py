@@ -5,7 +5,6 @@ import argparse
 import os
 import pathlib
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -272,10 +271,6 @@ def run_bench(header, netlist, vdd, duty, rundir, max_step=MAX_STEP):
     return figures
 
 
-def cpu_seconds(started):
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return time.process_time() - started + children.ru_utime + children.ru_stime
-
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
@@ -317,7 +312,7 @@ def main(argv):
 
     figures = run_bench(header, netlist, vdd, duty, rundir, args.max_step)
     figures["bench_duty_pct"] = 100 * duty
-    figures["cpu_s"] = cpu_seconds(started)
+    figures["cpu_s"] = spice.cpu_seconds(started)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 

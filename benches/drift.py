@@ -23,7 +23,7 @@ import cocotb  # noqa: E402
 from cocotb.triggers import ReadOnly, RisingEdge, Timer  # noqa: E402
 
 from benches import blocks, selector, spice  # noqa: E402
-from benches.lane import BENCH_DUTY, cpu_seconds, lane_params, print_figures  # noqa: E402
+from benches.lane import BENCH_DUTY, lane_params, print_figures  # noqa: E402
 from model import ffe, loops, measure  # noqa: E402
 from model.lane import LIMITS, SAMPLES_PER_UI, LaneModel, LaneParams  # noqa: E402
 
@@ -476,7 +476,7 @@ def main(argv):
             [{"temp": t, "vdd": v, "values": {k: np.asarray(x).tolist() for k, x in values.items()}}
              for (t, v), values in points.items()], indent=1))
     own = points[(float(temp), float(vdd))]
-    print(f"blocks_cpu_s = {cpu_seconds(started):.1f}")
+    print(f"blocks_cpu_s = {spice.cpu_seconds(started):.1f}")
 
     # training at the corner's own condition, as the lane bench does
     code = int(np.clip(round(loops.Termination(own["term_ohm"]).match_code()), 0, 63))
@@ -522,7 +522,7 @@ def main(argv):
         "dcc_code_low": min(dccs), "dcc_code_high": max(dccs),
         "duty_error_worst_pct": 100 * max((row["duty_error"] for row in rows), key=abs),
     })
-    figures["cpu_s"] = cpu_seconds(started)
+    figures["cpu_s"] = spice.cpu_seconds(started)
     print_figures(figures)
 
 

@@ -5,7 +5,6 @@ import argparse
 import dataclasses
 import os
 import pathlib
-import resource
 import sys
 import time
 
@@ -248,8 +247,8 @@ def block_part(header, netlist, vdd, rundir, full):
     figures = {}
     legs = blocks.term_sweep(header, netlist, vdd, rundir / "term")
     sel = selector.measure(header, netlist, vdd, rundir / "selector")
-    for name in ("transistor_ps", "predicted_ps", "sel_delay_error_pct", "tau_o_ps", "tau_a_ps",
-                 "tail_vds_margin_v", "clock_off_share_pct"):
+    for name in ("transistor_ps", "schematic_ps", "predicted_ps", "sel_delay_error_pct", "tau_o_ps",
+                 "tau_a_ps", "tail_vds_margin_v", "clock_off_share_pct"):
         figures[f"sel_{name}" if not name.startswith("sel_") else name] = sel[name]
     clock = blocks.clock_duty(header, netlist, vdd, rundir / "clock")
     figures.update(clock)
@@ -348,7 +347,7 @@ def main(argv):
         model = None
     print_figures(figures)
     figures = {}
-    block_cpu = cpu_seconds(started)
+    block_cpu = spice.cpu_seconds(started)
     print(f"block_cpu_s = {block_cpu:.1f}")
 
     if args.bench == "lane":
@@ -373,15 +372,11 @@ def main(argv):
             figures["model_eye_error_pct"] = 100 * abs(eye["height"] - result["height"]) / result["height"]
             rate = model.error_rate(codes["pre"], codes["post"])
             figures["model_log10_error_rate"] = rate["log10_ber"]
-        figures["lane_cpu_s"] = cpu_seconds(started) - block_cpu
+        figures["lane_cpu_s"] = spice.cpu_seconds(started) - block_cpu
 
-    figures["cpu_s"] = cpu_seconds(started)
+    figures["cpu_s"] = spice.cpu_seconds(started)
     print_figures(figures)
 
-
-def cpu_seconds(started):
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return time.process_time() - started + children.ru_utime + children.ru_stime
 
 
 def print_figures(figures):

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Selector delay: the sel_mcml schematic against the delay model."""
+"""Selector delay: the netlist's sel_mcml (extracted) and its schematic against the delay model."""
 
 import argparse
 import pathlib
@@ -23,6 +23,7 @@ DATA_SOURCE_OHM = 680       # cmos2cml output, 0.4 V at 0.6 mA
 ROUTE_WIRE = 6e-15          # 40 um to the main predriver
 CROSSING_GUARD = 100e-12    # kept clear of each clock crossing for the tail margin
 FIGURES = "figures.txt"
+COPIES = ("", "_e")          # the schematic's copy of the bench and the netlist's
 
 MOS = {
     "m0": "xdut.xm0", "m1": "xdut.xm1", "m2": "xdut.xm2", "m3": "xdut.xm3",
@@ -33,10 +34,9 @@ PMOS = {"mp1": "xdut.xmp1", "mp2": "xdut.xmp2"}
 RPPD = {"r1": "xdut.xr1", "r2": "xdut.xr2"}
 MOS_QUANTITIES = ("ids", "gm", "gmb", "gds", "cdd", "cdg", "cgg", "cgd", "css", "csg",
                   "cgsol", "cgdol", "cjd", "cjs", "vsat")
-WIRES = {
-    "outp": ["xdut.xcw_outp", "xcw_routep"], "outn": ["xdut.xcw_outn", "xcw_routen"],
-    "na": ["xdut.xcw_na"], "nb": ["xdut.xcw_nb"], "tail": ["xdut.xcw_tail"],
-}
+# the bench's own route; the wiring inside the cell comes from its extraction
+WIRES = {"outp": ["xcw_routep"], "outn": ["xcw_routen"], "na": [], "nb": [], "tail": []}
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 NODES = ("xdut.na", "xdut.nb", "xdut.tail", "outp", "outn", "xload.midp", "xload.midn")
 
@@ -58,6 +58,45 @@ def schematic(cell=None):
     if renamed.count("sel_mcml_schematic") != 2:
         raise BenchError("analog/sel_mcml.sp holds no single sel_mcml subcircuit")
     return renamed
+
+
+def capacitance(text):
+    """A SPICE capacitance value such as 1.5f, 2e-15 or 0.3fF."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([afpnum]?)f?", text.lower())
+    if not match:
+        raise BenchError(f"unreadable capacitance {text!r}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def extracted_wires(netlist):
+    """Wiring capacitance on each of the selector's model nodes in the netlist's sel_mcml.
+
+    A capacitor between two of these nodes counts on both. A netlist whose sel_mcml has no
+    capacitor on a node is not an extraction, and fails.
+    """
+    body, inside = [], False
+    for line in pathlib.Path(netlist).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "sel_mcml"] or (words[:1] == [".SUBCKT"] and words[1:2] == ["sel_mcml"]):
+            inside = True
+            continue
+        if inside and words[:1] and words[0].lower() == ".ends":
+            break
+        if inside and words:
+            body.append(words)
+    if not body:
+        raise BenchError(f"{netlist} holds no sel_mcml")
+    wires = {node: 0.0 for node in WIRES}
+    for words in body:
+        if words[0][0] not in "cC" or len(words) < 4:
+            continue
+        value = next((w for w in words[3:] if not w.startswith("$")), words[3])
+        for node in {words[1], words[2]} & set(wires):
+            wires[node] += capacitance(value.split("=")[-1])
+    missing = [node for node, value in wires.items() if value <= 0]
+    if missing:
+        raise BenchError(f"the sel_mcml in {netlist} has no wiring capacitance on {', '.join(missing)}")
+    return wires
 
 
 def op_vectors():
@@ -84,7 +123,45 @@ def levels(vdd, clock_high, data_a, data_b):
 
 
 def alter(values):
-    return "\n".join(f"alter {name} dc = {value:.6g}" for name, value in values.items())
+    """Both copies of the bench, the schematic's and the netlist's, get the same levels."""
+    return "\n".join(f"alter {name}{copy} dc = {value:.6g}"
+                     for copy in COPIES for name, value in values.items())
+
+
+def stage(copy, subcircuit, start, ramp, width):
+    """Sources, one selector and its predriver load; copy suffixes every bench node."""
+    def n(name):
+        return f"{name}{copy}"
+    prefix = "xdut" if subcircuit == "sel_mcml_schematic" else "xext"
+    return [
+        f"* clock from clk_last, high at vdd ({subcircuit})",
+        f"vckp_dc{copy} {n('ckp_dc')} 0 {start['vckp_dc']}",
+        f"vckn_dc{copy} {n('ckn_dc')} 0 {start['vckn_dc']}",
+        f"vckp_edge{copy} {n('ckp_src')} {n('ckp_dc')} pulse(0 {-CLOCK_SWING} {CLOCK_START} {ramp} {ramp} {width} {PERIOD})",
+        f"vckn_edge{copy} {n('ckn_src')} {n('ckn_dc')} pulse({-CLOCK_SWING} 0 {CLOCK_START} {ramp} {ramp} {width} {PERIOD})",
+        f"rckp{copy} {n('ckp_src')} {n('ckp')} {CLOCK_SOURCE_OHM}",
+        f"rckn{copy} {n('ckn_src')} {n('ckn')} {CLOCK_SOURCE_OHM}",
+        f"xcw_ckp{copy} {n('ckp')} 0 cparasitic c={CLOCK_WIRE}",
+        f"xcw_ckn{copy} {n('ckn')} 0 cparasitic c={CLOCK_WIRE}",
+        "* data from cmos2cml, held during the clock edges",
+        f"vap{copy} {n('ap_src')} 0 {start['vap']}",
+        f"van{copy} {n('an_src')} 0 {start['van']}",
+        f"vbp{copy} {n('bp_src')} 0 {start['vbp']}",
+        f"vbn_in{copy} {n('bn_src')} 0 {start['vbn_in']}",
+        f"rap{copy} {n('ap_src')} {n('ap')} {DATA_SOURCE_OHM}",
+        f"ran{copy} {n('an_src')} {n('an')} {DATA_SOURCE_OHM}",
+        f"rbp{copy} {n('bp_src')} {n('bp')} {DATA_SOURCE_OHM}",
+        f"rbn{copy} {n('bn_src')} {n('bn')} {DATA_SOURCE_OHM}",
+        f"{prefix} {n('ckp')} {n('ckn')} {n('ap')} {n('an')} {n('bp')} {n('bn')} {n('outp')} {n('outn')} "
+        f"vbp_data vbn vdd 0 {subcircuit}",
+        "* route to the main predriver",
+        f"xcw_routep{copy} {n('outp')} 0 cparasitic c={ROUTE_WIRE:.3g}",
+        f"xcw_routen{copy} {n('outn')} 0 cparasitic c={ROUTE_WIRE:.3g}",
+        f"xload{copy} {n('outp')} {n('outn')} {n('gp')} {n('gn')} vbp_pre vbn vdd 0 predriver units=4",
+        f"xcw_gp{copy} {n('gp')} 0 cparasitic c=400f",
+        f"xcw_gn{copy} {n('gn')} 0 cparasitic c=400f",
+        "",
+    ]
 
 
 def deck(header_path, netlist_path, schematic_path, vdd):
@@ -105,35 +182,8 @@ def deck(header_path, netlist_path, schematic_path, vdd):
         "xrep_data vbn vbp_data vdd 0 replica_bias",
         "xrep_pre vbn vbp_pre vdd 0 replica_bias",
         "",
-        "* clock from clk_last, high at vdd",
-        f"vckp_dc ckp_dc 0 {start['vckp_dc']}",
-        f"vckn_dc ckn_dc 0 {start['vckn_dc']}",
-        f"vckp_edge ckp_src ckp_dc pulse(0 {-CLOCK_SWING} {CLOCK_START} {ramp} {ramp} {width} {PERIOD})",
-        f"vckn_edge ckn_src ckn_dc pulse({-CLOCK_SWING} 0 {CLOCK_START} {ramp} {ramp} {width} {PERIOD})",
-        f"rckp ckp_src ckp {CLOCK_SOURCE_OHM}",
-        f"rckn ckn_src ckn {CLOCK_SOURCE_OHM}",
-        f"xcw_ckp ckp 0 cparasitic c={CLOCK_WIRE}",
-        f"xcw_ckn ckn 0 cparasitic c={CLOCK_WIRE}",
-        "",
-        "* data from cmos2cml, held during the clock edges",
-        f"vap ap_src 0 {start['vap']}",
-        f"van an_src 0 {start['van']}",
-        f"vbp bp_src 0 {start['vbp']}",
-        f"vbn_in bn_src 0 {start['vbn_in']}",
-        f"rap ap_src ap {DATA_SOURCE_OHM}",
-        f"ran an_src an {DATA_SOURCE_OHM}",
-        f"rbp bp_src bp {DATA_SOURCE_OHM}",
-        f"rbn bn_src bn {DATA_SOURCE_OHM}",
-        "",
-        "xdut ckp ckn ap an bp bn outp outn vbp_data vbn vdd 0 sel_mcml_schematic",
-        "",
-        "* route to the main predriver",
-        f"xcw_routep outp 0 cparasitic c={ROUTE_WIRE:.3g}",
-        f"xcw_routen outn 0 cparasitic c={ROUTE_WIRE:.3g}",
-        "xload outp outn gp gn vbp_pre vbn vdd 0 predriver units=4",
-        "xcw_gp gp 0 cparasitic c=400f",
-        "xcw_gn gn 0 cparasitic c=400f",
-        "",
+        *stage("", "sel_mcml_schematic", start, ramp, width),
+        *stage("_e", "sel_mcml", start, ramp, width),
         ".control",
         "set num_threads=1",
     ]
@@ -153,15 +203,21 @@ def deck(header_path, netlist_path, schematic_path, vdd):
     edge = 0.6 * 2 * CLOCK_SWING
     lines += [
         alter(start),
-        f"save v(ckp) v(ckn) v(outp) v(outn) {tail}",
+        f"save v(ckp) v(ckn) v(outp) v(outn) v(ckp_e) v(ckn_e) v(outp_e) v(outn_e) {tail}",
         f"tran 0.5p {stop:.6g} 0 1p",
         "let vck = v(ckp) - v(ckn)",
         "let vout = v(outp) - v(outn)",
+        "let vck_e = v(ckp_e) - v(ckn_e)",
+        "let vout_e = v(outp_e) - v(outn_e)",
         f"let tailsat = {tail}",
         f"meas tran delay_fall trig vck val=0 fall=1 td={first_fall - 0.2e-9:.6g} "
         f"targ vout val=0 fall=1 td={first_fall - 0.2e-9:.6g}",
         f"meas tran delay_rise trig vck val=0 rise=1 td={rise - 0.2e-9:.6g} "
         f"targ vout val=0 rise=1 td={rise - 0.2e-9:.6g}",
+        f"meas tran netlist_fall trig vck_e val=0 fall=1 td={first_fall - 0.2e-9:.6g} "
+        f"targ vout_e val=0 fall=1 td={first_fall - 0.2e-9:.6g}",
+        f"meas tran netlist_rise trig vck_e val=0 rise=1 td={rise - 0.2e-9:.6g} "
+        f"targ vout_e val=0 rise=1 td={rise - 0.2e-9:.6g}",
         f"meas tran edge_fall trig vck val={edge / 2:.6g} fall=1 td={first_fall - 0.2e-9:.6g} "
         f"targ vck val={-edge / 2:.6g} fall=1 td={first_fall - 0.2e-9:.6g}",
         f"meas tran edge_rise trig vck val={-edge / 2:.6g} rise=1 td={rise - 0.2e-9:.6g} "
@@ -171,7 +227,8 @@ def deck(header_path, netlist_path, schematic_path, vdd):
         f"meas tran tail_before min tailsat from={first_fall - PERIOD / 2 + CROSSING_GUARD:.6g} "
         f"to={first_fall - CROSSING_GUARD:.6g}",
         f"echo state transient >> {FIGURES}",
-        f"print delay_fall delay_rise edge_fall edge_rise tail_low tail_high tail_before >> {FIGURES}",
+        f"print delay_fall delay_rise netlist_fall netlist_rise edge_fall edge_rise tail_low tail_high "
+        f"tail_before >> {FIGURES}",
         "rusage cputime",
         ".endc",
         ".end",
@@ -222,7 +279,7 @@ def swing_ratios(blocks):
 
 
 def measure(header, netlist, vdd, rundir, cell=None):
-    """Runs the schematic at one corner and returns the selector's delay figures.
+    """Runs the schematic and the netlist's selector at one corner; returns the delay figures.
 
     cell replaces analog/sel_mcml.sp, for trying a sizing.
     """
@@ -253,13 +310,16 @@ def measure(header, netlist, vdd, rundir, cell=None):
 
     transient = blocks["transient"]
     try:
-        rise, fall = transient["delay_rise"], transient["delay_fall"]
+        rise, fall = transient["netlist_rise"], transient["netlist_fall"]
+        schematic_rise, schematic_fall = transient["delay_rise"], transient["delay_fall"]
         edge = (transient["edge_rise"] + transient["edge_fall"]) / 2
         margins += [transient["tail_low"], transient["tail_high"], transient["tail_before"]]
     except KeyError as missing:
         raise BenchError(f"measurement {missing} did not run in {rundir}") from missing
 
     balanced, wires = operating_point(blocks["balanced"])
+    for node, value in extracted_wires(netlist).items():
+        wires[node] += value
     slope = 0.6 * 2 * CLOCK_SWING / edge
     ramp = mcml_delay.current_ramp(balanced["m0"]["ids"], balanced["m1"]["gm"],
                                    balanced["m2"]["gm"], slope)
@@ -275,6 +335,7 @@ def measure(header, netlist, vdd, rundir, cell=None):
         "transistor_ps": transistor * 1e12,
         "transistor_rise_ps": rise * 1e12,
         "transistor_fall_ps": fall * 1e12,
+        "schematic_ps": (schematic_rise + schematic_fall) / 2 * 1e12,
         "transistor_max_ps": max(rise, fall) * 1e12,
         "sel_delay_error_pct": 100 * abs(predicted - transistor) / transistor,
         "sel_delay_error_signed_pct": 100 * (predicted - transistor) / transistor,
@@ -286,6 +347,9 @@ def measure(header, netlist, vdd, rundir, cell=None):
         "tail_dip_v": dip,
         "current_ramp_ps": ramp * 1e12,
         "clock_edge_ps": edge * 1e12,
+        "wire_outp_ff": wires["outp"] * 1e15,
+        "wire_na_ff": wires["na"] * 1e15,
+        "wire_tail_ff": wires["tail"] * 1e15,
         "co_ff": model["co"] * 1e15,
         "ca_ff": model["ca"] * 1e15,
         "gdp_ms": model["gdp"] * 1e3,

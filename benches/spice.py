@@ -2,8 +2,10 @@
 
 import os
 import pathlib
+import resource
 import subprocess
 import sys
+import time
 
 import numpy as np
 
@@ -20,6 +22,10 @@ CORNERS = {
     "ss": {"process": "ss", "vdd": 1.14, "temp": 125, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
     "ff": {"process": "ff", "vdd": 1.26, "temp": -40, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
 }
+
+# blocks with a layout, and where make extract leaves their netlists
+DRAWN = ("sel_mcml", "clk_last")
+EXTRACTED = ROOT / "build" / "extracted"
 
 # leaf blocks, in the order a netlist lists them
 LEAVES = [
@@ -84,11 +90,19 @@ def header(corner, temp=None, vdd=None, passives=None):
     return "\n".join(lines) + "\n", c
 
 
-def leaf_netlist(blocks=None):
-    """The leaf blocks' files joined, as signoff's cell netlist is."""
+def leaf_netlist(blocks=None, drawn=True):
+    """The leaf blocks' files joined, as signoff's cell netlist is.
+
+    A drawn block comes from its extraction (make extract), as signoff simulates it, unless
+    drawn is false.
+    """
     parts = []
     for name in blocks or LEAVES:
         path = ANALOG / f"{name}.sp"
+        if drawn and name in DRAWN:
+            path = EXTRACTED / f"{name}.merged.spice"
+            if not path.exists():
+                raise FileNotFoundError(f"{path} is missing: run make extract")
         if path.exists():
             parts.append(path.read_text())
     return "\n".join(parts)
@@ -102,6 +116,12 @@ def read_columns(path):
     if data.ndim != 2 or data.shape[1] != len(names):
         raise RuntimeError(f"{path} does not hold the saved vectors")
     return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def cpu_seconds(started):
+    """CPU seconds of this process since started (time.process_time) and of its finished children."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.process_time() - started + children.ru_utime + children.ru_stime
 
 
 def run(deck_text, rundir, name="deck", timeout=None):

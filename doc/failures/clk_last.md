@@ -5,3 +5,7 @@ The 20-80% edge at the selector pins misses the 40 ps budget. With an ideal 10 p
 The selector route was counted twice, as 60 fF in clk_last and as 45 fF a side in tx_lane. It is now only in tx_lane, and clk_last keeps 10 fF of its own straps. The stage runs 3 mA on loads scaled from the clock family so that the swing is about 0.5 V with the high level at vdd, which keeps the off clock device of a selector far below 2% of its tail.
 
 The 60 ps row is still not met. From a 10 ps input step, clk_last with a 40 um pair gives 58 ps (rise) and 68 ps (fall) at tt and 63 and 72 ps at ss 125 C into three selector clock pairs of 32 um, the 45 fF route and 20 fF of dcc_sense, so 3 mA cannot reach 60 ps whatever drives it. The same step gives 46 and 51 ps at 4 mA and 38 and 41 ps at 5 mA at tt, but from clk_buf's edge a 4 mA stage gave 77 and 66 ps. Input pairs of 28 and 32 um gave the same edge with less swing. The 40 um pair left the tail 0.032 V of Vds - Vdsat at ss 125 C, so the pair is now 52 um (0.066 V).
+
+## The drawn stage
+
+The drawn clk_last puts 23 fF of wiring on each output and 61 fF on the tail, against the 10 fF and 6 fF that the schematic had estimated; the output spines are 5 µm of Metal3, so the wire resistance is negligible against the 231 Ω load. The edge bench on the extracted stage (clk_dcc, clk_buf and the selectors as schematics, the 45 fF route, dcc_sense) gives 92 to 109 ps at tt and 95 to 112 ps at ss, against 89.8 ps on the schematic at tt and 27 °C. The layout cannot recover the row: the stage's own RC into the selector clock pairs is 58 to 72 ps from an ideal step, and the rest is clk_buf's edge. What would reach 60 ps is more current in both clk_buf and clk_last (about 5 mA here, with clk_buf's last stage scaled to keep its input edge) or smaller selector clock pairs, each of which moves the selector tail margin, the DCC range and the lane's energy; it is left for the work that follows the specification's build.
