@@ -56,7 +56,7 @@ plots: setup
 	$(PYTHON) -m model.channel --plot doc/img/channel_loss.png
 	$(PYTHON) benches/plot_training.py --out doc/img/training.png
 	$(PYTHON) benches/plot_eye.py $(EYE_RUN) --out doc/img/eye_tt.png \
-	  --label "schematic, lane bench at tt from make lane (signoff sim signoff/lane.toml lane --corner tt)"
+	  --label "extracted selectors and clk_last, other blocks schematic; make lane at tt"
 
 clean:
 	rm -rf build

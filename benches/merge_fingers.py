@@ -11,13 +11,16 @@ dropped. Every other line, the capacitors included, is kept as it is.
 
 import argparse
 import pathlib
-import re
 import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import spice  # noqa: E402
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 JUNCTION = ("ad", "as", "pd", "ps")
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
-SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 class NetlistError(RuntimeError):
@@ -25,10 +28,10 @@ class NetlistError(RuntimeError):
 
 
 def number(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([afpnum]?)", text.lower())
-    if not match:
-        raise NetlistError(f"unreadable value {text!r}")
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+    try:
+        return spice.number(text)
+    except ValueError as error:
+        raise NetlistError(str(error)) from error
 
 
 def device(line):

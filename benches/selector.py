@@ -36,7 +36,6 @@ MOS_QUANTITIES = ("ids", "gm", "gmb", "gds", "cdd", "cdg", "cgg", "cgd", "css", 
                   "cgsol", "cgdol", "cjd", "cjs", "vsat")
 # the bench's own route; the wiring inside the cell comes from its extraction
 WIRES = {"outp": ["xcw_routep"], "outn": ["xcw_routen"], "na": [], "nb": [], "tail": []}
-SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 NODES = ("xdut.na", "xdut.nb", "xdut.tail", "outp", "outn", "xload.midp", "xload.midn")
 
@@ -61,11 +60,10 @@ def schematic(cell=None):
 
 
 def capacitance(text):
-    """A SPICE capacitance value such as 1.5f, 2e-15 or 0.3fF."""
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([afpnum]?)f?", text.lower())
-    if not match:
-        raise BenchError(f"unreadable capacitance {text!r}")
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+    try:
+        return spice.number(text)
+    except ValueError as error:
+        raise BenchError(f"unreadable capacitance {text!r}") from error
 
 
 def extracted_wires(netlist):

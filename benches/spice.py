@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import re
 import resource
 import subprocess
 import sys
@@ -116,6 +117,17 @@ def read_columns(path):
     if data.ndim != 2 or data.shape[1] != len(names):
         raise RuntimeError(f"{path} does not hold the saved vectors")
     return {name: data[:, index] for index, name in enumerate(names)}
+
+
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def number(text):
+    """A SPICE value such as 2.4u, 1.5e-15 or 3fF; a unit after the scale letter may be F."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([afpnum]?)f?", text.lower())
+    if not match:
+        raise ValueError(f"unreadable value {text!r}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
 
 
 def cpu_seconds(started):

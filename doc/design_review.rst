@@ -7,7 +7,8 @@ shown, with its severity, the change made to the plan and the run that shows the
 run named "lane" or "blocks" is that bench of ``benches/lane.py``, which signoff runs at every
 corner and both temperature ends; "drift" is ``benches/drift.py`` at tt, ss and ff, and "logic" the
 cocotb bench. The results are from the schematic netlists in the signoff run of commit b9fb41e
-unless the row names another run. Where the covering run belongs to a later part of the work, the
+unless the row names another run; rows L1 to L4, and results that speak of the extracted blocks,
+are from the clean-clone ``.ci/run`` of commit 9fdcde6. Where the covering run belongs to a later part of the work, the
 row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
@@ -208,13 +209,15 @@ row says so and the item stands in ``signoff/pending``.
      - Own-key rows for conditions not met, a tool row that quotes signoff and names
        ``benches/dev/pad_wire.sp``, and one source for each figure.
      - ``signoff/pending``; the datasheet.
-     - The codes are the logic's on the model at every point; ``lane_extracted`` stands until the layout.
+     - The codes are the logic's on the model at every point, and the lane runs on the extracted
+       selectors and clk_last (commit 9fdcde6), so ``lane_extracted`` was dropped.
    * - C1
      - The locked clk_last edge cannot be reached by clk_last alone.
      - high
      - clk_buf's last stage is budgeted with clk_last (1.3 mA).
-     - lane: ``clock_edge_ps``; the drawn clk_last's ``edge.edge_ps`` comes with the layout.
-     - 86 to 109 ps on the schematic; from an ideal step a 3 mA clk_last gives 58 and 68 ps at tt (pending).
+     - lane: ``clock_edge_ps``; clk_last: ``edge.edge_ps`` on the drawn block.
+     - 88.6 to 112.0 ps on the extracted clk_last (90.7 to 116.2 ps in the lane); from an ideal step a
+       3 mA clk_last gives 58 and 68 ps at tt (pending).
    * - C2
      - A lower clock common mode does not cure the selector's clock leakage.
      - high
@@ -227,7 +230,8 @@ row says so and the item stands in ``signoff/pending``.
      - The lane reads no device inside sel_mcml or clk_last; the selector's device figures come
        from its schematic run inside the same bench.
      - lane and blocks: ``benches/selector.py`` runs the schematic under its own name.
-     - No lane probe reaches inside a drawn block; the run on extracted blocks comes with the layout.
+     - The lane ran at all seven points on the extracted blocks with no missing probe; the selector
+       model's wiring now comes from the extraction (L1).
    * - C4
      - The clock bench's preloaded fallback was neither cheaper nor sufficient.
      - medium
@@ -247,9 +251,46 @@ row says so and the item stands in ``signoff/pending``.
      - The blocks part measures the duty transfer at code 0 from 45% and 55% clocks as well as the gain.
      - blocks: ``duty_code0_45_pct`` and ``duty_code0_55_pct``; lane: ``duty_error_residual_pct``.
      - A 45% clock reaches the selectors at 43.7 to 44.6%; the residual after correction is at most 0.24%.
+   * - L1
+     - The drawn selector carries 20 to 22 fF on na, nb and tail and 16 fF on each output, three to
+       four times the 5 and 7 fF that the schematic estimated, so its delay and the model's input
+       were both low.
+     - medium
+     - The schematic loses its wire estimates and the lane simulates the extraction. The delay
+       model reads the wiring of each node from the extracted netlist, and fails on a netlist whose
+       selector has none; its device figures still come from the schematic run in the same bench.
+     - sel_mcml: ``delay.clock_to_output_ps``; blocks and lane: ``sel_transistor_ps``,
+       ``sel_schematic_ps`` and ``sel_delay_error_pct``.
+     - The lane's selector bench gives 55.6 to 65.2 ps extracted (46.8 to 53.5 ps on the bare
+       schematic) and the model is within 2.5%; the drawn block's bench gives 57.2 to 67.6 ps against 80 ps.
+   * - L2
+     - Magic writes each finger and tail unit as a device (76 in the selector, 130 in clk_last), and
+       with them the lane point at tt cost 529 CPU s against 450 and its block part 158 s.
+     - medium
+     - The fingers are merged into devices with ``m`` (``benches/merge_fingers.py``), an exact
+       equivalent, and the configurations take that netlist as the project's extraction.
+     - lane: ``lane_cpu_s`` and ``block_cpu_s``; pytest of the merge.
+     - With the merged netlist a lane point took 320 to 579 CPU s (381 at tt) and its block part 48
+       to 56 CPU s, with the same delay to within 10⁻⁹ ps in the selector bench.
+   * - L3
+     - The common-centroid rows of clk_last's pair end on drains, so the drain area is about 6%
+       above the schematic's, and the selector's source areas differ from the estimate.
+     - low
+     - Both schematics carry the drawn ad, as, pd and ps.
+     - sel_mcml and clk_last: lvs; the lane's operating point.
+     - LVS matches both cells; the junctions are the extracted ones.
+   * - L4
+     - The drawn clk_last adds 13 fF of output wiring, and the clock edge at the selector pins is
+       slower again than on the schematic.
+     - high
+     - None within the layout; the row needs more current in clk_buf and clk_last or smaller
+       selector clock pairs (clk_last failure note).
+     - clk_last: ``edge.edge_ps``.
+     - 88.6 to 112.0 ps against 60 ps over the edge bench's six points; pending.
 
-Rows S1 to S8 are the repairs of the faults found in the first transistor lane, and C1 to C6 the
-findings on the plan's changes that followed from them.
+Rows S1 to S8 are the repairs of the faults found in the first transistor lane, C1 to C6 the
+findings on the plan's changes that followed from them, and L1 to L4 the changes that the drawn
+selector and clk_last forced.
 
 Swing budget
 ------------

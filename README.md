@@ -27,31 +27,33 @@ pads.
 
 ## Results
 
-The figures come from the schematic netlists (transistors with estimated junction areas and wire
-loads; nothing is extracted yet) in the run `signoff run signoff/lane.toml` of commit b9fb41e, and
-from the model where a row says so. At each point the lane bench measures the blocks, runs the
-logic on the model for the termination, DCC and tap codes, then runs the whole transistor lane with
-PRBS7 from a 45% bench clock on those codes. The points are tt at 27 °C, and tt, ss and ff at -40
-and 125 °C.
+The figures come from the signoff runs in the clean-clone `.ci/run` of commit 9fdcde6, with the
+three selectors and clk_last as their extracted layouts and every other block as its schematic
+(junction areas and estimated wire loads), and from the model where a row says so. At each point
+the lane bench measures the blocks, runs the logic on the model for the termination, DCC and tap
+codes, then runs the whole transistor lane with PRBS7 from a 45% bench clock on those codes. The
+points are tt at 27 °C, and tt, ss and ff at -40 and 125 °C.
 
 ![far-end eye at tt](doc/img/eye_tt.png)
 
 | row | limit | worst figure | status |
 |---|---|---|---|
-| PRBS7 errors at 2 Gb/s through pads and channel, every point | 0 | 0 in 128 bits at each of 7 points | met on the schematic; extracted selectors come with the layout |
-| far-end eye height, slow corner, trained taps | ≥ 60 mVppd | 109.8 mVppd (ss, 125 °C) | met on the schematic |
-| far-end eye width, slow corner, trained taps | ≥ 0.5 UI | 0.89 UI (ss, 125 °C) | met on the schematic |
-| pad swing with taps off after calibration | 600 mVppd ±8% | 582.8 to 604.1 mVppd | met on the schematic |
-| FFE boost range | 0 to ≥ 10 dB | 18.0 dB | met on the schematic |
-| FFE boost step | ≤ 1 dB | 0.83 dB | met on the schematic |
-| differential return loss, 50 MHz to 1 GHz | ≥ 15 dB | 15.9 dB (ff, 125 °C) | met on the schematic |
-| duty error after correction, clock bench with mismatch | ≤ 2% of the period | 0.83% (ff, 55%, 30 runs) | met on the schematic, in the `.ci/run` of commit 3a09d11 |
-| model eye against transistors | within 20% | 9.2% (ff, 125 °C) | met on the schematic |
+| PRBS7 errors at 2 Gb/s through pads and channel, every point | 0 | 0 in 128 bits at each of 7 points | met, extracted selectors and clk_last |
+| far-end eye height, slow corner, trained taps | ≥ 60 mVppd | 111.5 mVppd (ss, 125 °C) | met, extracted selectors and clk_last |
+| far-end eye width, slow corner, trained taps | ≥ 0.5 UI | 0.89 UI (ss, -40 °C) | met, extracted selectors and clk_last |
+| pad swing with taps off after calibration | 600 mVppd ±8% | 582.8 to 602.3 mVppd | met |
+| FFE boost range | 0 to ≥ 10 dB | 18.0 dB | met |
+| FFE boost step | ≤ 1 dB | 0.83 dB | met |
+| differential return loss, 50 MHz to 1 GHz | ≥ 15 dB | 15.9 dB (ff, 125 °C) | met |
+| duty error after correction, clock bench with mismatch | ≤ 2% of the period | 0.94% (ff, 55%, 30 runs) | met, extracted clk_last and selectors |
+| model eye against transistors | within 20% | 8.5% (ff, 125 °C) | met |
 | AMI eye against transistors | within 20% | | AMI model not built yet |
-| drift eye over temperature and supply, PRBS31 | ≥ 80% of trained | 82.4% (ff) | met on the model |
+| drift eye over temperature and supply, PRBS31 | ≥ 80% of trained | 83.1% (tt) | met on the model |
 | drift errors and bits | 0 in ≥ 10⁷ | 0 in 10,001,280 at tt, ss and ff | met on the model |
-| energy per bit at typical, stretch | ≤ 27 pJ/bit | 25.7 pJ/bit | met on the schematic |
-| selector delay model, stretch | within 10% | 3.4% (ss, 125 °C) | met on the schematic |
+| energy per bit at typical, stretch | ≤ 27 pJ/bit | 25.7 pJ/bit | met |
+| selector delay model, stretch | within 10% | 2.5% (ff, -40 °C), against the extracted selector | met |
+| drawn selector clock-to-output delay | ≤ 80 ps | 67.6 ps (ss, 125 °C) | met |
+| drawn clk_last edge at the selector pins | ≤ 60 ps | 112.0 ps (ss, 125 °C) | not met, pending |
 | logic bench and reset test | 0 failures, 0 unknowns | 0 of 19 cases, 0 of 86 bits | met |
 | OpenROAD flow: violations and slack at slow and fast | 0, ≥ 0 ns | | flow not built yet |
 
@@ -62,11 +64,13 @@ and what was not run are in the datasheet (`doc/datasheet.md`); the rows and bud
 are in `signoff/pending`.
 
 The CPU time of one whole run is the sum of the benches' printed `cpu_s`. In the `.ci/run` of
-commit 3a09d11 on a clean clone the lane's 7 points took 3,286 CPU s, the clock bench's 30 runs
-6,637, the drift bench's 3 points 670, the blocks bench's 6 points 646 and the logic bench 9; the
-three faults, which rerun the blocks bench at 6 points, the drift bench at 3 and the logic bench,
-took 1,297, and pytest about 60. That is 12,605 CPU s, or 210 CPU minutes, within the 240 that a
-run may take; on this machine's 8 cores the whole `.ci/run` took 36 minutes.
+commit 9fdcde6 on a clean clone the lane's 7 points took 3,088 CPU s, the clock bench's 30 runs
+5,826, the drift bench's 3 points 721, the blocks bench's 6 points 551 and the logic bench 10; the
+three faults of `lane.toml`, which rerun the blocks bench at 6 points, the drift bench at 3 and the
+logic bench, took 1,341. The drawn blocks' benches took 104 (selector) and 91 (clk_last), their DRC,
+LVS and extraction about a minute, and pytest about 30. That is about 11,900 CPU s, or 199 CPU
+minutes, within the 240 that a run may take; on this machine's 8 cores the whole `.ci/run` took 32
+minutes.
 
 ## Set-up and use
 
@@ -78,9 +82,13 @@ The Python packages it imports are listed in `requirements.txt` and are installe
 |---|---|
 | `make lane` | installs the Python packages, then runs the transistor lane at the typical corner through `signoff sim` and prints its figures |
 | `make test` | installs the Python packages, runs the pytest suite, then `signoff run` on every configuration in `signoff/`; fails on SIGNOFF FAIL or ERROR |
+| `make layout`, `make extract` | draws the selector and clk_last with KLayout into `build/layout/`, then extracts them with `signoff extract` and merges their fingers into `build/extracted/` (`make lane` and `make test` do both first) |
+| `make layout-plots` | redraws the two layout pictures in `doc/img/` |
 | `make plots` | redraws the channel-loss and training plots, and the eye plot from the last `make lane` |
 
-`.ci/run` prints `signoff/pending` and runs `make test`. The last line of `signoff run` is the
+`.ci/run` prints `signoff/pending` and runs `make test`, which signs off three configurations:
+`lane.toml` (kind models, every specification row of the lane), and `sel_mcml.toml` and
+`clk_last.toml` (kind analog, the drawn blocks with their DRC, LVS and one bench each). The last line of `signoff run` is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed in
 `signoff/pending`, so the design is not signed off.
 
@@ -98,12 +106,13 @@ development option only, never by a signoff bench. `python3 benches/spice.py DEC
 | folder | contents |
 |---|---|
 | `analog/` | one SPICE subcircuit a leaf block, with the sizing reasons beside the devices; `serializer.sp`, `clock_path.sp` and `tx_lane.sp` are the parent netlists |
+| `layout/` | one KLayout script a drawn block (`sel_mcml.py`, `clk_last.py`), which places the kit's PCells and draws the block's wiring |
 | `rtl/` | the logic in SystemVerilog (`kld_top` and its modules) |
-| `benches/` | `lane.py` (the lane and blocks benches), `blocks.py` and `selector.py` (block decks), `drift.py`, `logic.py` with `logic/` (cocotb), `train.py` (the logic's codes on the model), `spice.py` (ngspice runs), plots; `dev/` holds a development deck for each block |
+| `benches/` | `lane.py` (the lane and blocks benches), `blocks.py` and `selector.py` (block decks), `drawn.py` (the drawn blocks' benches), `merge_fingers.py`, `drift.py`, `logic.py` with `logic/` (cocotb), `train.py` (the logic's codes on the model), `spice.py` (ngspice runs), plots; `dev/` holds a development deck for each block |
 | `model/` | the board channel, the FFE codes, the bit-by-bit lane model and its training, the loop plants, the MCML delay model and the waveform measurements |
-| `signoff/` | `lane.toml`, the locked limits files and the project's `pending` list |
+| `signoff/` | `lane.toml`, `sel_mcml.toml` and `clk_last.toml`, the locked limits files and the project's `pending` list |
 | `tests/` | pytest tests of the model, the measurements, the block figures and the logic's synthesis; `faults/` holds the planted bugs |
-| `doc/` | the datasheet, the design review table, the logic manual, notes on the selector delay, the drift bench and the lane's time step, design failure notes and plots |
+| `doc/` | the datasheet, the design review table, the logic manual, the layout notes, notes on the selector delay, the drift bench and the lane's time step, design failure notes and plots |
 
 ## Benches
 
@@ -114,6 +123,8 @@ development option only, never by a signoff bench. `python3 benches/spice.py DEC
 | `drift` | tt, ss, ff | the blocks at both temperature ends and ±5% supply, training, then 10⁷ bits of PRBS31 on the model over a temperature and supply sweep with the loops of the RTL tracking |
 | `clock` | tt, ss, ff, 5 mismatch samples, 45% and 55% bench clocks | the DCC loop on transistors (clk_dcc to clk_last, dcc_sense, det_mux, strongarm) with the logic in ngspice's d_cosim on Icarus |
 | `logic` | none | the cocotb bench of the RTL with both loops closed around the loop plants, and the reset test |
+| `delay` (`sel_mcml.toml`) | tt, ss, ff at -40 and 125 °C | the extracted selector's clock-to-output delay, clocked through the schematic clock path and loaded by the main predriver |
+| `edge` (`clk_last.toml`) | tt, ss, ff at -40 and 125 °C | the slowest 20-80% clock edge at the selector pins from the extracted clk_last, driven by clk_buf, with the route and three selectors |
 
 The lane's clocks and data enter through real source impedances: the 1 GHz clock at CML levels
 through 50 Ω a side with 100 ps edges, CK500, CK250 and the eight data bits through kit standard-cell

@@ -54,7 +54,7 @@ outn leave on Metal3 at the top towards the predriver.
 
 ![sel_mcml layout](img/layout_sel_mcml.png)
 
-The picture is drawn by `layout/sel_mcml.py` from `make layout-plots` on this commit's script.
+The picture is drawn by `layout/sel_mcml.py` in `make layout-plots` from the layout of commit 9fdcde6 (layer outlines, no extraction).
 
 ## clk_last
 
@@ -89,7 +89,7 @@ path has well under 1 Ω of wire against the 231 Ω load, so its resistance is n
 
 ![clk_last layout](img/layout_clk_last.png)
 
-The picture is drawn by `layout/clk_last.py` from `make layout-plots` on this commit's script.
+The picture is drawn by `layout/clk_last.py` in `make layout-plots` from the layout of commit 9fdcde6 (layer outlines, no extraction).
 
 ## Sign-off of the drawn blocks
 
@@ -100,12 +100,15 @@ through clk_dcc at code 0, clk_buf and clk_last, the 45 fF route, dcc_sense and 
 each loaded by its predriver and the switch gates behind it; the drawn block is the extraction, the
 others are schematics.
 
-| row | limit | schematic, tt 27 °C | extracted, worst | status |
+| row | limit | schematic, tt 27 °C | extracted, six points | status |
 |---|---|---|---|---|
-| selector clock-to-output delay | ≤ 80 ps | 50.9 ps | 67.6 ps (ss 125 °C) | met |
-| clk_last 20-80% edge at the selector pins | ≤ 60 ps | 89.8 ps | 112.0 ps (ss 125 °C) | not met, pending |
+| selector clock-to-output delay | ≤ 80 ps | 50.9 ps | 57.2 to 67.6 ps (ss 125 °C worst) | met, SIGNOFF PASS |
+| clk_last 20-80% edge at the selector pins | ≤ 60 ps | 89.8 ps | 88.6 to 112.0 ps (ss 125 °C worst) | not met, pending |
 
-The schematic figures are development runs of `benches/drawn.py` at tt with the schematics, the
-extracted ones `signoff sim` runs of the two configurations at tt and ss; the CI run gives every
-corner. The layout fault (the balancing pair's drains swapped, `tests/faults/selector_drains_swapped.patch`)
-keeps DRC clean and fails the LVS match.
+The schematic figures are development runs of `benches/drawn.py` at tt with the schematics (no
+wiring inside the two blocks); the extracted ones are from the clean-clone `.ci/run` of commit
+9fdcde6, at tt, ss and ff at -40 and 125 °C. In that run `sel_mcml.toml` ended in SIGNOFF PASS and
+`clk_last.toml` in SIGNOFF OPEN with the edge row pending; both passed DRC, LVS and extraction.
+
+The layout fault (the balancing pair's drains swapped, `tests/faults/selector_drains_swapped.patch`)
+keeps DRC clean and fails the LVS match; in the same run signoff planted it and caught it.

@@ -56,4 +56,28 @@ The bench is `benches/selector.py`, which the blocks and lane benches call throu
 | ff -40 C | 49.6 | 48.9 | -1.3 | 33.1 | 18.7 | 0.295 | 0.04 |
 | ff 125 C | 50.5 | 52.2 | +3.3 | 33.7 | 22.5 | 0.259 | 0.89 |
 
-The drawn block's limit is 80 ps on the extracted netlist, which leaves about 22 ps at ss and 125 C for the layout's parasitics.
+The drawn block's limit is 80 ps on the extracted netlist, which left about 22 ps at ss and 125 C for the layout's parasitics.
+
+## Extracted selector
+
+Once the selector was drawn, the bench runs two copies of itself side by side: the schematic, for
+the operating points that the model reads, and the netlist's selector, which signoff gives as the
+extraction. The model takes each node's wiring (outp, outn, na, nb, tail) from the capacitors of the
+extracted netlist, where it used to take the schematic's estimates, and adds the bench's own route
+on the outputs. The extraction puts 15.6 and 16.4 fF on the outputs, about 20 fF on na and nb and
+22 fF on the tail.
+
+| point | schematic, no wiring (ps) | extracted (ps) | predicted (ps) | error % | tau_o ps | tau_a ps |
+|---|---|---|---|---|---|---|
+| tt 27 C | 49.3 | 59.4 | 58.6 | -1.4 | 39.9 | 23.1 |
+| tt -40 C | 49.1 | 58.7 | 57.6 | -1.8 | 39.5 | 22.0 |
+| tt 125 C | 50.4 | 61.3 | 61.5 | +0.3 | 40.6 | 26.3 |
+| ss -40 C | 51.2 | 61.4 | 60.9 | -0.8 | 42.6 | 22.5 |
+| ss 125 C | 53.5 | 65.2 | 65.2 | +0.0 | 44.2 | 26.9 |
+| ff -40 C | 46.8 | 55.6 | 54.3 | -2.5 | 36.3 | 21.5 |
+| ff 125 C | 47.6 | 57.6 | 58.2 | +1.0 | 37.0 | 25.9 |
+
+The figures are from the clean-clone `.ci/run` of commit 9fdcde6 (the lane bench at tt, the blocks
+bench elsewhere). The averaging of the reference document, with the three corrections above, still
+predicts the extracted selector within 2.5% at every point, well inside 10%. The drawn block's own
+bench, clocked through the real clock path with its slower edge, gives 57.2 to 67.6 ps.
