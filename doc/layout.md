@@ -8,16 +8,17 @@ own wiring. `make layout` writes `build/layout/CELL.gds`, `make extract` runs `s
 and the development runs simulate, and `make layout-plots` redraws the pictures below with the
 same scripts.
 
-Magic writes every finger and every tail unit as a device of its own: 76 devices for the
-selector and 130 for clk_last, against 9 and 5 in the schematics. ngspice evaluates each of them
-at every time step, and with the four drawn cells the lane point at tt took 529 CPU s against its
-450 budget, and the block part 158 s against about 55. `benches/merge_fingers.py` therefore
-merges the fingers that share model, nets (drain and source either way round), width and length
-into one device with `m` equal to their count and their mean junction values, drops the dummies
-whose four terminals are on one net, and keeps every capacitor. The merged netlist gives the same
-delay as Magic's to within 10⁻⁹ ps in the selector bench at half the CPU time. The configurations
-take it as the project's extraction (`extracted`), which signoff matches against the schematic and
-checks for Magic's capacitance before it simulates it.
+Magic writes every finger and every tail unit as a device of its own: 76 devices for the selector
+and 130 for clk_last, against 9 and 5 in the schematics. ngspice evaluates each of them at every
+time step, and with the four drawn instances (three selectors and clk_last) the lane point at tt
+took 529 CPU s against its 450 budget, and the block part 158 s against about 55.
+`benches/merge_fingers.py` therefore merges the fingers that share model, nets (drain and source
+either way round), width and length into one device with `m` equal to their count and their mean
+junction values, drops the dummies whose four terminals are on one net, and keeps every capacitor.
+The merged netlist gives the same delay as Magic's to within 10⁻⁹ ps in the drawn selector's delay
+bench, at half the CPU time. The configurations take it as the project's extraction (`extracted`),
+which signoff matches against the schematic and checks for Magic's capacitance before it simulates
+it.
 
 The route from clk_last to the three selectors is not drawn. It stays one estimate of 45 fF a side
 in `tx_lane`, as do the other routes between blocks. The schematics of the two drawn blocks carry no
