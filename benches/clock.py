@@ -271,7 +271,6 @@ def run_bench(header, netlist, vdd, duty, rundir, max_step=MAX_STEP):
     return figures
 
 
-
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", choices=sorted(spice.CORNERS), help="development run outside signoff")
@@ -300,10 +299,7 @@ def main(argv):
     else:
         if args.duty is not None or args.seed is not None:
             raise SystemExit("--duty and --seed are for development runs; signoff sets the duty and seed")
-        rundir = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
-        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        rundir, header, netlist, vdd = spice.signoff_inputs()
         duty = float(os.environ["SIGNOFF_DUTY"])
         if os.environ.get("SIGNOFF_SEED") and "_mismatch" not in header.read_text():
             raise SystemExit("signoff asked for a mismatch sample, and the header has no mismatch models")

@@ -7,7 +7,6 @@ signoff's netlist (extracted), the others from their schematics in analog/.
 """
 
 import argparse
-import os
 import pathlib
 import sys
 import time
@@ -182,14 +181,11 @@ def main(argv):
         text, corner = spice.header(args.corner, args.temp, args.vdd)
         header = rundir / "header.spice"
         header.write_text(text)
-        netlist = rundir / "schematic.spice"
+        netlist = rundir / "drawn.spice"
         netlist.write_text(spice.leaf_netlist([DRAWN[args.bench]]))
         vdd = corner["vdd"]
     else:
-        rundir = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
-        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        rundir, header, netlist, vdd = spice.signoff_inputs()
 
     results = run(args.bench, header, netlist, vdd, rundir)
     results["cpu_s"] = spice.cpu_seconds(started)

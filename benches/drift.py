@@ -462,10 +462,8 @@ def main(argv):
         netlist.write_text(spice.leaf_netlist())
         vdd, temp = corner["vdd"], corner["temp"]
     else:
-        rundir = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
-        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+        rundir, header, netlist, vdd = spice.signoff_inputs()
+        temp = float(os.environ["SIGNOFF_TEMP"])
     if args.points:
         saved = json.loads(pathlib.Path(args.points).read_text())
         points = {(p["temp"], p["vdd"]): {k: np.asarray(v) if k == "term_ohm" else v

@@ -3,7 +3,6 @@
 
 import argparse
 import dataclasses
-import os
 import pathlib
 import sys
 import time
@@ -329,10 +328,7 @@ def main(argv):
         netlist.write_text(spice.leaf_netlist(real) if real else "* no transistor blocks\n")
         vdd = corner["vdd"]
     else:
-        rundir = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
-        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        rundir, header, netlist, vdd = spice.signoff_inputs()
         if args.standins or args.codes:
             raise SystemExit("stand-ins and fixed codes are for development runs only")
 
@@ -376,7 +372,6 @@ def main(argv):
 
     figures["cpu_s"] = spice.cpu_seconds(started)
     print_figures(figures)
-
 
 
 def print_figures(figures):

@@ -75,7 +75,7 @@ def extracted_wires(netlist):
     body, inside = [], False
     for line in pathlib.Path(netlist).read_text().splitlines():
         words = line.split()
-        if words[:2] == [".subckt", "sel_mcml"] or (words[:1] == [".SUBCKT"] and words[1:2] == ["sel_mcml"]):
+        if words[:1] and words[0].lower() == ".subckt" and words[1:2] == ["sel_mcml"]:
             inside = True
             continue
         if inside and words[:1] and words[0].lower() == ".ends":
@@ -88,9 +88,8 @@ def extracted_wires(netlist):
     for words in body:
         if words[0][0] not in "cC" or len(words) < 4:
             continue
-        value = next((w for w in words[3:] if not w.startswith("$")), words[3])
         for node in {words[1], words[2]} & set(wires):
-            wires[node] += capacitance(value.split("=")[-1])
+            wires[node] += capacitance(words[3])
     missing = [node for node, value in wires.items() if value <= 0]
     if missing:
         raise BenchError(f"the sel_mcml in {netlist} has no wiring capacitance on {', '.join(missing)}")
@@ -126,11 +125,10 @@ def alter(values):
                      for copy in COPIES for name, value in values.items())
 
 
-def stage(copy, subcircuit, start, ramp, width):
+def stage(copy, instance, subcircuit, start, ramp, width):
     """Sources, one selector and its predriver load; copy suffixes every bench node."""
     def n(name):
         return f"{name}{copy}"
-    prefix = "xdut" if subcircuit == "sel_mcml_schematic" else "xext"
     return [
         f"* clock from clk_last, high at vdd ({subcircuit})",
         f"vckp_dc{copy} {n('ckp_dc')} 0 {start['vckp_dc']}",
@@ -150,7 +148,7 @@ def stage(copy, subcircuit, start, ramp, width):
         f"ran{copy} {n('an_src')} {n('an')} {DATA_SOURCE_OHM}",
         f"rbp{copy} {n('bp_src')} {n('bp')} {DATA_SOURCE_OHM}",
         f"rbn{copy} {n('bn_src')} {n('bn')} {DATA_SOURCE_OHM}",
-        f"{prefix} {n('ckp')} {n('ckn')} {n('ap')} {n('an')} {n('bp')} {n('bn')} {n('outp')} {n('outn')} "
+        f"{instance} {n('ckp')} {n('ckn')} {n('ap')} {n('an')} {n('bp')} {n('bn')} {n('outp')} {n('outn')} "
         f"vbp_data vbn vdd 0 {subcircuit}",
         "* route to the main predriver",
         f"xcw_routep{copy} {n('outp')} 0 cparasitic c={ROUTE_WIRE:.3g}",
@@ -180,8 +178,8 @@ def deck(header_path, netlist_path, schematic_path, vdd):
         "xrep_data vbn vbp_data vdd 0 replica_bias",
         "xrep_pre vbn vbp_pre vdd 0 replica_bias",
         "",
-        *stage("", "sel_mcml_schematic", start, ramp, width),
-        *stage("_e", "sel_mcml", start, ramp, width),
+        *stage("", "xdut", "sel_mcml_schematic", start, ramp, width),
+        *stage("_e", "xext", "sel_mcml", start, ramp, width),
         ".control",
         "set num_threads=1",
     ]

@@ -91,16 +91,15 @@ def header(corner, temp=None, vdd=None, passives=None):
     return "\n".join(lines) + "\n", c
 
 
-def leaf_netlist(blocks=None, drawn=True):
+def leaf_netlist(blocks=None):
     """The leaf blocks' files joined, as signoff's cell netlist is.
 
-    A drawn block comes from its extraction (make extract), as signoff simulates it, unless
-    drawn is false.
+    A drawn block comes from its merged extraction (make extract), as signoff simulates it.
     """
     parts = []
     for name in blocks or LEAVES:
         path = ANALOG / f"{name}.sp"
-        if drawn and name in DRAWN:
+        if name in DRAWN:
             path = EXTRACTED / f"{name}.merged.spice"
             if not path.exists():
                 raise FileNotFoundError(f"{path} is missing: run make extract")
@@ -134,6 +133,12 @@ def cpu_seconds(started):
     """CPU seconds of this process since started (time.process_time) and of its finished children."""
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return time.process_time() - started + children.ru_utime + children.ru_stime
+
+
+def signoff_inputs():
+    """Run folder, model header, cell netlist and supply that signoff gives a command bench."""
+    return (pathlib.Path(os.environ["SIGNOFF_DIR"]), pathlib.Path(os.environ["SIGNOFF_HEADER"]),
+            pathlib.Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"]))
 
 
 def run(deck_text, rundir, name="deck", timeout=None):

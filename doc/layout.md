@@ -16,7 +16,7 @@ took 529 CPU s against its 450 budget, and the block part 158 s against about 55
 either way round), width and length into one device with `m` equal to their count and their mean
 junction values, drops the dummies whose four terminals are on one net, and keeps every capacitor.
 The merged netlist gives the same delay as Magic's to within 10⁻⁹ ps in the drawn selector's delay
-bench, at half the CPU time. The configurations take it as the project's extraction (`extracted`),
+bench (a development run of `benches/drawn.py` at tt), at half the CPU time. The configurations take it as the project's extraction (`extracted`),
 which signoff matches against the schematic and checks for Magic's capacitance before it simulates
 it.
 
@@ -85,8 +85,9 @@ The inputs, bias and supplies are labelled on Metal1, and outp and outn on Metal
 their spines. Because the common-centroid rows end on drains, the pair's drain area is about 6%
 larger than with sources at the ends, and the schematic carries the drawn value.
 
-The extraction is of capacitance only (signoff's default `"c"`). From the geometry, each output
-path has well under 1 Ω of wire against the 231 Ω load, so its resistance is not simulated.
+The extraction is of capacitance only (signoff's default `"c"`), so no wire resistance is
+simulated. A hand estimate from the strap widths and via counts, not an extraction, puts each output
+path well under 1 Ω against the 231 Ω load.
 
 ![clk_last layout](img/layout_clk_last.png)
 
