@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup lane layout extract layout-plots test pytest signoff plots clean
+.PHONY: setup lane ami ibis flow flow-plot layout extract layout-plots test pytest signoff plots datasheet clean
 
 setup: build/.setup
 
@@ -10,11 +10,32 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-lane: setup extract
+lane: setup extract ami
 	signoff sim signoff/lane.toml lane --corner tt
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
+
+AMI_DIR ?= build/ami
+
+ami: $(AMI_DIR)/kld_tx.so
+
+$(AMI_DIR)/kld_tx.so: ami/kld_tx.cpp
+	mkdir -p $(AMI_DIR)
+	g++ -std=c++17 -O2 -fPIC -shared -Wall -Wextra -o $@ $<
+
+# the IBIS view, or a copy under build/ibis with IBIS_OUT=build/ibis/kirlinedriver.ibs
+IBIS_OUT ?= ibis/kirlinedriver.ibs
+
+ibis: setup
+	$(PYTHON) benches/ibis.py --out $(IBIS_OUT)
+
+# the logic through the stock OpenROAD flow into build/flow, and a picture of its routed layout
+flow: setup
+	$(PYTHON) benches/flow.py
+
+flow-plot: setup
+	$(PYTHON) benches/flow.py --plot doc/img/flow_kld_top.png
 
 KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -39,7 +60,7 @@ layout-plots: layout
 	    -rd gds=build/layout/$$cell.gds -rd png=doc/img/layout_$$cell.png || exit 1; \
 	done
 
-signoff: setup extract
+signoff: setup extract ami
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1; status=$$?; \
@@ -48,7 +69,11 @@ signoff: setup extract
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$config: $$last (exit $$status)"; exit 1;; esac; \
 	done
 
+# the views and the tables are made again from the clean run, into build/, and the committed
+# copies are left alone
 test: pytest signoff
+	$(MAKE) ibis IBIS_OUT=build/ibis/kirlinedriver.ibs
+	$(MAKE) datasheet DATASHEET_OUT=build/datasheet
 
 EYE_RUN ?= build/signoff/lane.sim.lane/spec/lane/tt
 
@@ -57,6 +82,16 @@ plots: setup
 	$(PYTHON) benches/plot_training.py --out doc/img/training.png
 	$(PYTHON) benches/plot_eye.py $(EYE_RUN) --out doc/img/eye_tt.png \
 	  --label "extracted selectors and clk_last, other blocks schematic; make lane at tt"
+	$(PYTHON) benches/plot_bathtub.py $(EYE_RUN) --out doc/img/bathtub_tt.png \
+	  --label "top: extracted selectors and clk_last, other blocks schematic; bottom: model; make lane at tt"
+
+# the tables of the datasheet and the README from the runs in build/signoff
+DATASHEET_RUN ?= the signoff runs of commit $(shell git rev-parse --short HEAD 2>/dev/null)
+DATASHEET_OUT ?=
+
+datasheet: setup
+	$(PYTHON) benches/datasheet.py doc/datasheet.md README.md --run "$(DATASHEET_RUN)" \
+	  $(if $(DATASHEET_OUT),--out $(DATASHEET_OUT))
 
 clean:
 	rm -rf build

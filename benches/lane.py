@@ -3,6 +3,7 @@
 
 import argparse
 import dataclasses
+import json
 import pathlib
 import sys
 import time
@@ -14,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import blocks, selector, spice  # noqa: E402
 from benches.blocks import code_sources, enable_ports  # noqa: E402
-from model import channel, ffe, loops, measure  # noqa: E402
+from model import ami, channel, ffe, loops, measure  # noqa: E402
 from model.lane import LaneModel, LaneParams  # noqa: E402
 
 UI = 500e-12
@@ -49,6 +50,19 @@ LOAD_PROBES = {
     "predriver_load": "xtx.xpd_main.xpp2",
 }
 BIAS_NODES = ["xtx.vbp_data", "xtx.vbp_clock", "xtx.vbp_pre", "xtx.vbn"]
+
+# supply groups for power by block; every instance of tx_lane on vdd must be in one
+SUPPLY_GROUPS = {
+    "bias": ("xbias", "xrep_data", "xrep_clock", "xrep_pre"),
+    "serializer": ("xser",),
+    "clock_path": ("xclk",),
+    "selectors": ("xsel_pre", "xsel_main", "xsel_post"),
+    "predrivers": ("xpd_pre", "xpd_main", "xpd_post"),
+    "driver": ("xdrv",),
+    "terminations": ("xterm",),
+    "detector": ("xterm_sense", "xdet_mux", "xcmp"),
+    "pads": ("xpadp", "xpadn", "xpad_rprec"),
+}
 
 
 def device(path, kind):
@@ -116,12 +130,65 @@ def selector_node(name, side):
     return f"xtx.{tap}_{port}{side}"
 
 
-def lane_deck(header, netlist, codes, sent, vdd, standins, max_step=MAX_STEP, duty=BENCH_DUTY):
+def metered_lane(text):
+    """tx_lane with a 0 V ammeter between vdd and the supply of every group of SUPPLY_GROUPS."""
+    group_of = {name: group for group, names in SUPPLY_GROUPS.items() for name in names}
+    statements = []
+    for line in text.splitlines():
+        if line.startswith("+") and statements:
+            statements[-1].append(line)
+        else:
+            statements.append([line])
+
+    lines, used, inside = [], set(), False
+    for statement in statements:
+        words = statement[0].split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt" and words[1] == "tx_lane":
+            inside = True
+        elif head == ".ends" and inside:
+            lines += [f"vmeter_{group} vdd vdd_{group} 0" for group in SUPPLY_GROUPS]
+            inside = False
+        elif inside and head.startswith("x") and any("vdd" in line.split() for line in statement):
+            if head not in group_of:
+                raise ValueError(f"tx_lane instance {head} is on vdd but in no supply group")
+            used.add(head)
+            node = f"vdd_{group_of[head]}"
+            statement = [" ".join(node if word == "vdd" else word for word in line.split())
+                         for line in statement]
+        lines += statement
+    if inside or not used:
+        raise ValueError("no complete tx_lane subcircuit to meter")
+    if used != set(group_of):
+        raise ValueError(f"supply groups name instances that tx_lane lacks: {sorted(set(group_of) - used)}")
+    return "\n".join(lines) + "\n"
+
+
+def meter_vectors():
+    return [f"i(v.xtx.vmeter_{group})" for group in SUPPLY_GROUPS]
+
+
+def block_power(t, columns, vdd, start, stop):
+    """Mean power of every supply group over start..stop, in W."""
+    window = (t >= start) & (t <= stop)
+    if np.count_nonzero(window) < 2:
+        raise ValueError("the power window holds fewer than two samples")
+    span = t[window][-1] - t[window][0]
+    power = {}
+    for group, vector in zip(SUPPLY_GROUPS, meter_vectors()):
+        if vector not in columns:
+            raise ValueError(f"no supply current {vector}")
+        power[group] = vdd * float(np.trapezoid(columns[vector][window], t[window]) / span)
+    return power
+
+
+def lane_deck(header, netlist, codes, sent, vdd, standins, max_step=MAX_STEP, duty=BENCH_DUTY,
+              lane_netlist=ROOT / "analog" / "tx_lane.sp"):
     saved = ["rxp", "rxn", "padp", "padn", "xtx.ckp", "xtx.ckn", "xtx.gmain_p", "xtx.gmain_n",
              "xtx.ck1", "xtx.xser.even", "xtx.xser.odd"]
     for name, _ in SELECTOR_INPUTS:
         saved += [selector_node(name, "p"), selector_node(name, "n")]
-    vectors = " ".join(f"v({node})" for node in saved) + " i(vdd)"
+    vectors = " ".join(f"v({node})" for node in saved) + " i(vdd) " + " ".join(meter_vectors())
     if standins is None:
         vectors += " " + " ".join(probe_vectors())
     includes = [f".include {header}", f".include {netlist}"]
@@ -131,7 +198,7 @@ def lane_deck(header, netlist, codes, sent, vdd, standins, max_step=MAX_STEP, du
         f".include {spice.STDCELLS}",
         f".include {ROOT / 'analog' / 'serializer.sp'}",
         f".include {ROOT / 'analog' / 'clock_path.sp'}",
-        f".include {ROOT / 'analog' / 'tx_lane.sp'}",
+        f".include {lane_netlist}",
     ]
     return "\n".join([
         "* kirlinedriver lane bench",
@@ -197,6 +264,10 @@ def measure_lane(columns, sent, vdd, probes=True):
     stop = start + COMPARE_BITS * UI
     energy = measure.energy_per_bit(t, columns["i(vdd)"], vdd, BIT_RATE, start, stop)
     figures["energy_pj_per_bit"] = 1e12 * energy
+    power = block_power(t, columns, vdd, start, stop)
+    for group, watts in power.items():
+        figures[f"power_{group}_mw"] = 1e3 * watts
+    figures["power_blocks_mw"] = 1e3 * sum(power.values())
 
     clock = columns["v(xtx.ckp)"] - columns["v(xtx.ckn)"]
     window = (t >= start) & (t <= stop)
@@ -352,7 +423,9 @@ def main(argv):
         if args.standins is not None:
             standins = rundir / "standins.spice"
             standins.write_text(spice.standins(exclude=real))
-        deck = lane_deck(header, netlist, codes, sent, vdd, standins, args.max_step, args.duty)
+        metered = rundir / "tx_lane_metered.spice"
+        metered.write_text(metered_lane((ROOT / "analog" / "tx_lane.sp").read_text()))
+        deck = lane_deck(header, netlist, codes, sent, vdd, standins, args.max_step, args.duty, metered)
         spice.run(deck, rundir, name="lane")
         columns = spice.read_columns(rundir / "lane.txt")
         figures, result = measure_lane(columns, sent, vdd, probes=args.standins is None)
@@ -368,6 +441,16 @@ def main(argv):
             figures["model_eye_error_pct"] = 100 * abs(eye["height"] - result["height"]) / result["height"]
             rate = model.error_rate(codes["pre"], codes["post"])
             figures["model_log10_error_rate"] = rate["log10_ber"]
+
+            # the AMI model at the transistors' own taps-off pad swing, on the model's channel
+            tx = ami.eye(model, pre=codes["pre"], main=codes["main"], post=codes["post"],
+                         swing=block_figures["swing_mvppd"])
+            figures["ami_swing_mvppd"] = tx["swing"]
+            figures["ami_eye_height_mvppd"] = 1e3 * tx["height"]
+            figures["ami_eye_width_ui"] = tx["width"]
+            figures["ami_eye_error_pct"] = 100 * abs(tx["height"] - result["height"]) / result["height"]
+            (rundir / "model.json").write_text(json.dumps(
+                {"params": model.params.to_dict(), "pre": codes["pre"], "post": codes["post"]}, indent=1))
         figures["lane_cpu_s"] = spice.cpu_seconds(started) - block_cpu
 
     figures["cpu_s"] = spice.cpu_seconds(started)

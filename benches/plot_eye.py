@@ -17,6 +17,17 @@ sys.path.insert(0, str(ROOT))
 from benches import lane  # noqa: E402
 
 
+def save(figure, path, label):
+    """Writes the figure with the run's label in its corner, as a small palette PNG."""
+    figure.text(0.99, 0.01, label, ha="right", va="bottom", fontsize=7, color="dimgray")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.canvas.draw()
+    image = np.asarray(figure.canvas.buffer_rgba())[:, :, :3]
+    plt.close(figure)
+    from PIL import Image
+    Image.fromarray(image).quantize(colors=32).save(path, optimize=True)
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("rundir", help="a lane run folder holding eye.npz")
@@ -48,14 +59,7 @@ def main(argv):
     axes.set_ylabel("far-end differential voltage (mV)")
     axes.set_title("Far-end eye, PRBS7 at 2 Gb/s through the board channel")
     axes.grid(True, alpha=0.3)
-    figure.text(0.99, 0.01, args.label, ha="right", va="bottom", fontsize=7, color="dimgray")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.canvas.draw()
-    image = np.asarray(figure.canvas.buffer_rgba())[:, :, :3]
-    plt.close(figure)
-    # a palette image keeps the committed plot small
-    from PIL import Image
-    Image.fromarray(image).quantize(colors=32).save(args.out, optimize=True)
+    save(figure, args.out, args.label)
 
 
 if __name__ == "__main__":

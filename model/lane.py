@@ -202,14 +202,35 @@ class LaneModel:
     def centre_samples(self, pre, post, bits=None):
         """Samples at the eye centre with their sent bits and slopes: (values, labels, slopes, eye)."""
         bits, t, v, result = self._eye(pre, post, bits)
+        return (*self._labelled(bits, t, v, result, result["centre"]), result)
+
+    def _labelled(self, bits, t, v, result, phase):
         count = bits.size - SETTLE_BITS
-        times = SETTLE_BITS * self.params.ui + result["centre"] + self.params.ui * np.arange(count)
+        times = SETTLE_BITS * self.params.ui + phase + self.params.ui * np.arange(count)
         values = measure.sample(t, v, times)
         slopes = measure.sample(t, np.gradient(v, t), times)
         lag = result["lag"]
         first, last = max(0, -lag), min(count, bits.size - lag)
         labels = bits[first + lag:last + lag]
-        return values[first:last], labels, slopes[first:last], result
+        return values[first:last], labels, slopes[first:last]
+
+    def _log_rate(self, values, labels, slopes):
+        sigma = np.hypot(self.params.noise_rms, slopes * self.params.jitter_rms)
+        if np.any(sigma <= 0):
+            raise LaneError("the estimate needs receiver noise or jitter")
+        margin = values * (2.0 * labels - 1)
+        return logsumexp(log_ndtr(-margin / sigma)) - np.log(margin.size), margin / sigma
+
+    def bathtub(self, pre, post, phases=32, bits=None):
+        """Estimated log10 error rate at each of `phases` sampling phases across the UI.
+
+        The same estimate as error_rate, taken at every phase instead of the centre, with
+        the bits aligned as at the centre. Returns (phase in UI, log10 rate).
+        """
+        bits, t, v, result = self._eye(pre, post, bits)
+        grid = (np.arange(phases) + 0.5) / phases * self.params.ui
+        rates = [self._log_rate(*self._labelled(bits, t, v, result, phase))[0] / np.log(10) for phase in grid]
+        return grid / self.params.ui, np.array(rates)
 
     def error_rate(self, pre, post, bits=None):
         """Estimated bit error rate at the eye centre.
@@ -220,19 +241,15 @@ class LaneModel:
         waveform. This is an estimate, never a count of errors.
         """
         values, labels, slopes, result = self.centre_samples(pre, post, bits)
-        sigma = np.hypot(self.params.noise_rms, slopes * self.params.jitter_rms)
-        if np.any(sigma <= 0):
-            raise LaneError("the estimate needs receiver noise or jitter")
-        margin = values * (2.0 * labels - 1)
-        log_rate = logsumexp(log_ndtr(-margin / sigma)) - np.log(margin.size)
+        log_rate, q = self._log_rate(values, labels, slopes)
         return {
             "ber": float(np.exp(log_rate)),
             "log10_ber": float(log_rate / np.log(10)),
-            "worst_q": float(np.min(margin / sigma)),
+            "worst_q": float(np.min(q)),
             "noise_rms": self.params.noise_rms,
             "jitter_rms": self.params.jitter_rms,
             "duty_error": self.params.duty_error,
             "height": result["height"],
             "centre": result["centre"],
-            "bits": int(margin.size),
+            "bits": int(q.size),
         }

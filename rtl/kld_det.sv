@@ -17,7 +17,11 @@ module kld_det (
     output logic       next_sel,
     output logic       next_swap,
     output logic       done,
-    output logic       done_decision
+
+    output logic       update,
+    output logic       update_sel,
+    output logic       update_swap,
+    output logic       update_decision
 );
 
     // det_sel is 0 for term_sense and 1 for dcc_sense; a slot is one decision at one swap
@@ -27,7 +31,6 @@ module kld_det (
 
     assign period = interval < 8'd2 ? 8'd2 : interval;
     assign done = busy && count == '0;
-    assign done_decision = decision;
     assign wanted = det_sel ? dcc_request : term_request;
 
     // both swaps of one loop, then the other loop when both are running
@@ -63,6 +66,22 @@ module kld_det (
             end else if (busy) begin
                 count <= count - 8'd1;
             end
+        end
+    end
+
+    // The answer is captured at the end of its slot and the loops take it one cycle later,
+    // because the comparator's delay leaves too little of the cycle for their update logic.
+    always_ff @(posedge clk) begin
+        if (rst) begin
+            update <= 1'b0;
+            update_sel <= 1'b0;
+            update_swap <= 1'b0;
+            update_decision <= 1'b0;
+        end else begin
+            update <= done;
+            update_sel <= det_sel;
+            update_swap <= det_swap;
+            update_decision <= decision;
         end
     end
 

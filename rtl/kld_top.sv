@@ -73,7 +73,8 @@ module kld_top (
 
     // sequencer and detector
     logic term_start, dcc_start, term_request, dcc_request;
-    logic load, next_sel, next_swap, done, done_decision;
+    logic load, next_sel, next_swap, done;
+    logic update, update_sel, update_swap, update_decision;
 
     kld_seq seq (
         .clk(clk125), .rst, .run, .term_enable, .dcc_enable, .timeout,
@@ -85,14 +86,14 @@ module kld_top (
     kld_det det (
         .clk(clk125), .clk250, .rst, .interval, .term_request, .dcc_request, .decision,
         .det_sel, .det_swap, .cmp_clk,
-        .load, .next_sel, .next_swap, .done, .done_decision
+        .load, .next_sel, .next_swap, .done, .update, .update_sel, .update_swap, .update_decision
     );
 
     // loops
     kld_cal_loop #(.WIDTH(7), .SELECT(1'b0), .LOW_END(8'd32), .HIGH_END(8'd95)) term_loop (
         .clk(clk125), .rst, .start(term_start),
-        .load, .next_sel, .next_swap, .done, .done_sel(det_sel), .done_swap(det_swap),
-        .decision(done_decision),
+        .load, .next_sel, .next_swap, .done(update), .done_sel(update_sel), .done_swap(update_swap),
+        .decision(update_decision),
         .code(rterm), .code_a(rterm_a), .code_b(rterm_b), .mean(rterm_mean),
         .acquired(term_acquired), .converged(term_converged), .exhausted(term_exhausted)
     );
@@ -100,8 +101,8 @@ module kld_top (
     // the dcc trackers count in offset binary; the clock path takes two's complement
     kld_cal_loop #(.WIDTH(8), .SELECT(1'b1), .LOW_END(8'd0), .HIGH_END(8'd255)) dcc_loop (
         .clk(clk125), .rst, .start(dcc_start),
-        .load, .next_sel, .next_swap, .done, .done_sel(det_sel), .done_swap(det_swap),
-        .decision(done_decision),
+        .load, .next_sel, .next_swap, .done(update), .done_sel(update_sel), .done_swap(update_swap),
+        .decision(update_decision),
         .code(dcc_code), .code_a(dcc_a), .code_b(dcc_b), .mean(dcc_mean),
         .acquired(dcc_acquired), .converged(dcc_converged), .exhausted(dcc_exhausted)
     );
@@ -124,9 +125,18 @@ module kld_top (
 
     assign use_prbs = prbs_generate == 2'd1 || prbs_generate == 2'd2;
 
+    // the checker takes the word a cycle late, so that the host's port delay and the
+    // checker's sixteen steps do not share one cycle
+    logic [15:0] received;
+
+    always_ff @(posedge clk125) begin
+        if (rst) received <= '0;
+        else received <= word;
+    end
+
     kld_prbs prbs (
         .clk(clk125), .rst, .generate_mode(prbs_generate), .check_mode(prbs_check),
-        .rx(word), .count_clear, .tx(prbs_word), .locked(prbs_locked), .errors
+        .rx(received), .count_clear, .tx(prbs_word), .locked(prbs_locked), .errors
     );
 
     always_ff @(posedge clk125) begin

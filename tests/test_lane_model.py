@@ -127,6 +127,22 @@ def test_jitter_raises_the_estimate_on_the_board():
     assert shaky["jitter_rms"] == 20e-12
 
 
+def test_bathtub_is_lowest_at_the_centre_and_rises_at_both_edges():
+    model = LaneModel(LaneParams(noise_rms=0.01, jitter_rms=5e-12))
+    phases, rates = model.bathtub(1, 18, phases=32)
+    assert phases[0] == pytest.approx(0.5 / 32) and phases[-1] == pytest.approx(31.5 / 32)
+    centre = model.error_rate(1, 18)
+    nearest = int(np.argmin(np.abs(phases * model.params.ui - centre["centre"])))
+    assert rates[nearest] == pytest.approx(centre["log10_ber"], abs=0.2 * abs(centre["log10_ber"]))
+    assert rates.min() < rates[0] - 5 and rates.min() < rates[-1] - 5
+
+
+def test_flat_bathtub_by_hand():
+    # a flat eye with noise alone has the same estimate at every phase
+    phases, rates = flat_model(noise_rms=0.28 / 6, jitter_rms=0.0).bathtub(0, 0, phases=8)
+    assert rates[2:6] == pytest.approx(np.log10(norm.sf(6.0)), abs=0.05)
+
+
 def test_error_rate_needs_noise_or_jitter():
     with pytest.raises(LaneError):
         flat_model(noise_rms=0.0, jitter_rms=0.0).error_rate(0, 0)

@@ -16,7 +16,8 @@ module dcc_loop (
 
     logic term_start, dcc_start, term_request, dcc_request, traffic;
     logic term_converged, term_exhausted, dcc_converged, dcc_exhausted;
-    logic load, next_sel, next_swap, done, done_decision, acquired;
+    logic load, next_sel, next_swap, done, acquired;
+    logic update, update_sel, update_swap, update_decision;
     logic [7:0] code, code_a, code_b, mean, status;
 
     assign term_converged = 1'b0;
@@ -32,13 +33,13 @@ module dcc_loop (
     kld_det det (
         .clk(clk125), .clk250, .rst, .interval(8'd2), .term_request, .dcc_request, .decision,
         .det_sel, .det_swap, .cmp_clk,
-        .load, .next_sel, .next_swap, .done, .done_decision
+        .load, .next_sel, .next_swap, .done, .update, .update_sel, .update_swap, .update_decision
     );
 
     kld_cal_loop #(.WIDTH(8), .SELECT(1'b1), .LOW_END(8'd0), .HIGH_END(8'd255)) dcc_loop (
         .clk(clk125), .rst, .start(dcc_start),
-        .load, .next_sel, .next_swap, .done, .done_sel(det_sel), .done_swap(det_swap),
-        .decision(done_decision),
+        .load, .next_sel, .next_swap, .done(update), .done_sel(update_sel), .done_swap(update_swap),
+        .decision(update_decision),
         .code, .code_a, .code_b, .mean,
         .acquired, .converged(dcc_converged), .exhausted(dcc_exhausted)
     );
@@ -51,7 +52,7 @@ module dcc_loop (
 
     always @(posedge clk125) begin
         if (!rst && done && det_sel)
-            $fwrite(log_file, "decision %0.4f %0d %0d\n", $realtime, det_swap, done_decision);
+            $fwrite(log_file, "decision %0.4f %0d %0d\n", $realtime, det_swap, decision);
         if (!rst && load)
             $fwrite(log_file, "slot %0.4f %0d %0d\n", $realtime, next_sel, next_swap);
     end

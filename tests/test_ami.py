@@ -1,0 +1,261 @@
+import ctypes
+import os
+import re
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from model import ami, ffe
+from model.lane import LaneModel, LaneParams
+
+UI = 500e-12
+SAMPLES = 8
+DT = UI / SAMPLES
+
+
+@pytest.fixture(scope="module")
+def library(tmp_path_factory):
+    for tool in ("make", "g++"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is missing, so the AMI library cannot be built")
+    folder = tmp_path_factory.mktemp("ami")
+
+    # a parent make's flags would bring its jobserver warnings along
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    run = subprocess.run(["make", "-s", "-C", str(ami.ROOT), "ami", f"AMI_DIR={folder}"],
+                         capture_output=True, text=True, env=environment)
+    assert run.returncode == 0, run.stderr
+    assert "warning" not in run.stderr, run.stderr
+    return folder / "kld_tx.so"
+
+
+@pytest.fixture(scope="module")
+def lane():
+    return LaneModel(LaneParams())
+
+
+def known_pulse(n_ui=12):
+    """An asymmetric pulse (V/s) with a one-UI rise and a decaying tail."""
+    k = np.arange(n_ui * SAMPLES)
+    rise = np.clip(k / SAMPLES, 0, 1)
+    tail = np.exp(-np.clip(k - 2 * SAMPLES, 0, None) / (1.5 * SAMPLES))
+    return 1e9 * (rise * tail - np.clip((k - SAMPLES) / SAMPLES, 0, 1) * 0.3 * tail)
+
+
+def run_init(library, row, pre, main, post, swing, aggressors=0, interval=DT):
+    return ami.initialise(row, interval, UI, pre, main, post, swing, aggressors=aggressors, library=library)
+
+
+def raw_init(library, text):
+    """AMI_Init with a parameter string as given: (status, message)."""
+    dll = ctypes.CDLL(str(library))
+    dll.AMI_Init.restype = ctypes.c_long
+    row = (ctypes.c_double * (4 * SAMPLES))(1.0)
+    out, handle, msg = ctypes.c_char_p(), ctypes.c_void_p(), ctypes.c_char_p()
+    status = dll.AMI_Init(row, ctypes.c_long(len(row)), ctypes.c_long(0), ctypes.c_double(DT),
+                          ctypes.c_double(UI), text, ctypes.byref(out), ctypes.byref(handle), ctypes.byref(msg))
+    message = msg.value.decode()
+    dll.AMI_Close(handle)
+    return status, message
+
+
+# Init against the driver's taps
+
+def test_init_applies_the_driver_taps(library):
+    pulse = known_pulse()
+    _, out = run_init(library, pulse, pre=3, main=40, post=20, swing=450)
+
+    # main code 40 and the fixed unit make 41 units on the main tap
+    taps = np.zeros(2 * SAMPLES + 1)
+    taps[[0, SAMPLES, 2 * SAMPLES]] = [-3 / 64, 41 / 64, -20 / 64]
+    expected = 0.75 * np.convolve(pulse, taps)[:pulse.size]
+    scale = np.abs(expected).max()
+    assert np.abs(out - expected).max() < 1e-12 * scale
+
+    swapped = taps[::-1].copy()
+    swapped[SAMPLES] = 41 / 64
+    assert np.abs(out - 0.75 * np.convolve(pulse, swapped)[:pulse.size]).max() > 0.05 * scale
+    assert np.abs(out - 2 * expected).max() > 0.5 * scale
+
+    # once a UI at the peak phase, one UI late, it is the model's own FFE
+    phase = int(np.argmax(pulse)) % SAMPLES
+    cursors = pulse[phase::SAMPLES]
+    equalised = ffe.equalise(cursors, (-3 / 64, 41 / 64, -20 / 64))
+    assert np.allclose(out[phase + SAMPLES::SAMPLES], 0.75 * equalised[:-1], rtol=0, atol=1e-12 * scale)
+
+
+def test_taps_off_passes_the_pulse_one_ui_late(library):
+    pulse = known_pulse()
+    _, out = run_init(library, pulse, pre=0, main=63, post=0, swing=600)
+    assert np.array_equal(out[:SAMPLES], np.zeros(SAMPLES))
+    assert np.abs(out[SAMPLES:] - pulse[:-SAMPLES]).max() < 1e-12 * pulse.max()
+
+
+def test_aggressor_rows_pass_unchanged(library):
+    victim, aggressor = known_pulse(), 0.1 * known_pulse()[::-1].copy()
+    _, out = run_init(library, np.concatenate([victim, aggressor]), pre=2, main=45, post=16, swing=600,
+                      aggressors=1)
+    assert np.array_equal(out[victim.size:], aggressor)
+    assert not np.allclose(out[:victim.size], victim)
+
+
+# GetWave against Init
+
+def bit_stream(count=40, seed=3):
+    bits = np.random.default_rng(seed).integers(0, 2, count)
+    return np.repeat(bits - 0.5, SAMPLES)
+
+
+@pytest.mark.parametrize("bits_per_call", [1, 7])
+def test_getwave_matches_init(library, bits_per_call):
+    stimulus = bit_stream()
+
+    impulse = np.zeros(4 * SAMPLES)
+    impulse[0] = 1 / DT
+    _, response = run_init(library, impulse, pre=5, main=38, post=20, swing=700)
+    model, _ = run_init(library, impulse, pre=5, main=38, post=20, swing=700)
+    wave, _, _ = model.getWave(stimulus, bits_per_call=bits_per_call)
+    expected = np.convolve(stimulus, response * DT)[:stimulus.size]
+    assert np.abs(wave - expected).max() < 1e-12
+
+    # through a channel, GetWave then channel equals the Init output on the stimulus; the zeros
+    # keep the taps' last two UI inside the row, which Init cannot lengthen
+    pulse = np.concatenate([known_pulse(), np.zeros(2 * SAMPLES)])
+    model, out = run_init(library, pulse, pre=5, main=38, post=20, swing=700)
+    wave, _, _ = model.getWave(stimulus, bits_per_call=bits_per_call)
+    through = np.convolve(wave, pulse * DT)[:stimulus.size]
+    assert np.abs(through - np.convolve(stimulus, out * DT)[:stimulus.size]).max() < 1e-9 * np.abs(through).max()
+
+
+# refused settings
+
+@pytest.mark.parametrize("setting, message", [
+    ((16, 30, 17, 600), "pre = 16 is outside its range 0..15"),
+    ((-1, 63, 1, 600), "pre = -1 is outside its range 0..15"),
+    ((0, 31, 32, 600), "post = 32 is outside its range 0..31"),
+    ((1, 63, -1, 600), "post = -1 is outside its range 0..31"),
+    ((0, 64, 0, 600), "main = 64 is outside its range 35..63"),
+    ((15, 34, 14, 600), "main = 34 is outside its range 35..63"),
+    ((0, 63, 0, 399.5), "swing = 399.5 mVppd is outside its range 400..800 mVppd"),
+    ((0, 63, 0, 801), "swing = 801 mVppd is outside its range 400..800 mVppd"),
+    ((15, 40, 14, 600), "pre + post = 29 is over 28"),
+    ((1, 43, 20, 600), "main = 43 must equal 63 - pre - post = 42"),
+    ((20, 43, 1, 600), "pre = 20 is outside its range 0..15"),
+    (("x", 63, 0, 600), 'pre = "x" is not an integer code (0..15)'),
+    ((0, 62.5, 0, 600), "main = 62.5 is not an integer code (35..63)"),
+    ((0, 63, True, 600), "post = True is not an integer code (0..31)"),
+    ((0, 63, 0, "wide"), 'swing = "wide" is not a number (400..800 mVppd)'),
+    ((0, 63, 0, None), "swing = None is not a number (400..800 mVppd)"),
+])
+def test_refused_setting(library, setting, message):
+    pre, main, post, swing = setting
+    with pytest.raises(ami.AmiError, match="^kld_tx: " + re.escape(message)):
+        run_init(library, known_pulse(), pre, main, post, swing)
+
+
+def test_ui_must_be_whole_samples(library):
+    with pytest.raises(ami.AmiError, match=re.escape("bit_time / sample_interval = 8.5 is not a whole number")):
+        run_init(library, known_pulse(), 0, 63, 0, 600, interval=UI / 8.5)
+
+
+@pytest.mark.parametrize("text, message", [
+    (b"(kld_tx (pre 0) (main 63) (post 0))", "swing is missing (400..800 mVppd)"),
+    (b"(kld_tx (swing 600) (main 63) (post 0))", "pre is missing (0..15)"),
+    (b"(kld_tx (pre 0)(main 63)(post 0)(swing 600)(gain 2))", "unknown parameter 'gain'"),
+    (b"(kld_tx (pre 0)(pre 0)(main 63)(post 0)(swing 600))", "pre is given twice"),
+    (b"(kld_tx (pre 0 1)(main 63)(post 0)(swing 600))", "pre must hold exactly one value (0..15)"),
+    (b"(kld_tx (pre (code 1))(main 63)(post 0)(swing 600))", "pre must hold exactly one value (0..15)"),
+    (b"(kld_tx (pre 0)(main 63)(post 0)(swing 600)", "expected '(' or ')' at the end of the parameter string"),
+    (b"(kld_tx (pre 0)(main 63)(post 0)(swing 600)) x", "unexpected text after the closing ')'"),
+    (b"(kld_tx (pre \"0)(main 63)(post 0)(swing 600))", "the parameter string has an unterminated quote at character 13"),
+    (b"", "the parameter string must open with '('"),
+    (None, "no parameter string was given"),
+])
+def test_malformed_parameter_string(library, text, message):
+    status, reply = raw_init(library, text)
+    assert status == 0
+    assert reply.startswith("kld_tx: " + message), reply
+
+
+def test_accepted_string_reports_the_taps(library):
+    status, reply = raw_init(library, b"(kld_tx (pre 1) (main 43) (post 19) (swing 600))")
+    assert status == 1
+    assert "taps -0.015625 0.6875 -0.296875" in reply
+
+
+# library and parameter file
+
+def test_missing_library_says_how_to_build_it(tmp_path):
+    with pytest.raises(ami.AmiError, match=re.escape("run `make ami`")):
+        ami.load(tmp_path / "kld_tx.so")
+
+
+def test_garbled_library_fails(tmp_path):
+    path = tmp_path / "kld_tx.so"
+    path.write_text("not a shared object\n")
+    with pytest.raises(ami.AmiError, match="not a loadable AMI library"):
+        ami.load(path)
+
+
+def test_parameter_file_holds_the_four_settings():
+    definitions = ami.definitions()
+    assert definitions.root_name == "kld_tx"
+    ranges = {name: (param.pmin, param.pmax) for name, param in definitions.model_specific_dict.items()}
+    assert ranges == {"pre": (0, 15), "main": (35, 63), "post": (0, 31), "swing": (400.0, 800.0)}
+
+
+@pytest.mark.parametrize("change, message", [
+    (("(GetWave_Exists", "(GetWave_Missing"), "GetWave_Exists"),
+    (("(swing (Usage In)", "(gain (Usage In)"), "model parameters"),
+    (("(Usage Info) (Type Boolean) (Value True)", "(Usage Info) (Type Boolean) (Value False)"), "must be True"),
+    (("\n)\n", "\n"), "Expected"),
+])
+def test_garbled_parameter_file_fails(tmp_path, change, message):
+    text = ami.AMI_FILE.read_text()
+    assert change[0] in text
+    path = tmp_path / "kld_tx.ami"
+    path.write_text(text.replace(change[0], change[1], 1))
+    with pytest.raises(ami.AmiError, match=message):
+        ami.definitions(path)
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(ami.AmiError, match="no AMI parameter file"):
+        ami.definitions(tmp_path / "nothing.ami")
+
+
+# normalisation and the eye on the lane model
+
+def test_pad_swing_of_the_default_lane():
+    # 11.2 mA into 50 ohm in parallel with 8 + 50 ohm, both ways
+    assert ami.pad_swing(LaneParams()) == pytest.approx(2 * 11.2e-3 * 50 * 58 / 108, rel=1e-9)
+
+
+def test_impulse_response_settles_at_the_nominal_far_end_level(lane):
+    # at DC the far end sees 50/58 of the 600 mVppd pad swing, per volt of stimulus
+    response = ami.impulse_response(lane, 8192)
+    assert np.sum(response) * lane.dt == pytest.approx(0.6 * 50 / 58, rel=2e-3)
+
+
+def test_ami_eye_matches_the_lane_model(library, lane):
+    model = lane.eye(0, 20)
+    result = ami.eye(lane, pre=0, main=43, post=20, library=library)
+    assert result["swing"] == pytest.approx(1e3 * ami.pad_swing(lane.params))
+    assert abs(result["height"] - model["height"]) < 0.01 * model["height"]
+    assert abs(result["width"] - model["width"]) <= 1 / 64
+    assert (result["errors"], result["bits"]) == (model["errors"], model["bits"]) == (0, 254)
+
+
+def test_ami_eye_scales_with_swing(library, lane):
+    own = ami.eye(lane, pre=1, main=43, post=19, library=library)
+    low = ami.eye(lane, pre=1, main=43, post=19, swing=450, library=library)
+    assert low["height"] / own["height"] == pytest.approx(450 / own["swing"], rel=1e-9)
+    assert low["width"] == own["width"]
+
+
+def test_ami_eye_refuses_a_bad_setting(library, lane):
+    with pytest.raises(ami.AmiError, match=re.escape("main = 44 must equal 63 - pre - post = 43")):
+        ami.eye(lane, pre=1, main=44, post=19, library=library)

@@ -27,50 +27,23 @@ pads.
 
 ## Results
 
-The figures come from the signoff runs in the clean-clone `.ci/run` of commit 9fdcde6, with the
-three selectors and clk_last as their extracted layouts and every other block as its schematic
-(junction areas and estimated wire loads), and from the model where a row says so. At each point
-the lane bench measures the blocks, runs the logic on the model for the termination, DCC and tap
-codes, then runs the whole transistor lane with PRBS7 from a 45% bench clock on those codes. The
-points are tt at 27 °C, and tt, ss and ff at -40 and 125 °C.
+The table holds every row of the specification, from the signoff runs of `.ci/run`. The three
+selectors and clk_last are simulated as their extracted layouts and every other block as its
+schematic (junction areas and estimated wire loads); the drift rows come from the model, the logic
+rows from the RTL, and the flow rows from the routed logic. The datasheet (`doc/datasheet.md`)
+gives each row's source, the figures at every point, power by block, the design budgets and what
+was not run; the rows and budgets still open are in `signoff/pending`.
+
+<!-- generated: readme -->
+<!-- end generated -->
 
 ![far-end eye at tt](doc/img/eye_tt.png)
 
-| row | limit | worst figure | status |
-|---|---|---|---|
-| PRBS7 errors at 2 Gb/s through pads and channel, every point | 0 | 0 in 128 bits at each of 7 points | met, extracted selectors and clk_last |
-| far-end eye height, slow corner, trained taps | ≥ 60 mVppd | 111.5 mVppd (ss, 125 °C) | met, extracted selectors and clk_last |
-| far-end eye width, slow corner, trained taps | ≥ 0.5 UI | 0.89 UI (ss, -40 °C) | met, extracted selectors and clk_last |
-| pad swing with taps off after calibration | 600 mVppd ±8% | 582.8 to 602.3 mVppd | met |
-| FFE boost range | 0 to ≥ 10 dB | 18.0 dB | met |
-| FFE boost step | ≤ 1 dB | 0.83 dB | met |
-| differential return loss, 50 MHz to 1 GHz | ≥ 15 dB | 15.9 dB (ff, 125 °C) | met |
-| duty error after correction, clock bench with mismatch | ≤ 2% of the period | 0.94% (ff, 55%, 30 runs) | met, extracted clk_last and selectors |
-| model eye against transistors | within 20% | 8.5% (ff, 125 °C) | met |
-| AMI eye against transistors | within 20% | | AMI model not built yet |
-| drift eye over temperature and supply, PRBS31 | ≥ 80% of trained | 83.1% (tt) | met on the model |
-| drift errors and bits | 0 in ≥ 10⁷ | 0 in 10,001,280 at tt, ss and ff | met on the model |
-| energy per bit at typical, stretch | ≤ 27 pJ/bit | 25.7 pJ/bit | met |
-| selector delay model, stretch | within 10% | 2.5% (ff, -40 °C), against the extracted selector | met |
-| drawn selector clock-to-output delay | ≤ 80 ps | 67.6 ps (ss, 125 °C) | met |
-| drawn clk_last edge at the selector pins | ≤ 60 ps | 112.0 ps (ss, 125 °C) | not met, pending |
-| logic bench and reset test | 0 failures, 0 unknowns | 0 of 19 cases, 0 of 86 bits | met |
-| OpenROAD flow: violations and slack at slow and fast | 0, ≥ 0 ns | | flow not built yet |
-
 A short transistor run proves no low error rate: each lane point compares 128 bits, and ngspice's
 devices are silent in transient. The error rates that the model gives are estimates that assume
-2 mV rms of receiver noise and 2 ps rms of random jitter. The per-point figures, the design budgets
-and what was not run are in the datasheet (`doc/datasheet.md`); the rows and budgets still open
-are in `signoff/pending`.
+2 mV rms of receiver noise and 2 ps rms of random jitter.
 
-The CPU time of one whole run is the sum of the benches' printed `cpu_s`. In the `.ci/run` of
-commit 9fdcde6 on a clean clone the lane's 7 points took 3,088 CPU s, the clock bench's 30 runs
-5,826, the drift bench's 3 points 721, the blocks bench's 6 points 551 and the logic bench 10; the
-three faults of `lane.toml`, which rerun the blocks bench at 6 points, the drift bench at 3 and the
-logic bench, took 1,341. The drawn blocks' benches took 104 (selector) and 91 (clk_last), their DRC,
-LVS and extraction about a minute, and pytest about 30. That is about 11,900 CPU s, or 199 CPU
-minutes, within the 240 that a run may take; on this machine's 8 cores the whole `.ci/run` took 32
-minutes.
+CPU_PARAGRAPH
 
 ## Set-up and use
 
@@ -84,9 +57,16 @@ The Python packages it imports are listed in `requirements.txt` and are installe
 | `make test` | installs the Python packages, runs the pytest suite, then `signoff run` on every configuration in `signoff/`; fails on SIGNOFF FAIL or ERROR |
 | `make layout`, `make extract` | draws the selector and clk_last with KLayout into `build/layout/`, then extracts them with `signoff extract` and merges their fingers into `build/extracted/` (`make lane` and `make test` do both first) |
 | `make layout-plots` | redraws the two layout pictures in `doc/img/` |
-| `make plots` | redraws the channel-loss and training plots, and the eye plot from the last `make lane` |
+| `make ami` | builds the transmitter's AMI library `build/ami/kld_tx.so` with g++ (`make lane` and `make test` do it first) |
+| `make ibis` | runs the output stage at tt, ss and ff and writes the IBIS file `ibis/kirlinedriver.ibs` (`IBIS_OUT=` writes elsewhere) |
+| `make flow`, `make flow-plot` | runs the logic through the stock OpenROAD flow and times it at the slow and fast corners; draws `doc/img/flow_kld_top.png` from the last run |
+| `make plots` | redraws the channel-loss and training plots, and the eye and bathtub plots from the last `make lane` |
+| `make datasheet` | fills the generated tables of `doc/datasheet.md` and of this file from the signoff runs in `build/signoff` (`DATASHEET_OUT=` writes copies elsewhere, `DATASHEET_RUN=` names the run) |
 
-`.ci/run` prints `signoff/pending` and runs `make test`, which signs off three configurations:
+`.ci/run` installs make and g++ from Debian's packages if they are missing, prints
+`signoff/pending` and runs `make test`. That runs pytest, then signs off three configurations, then
+writes the IBIS file and the datasheet's tables again from the fresh runs into `build/`, which
+leaves the committed copies alone. The configurations are
 `lane.toml` (kind models, every specification row of the lane), and `sel_mcml.toml` and
 `clk_last.toml` (kind analog, the drawn blocks with their DRC, LVS and one bench each). The last line of `signoff run` is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed in
@@ -108,21 +88,25 @@ development option only, never by a signoff bench. `python3 benches/spice.py DEC
 | `analog/` | one SPICE subcircuit a leaf block, with the sizing reasons beside the devices; `serializer.sp`, `clock_path.sp` and `tx_lane.sp` are the parent netlists |
 | `layout/` | one KLayout script a drawn block (`sel_mcml.py`, `clk_last.py`), which places the kit's PCells and draws the block's wiring |
 | `rtl/` | the logic in SystemVerilog (`kld_top` and its modules) |
-| `benches/` | `lane.py` (the lane and blocks benches), `blocks.py` and `selector.py` (block decks), `drawn.py` (the drawn blocks' benches), `merge_fingers.py`, `drift.py`, `logic.py` with `logic/` (cocotb), `train.py` (the logic's codes on the model), `spice.py` (ngspice runs), plots; `dev/` holds a development deck for each block |
-| `model/` | the board channel, the FFE codes, the bit-by-bit lane model and its training, the loop plants, the MCML delay model and the waveform measurements |
+| `flow/` | the logic's OpenROAD flow: configuration, SDC with the port budgets, and its small Tcl hooks |
+| `ami/` | the transmitter's AMI library source and its `.ami` parameter file |
+| `ibis/` | the lane's IBIS file, written by `make ibis` (`benches/ibis.py`) |
+| `benches/` | `lane.py` (the lane and blocks benches), `blocks.py` and `selector.py` (block decks), `drawn.py` (the drawn blocks' benches), `merge_fingers.py`, `drift.py`, `logic.py` with `logic/` (cocotb), `train.py` (the logic's codes on the model), `flow.py` (the flow bench), `ibis.py` (the IBIS generator), `datasheet.py` (the generated tables), `spice.py` (ngspice runs), plots; `dev/` holds a development deck for each block |
+| `model/` | the board channel, the FFE codes, the bit-by-bit lane model and its training, the loop plants, the MCML delay model, the AMI model's wrapper and the waveform measurements |
 | `signoff/` | `lane.toml`, `sel_mcml.toml` and `clk_last.toml`, the locked limits files and the project's `pending` list |
 | `tests/` | pytest tests of the model, the measurements, the block figures and the logic's synthesis; `faults/` holds the planted bugs |
-| `doc/` | the datasheet, the design review table, the logic manual, the layout notes, notes on the selector delay, the drift bench and the lane's time step, design failure notes and plots |
+| `doc/` | the datasheet, the design review table, the logic manual, the layout, flow, IBIS and AMI notes, notes on the selector delay, the drift bench and the lane's time step, design failure notes and plots |
 
 ## Benches
 
 | bench | points | what it runs |
 |---|---|---|
-| `lane` | tt, and tt, ss, ff at -40 and 125 °C | the block part, the logic on the model for the codes, the whole transistor lane with PRBS7 from a 45% bench clock, and the model's eye on the same codes |
+| `lane` | tt, and tt, ss, ff at -40 and 125 °C | the block part, the logic on the model for the codes, the whole transistor lane with PRBS7 from a 45% bench clock, and the model's and the AMI model's eyes on the same codes |
 | `blocks` | tt, ss, ff at -40 and 125 °C | the block part with the boost sweep and the return loss |
 | `drift` | tt, ss, ff | the blocks at both temperature ends and ±5% supply, training, then 10⁷ bits of PRBS31 on the model over a temperature and supply sweep with the loops of the RTL tracking |
 | `clock` | tt, ss, ff, 5 mismatch samples, 45% and 55% bench clocks | the DCC loop on transistors (clk_dcc to clk_last, dcc_sense, det_mux, strongarm) with the logic in ngspice's d_cosim on Icarus |
 | `logic` | none | the cocotb bench of the RTL with both loops closed around the loop plants, and the reset test |
+| `flow` | none | the logic through the stock OpenROAD flow, then OpenSTA at the slow and at the fast corner alone, each with a 5% derate |
 | `delay` (`sel_mcml.toml`) | tt, ss, ff at -40 and 125 °C | the extracted selector's clock-to-output delay, clocked through the schematic clock path and loaded by the main predriver |
 | `edge` (`clk_last.toml`) | tt, ss, ff at -40 and 125 °C | the slowest 20-80% clock edge at the selector pins from the extracted clk_last, driven by clk_buf, with the route and three selectors |
 
@@ -137,6 +121,8 @@ that the channel starts with no DC current, as in continuous balanced traffic.
 | `errors`, `bits` | bit errors and bits compared at the eye centre of the far end |
 | `eye_height_mvppd`, `eye_width_ui` | inner opening of the labelled far-end eye, and the share of the UI where it is open |
 | `model_eye_error_pct` | the model's eye height on the same codes against the transistor eye |
+| `ami_eye_error_pct` | the AMI model's eye height (pyibis-ami, the model's channel, the transistors' pad swing) against the transistor eye |
+| `power_*_mw` | mean power of each group of blocks over the compared bits, from a 0 V source in its supply |
 | `energy_pj_per_bit` | mean current of the lane's VDD over the compared bits, times VDD, over 2 Gb/s (bench cells and the reference excluded) |
 | `selector_duty_pct`, `duty_error_residual_pct` | duty of the selector clock over the compared bits, and its distance from 50% |
 | `window_margin_ps` | worst selector launch margin over the six inputs, min(D, 500 ps - D) less half the data edge |
@@ -147,4 +133,5 @@ that the channel starts with no DC current, as in continuous balanced traffic.
 | `boost_max_db`, `boost_step_db` | largest boost, and largest step between adjacent settings up to 10 dB, by DC levels at the pad |
 | `return_loss_db` | worst differential return loss from 50 MHz to 1 GHz at the calibrated codes, a positive number |
 | `sel_delay_error_pct` | the MCML delay model's selector delay against the transistors |
+| `drc_violations`, `slow_setup_slack_ns` and the other slacks | the flow bench's routing violations and worst slacks at each corner |
 | `block_cpu_s`, `lane_cpu_s`, `cpu_s` | CPU time of the block part with the training, of the transistor lane, and of the whole bench with its ngspice and Icarus runs |

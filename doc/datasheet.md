@@ -103,72 +103,75 @@ The sequencer, the status codes and the loops' timing are described in the lane 
 
 ## Results
 
-Every figure below comes from the signoff run of `signoff/lane.toml` in the clean-clone `.ci/run`
-of commit 9fdcde6, unless a row names another run. The three selectors and clk_last are their
-extracted layouts (Magic's wiring capacitance, fingers merged); every other block is its schematic,
-with junction areas and estimated wire loads. The lane points are tt at 1.2 V and 27 °C, and tt, ss
-(1.14 V, wcs passives) and ff (1.26 V, bcs passives) each at -40 and 125 °C. At each point the lane
-bench measures the blocks, runs the logic on the model for the termination, DCC and tap codes, then
-runs the whole transistor lane on those codes from a 45% bench clock, and compares the model's eye
-on the same codes. Each lane point compares 128 bits of PRBS7 at 2 Gb/s, which proves no low error
-rate; the error rates are estimates from the model.
+The tables marked as generated are written by `make datasheet` (`benches/datasheet.py`) from the
+signoff runs in `build/signoff`, and each names its run and its source in its caption. The three
+selectors and clk_last are their extracted layouts (Magic's wiring capacitance, fingers merged);
+every other block is its schematic, with junction areas and estimated wire loads. The lane points
+are tt at 1.2 V and 27 °C, and tt, ss (1.14 V, wcs passives) and ff (1.26 V, bcs passives) each at
+-40 and 125 °C. At each point the lane bench measures the blocks, runs the logic on the model for
+the termination, DCC and tap codes, then runs the whole transistor lane on those codes from a 45%
+bench clock, and compares the model's and the AMI model's eyes on the same codes. Each lane point
+compares 128 bits of PRBS7 at 2 Gb/s, which proves no low error rate; the error rates are
+estimates from the model.
 
 ### Specification rows
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| PRBS7 errors, typical corner | 0 | 0 in 128 bits | tt | met, extracted selectors and clk_last |
-| PRBS7 errors, every point | 0 | 0 in 128 bits | all seven | met, extracted selectors and clk_last |
-| far-end eye height, slow corner, trained taps | ≥ 60 mVppd | 111.5 | ss 125 °C | met, extracted selectors and clk_last |
-| far-end eye width, slow corner, trained taps | ≥ 0.5 UI | 0.89 | ss -40 °C | met, extracted selectors and clk_last |
-| pad swing with taps off after calibration | 552 to 648 mVppd | 582.8 | ss 125 °C | met |
-| FFE boost range | ≥ 10 dB | 18.0 | ff 125 °C | met |
-| FFE boost step from 0 to 10 dB | ≤ 1 dB | 0.83 | tt -40 °C | met |
-| differential return loss, 50 MHz to 1 GHz | ≥ 15 dB | 15.9 | ff 125 °C | met |
-| duty error after correction, clock bench with mismatch | ≤ 2% | 0.94 | ff, 55%, sample 1 | met (clock bench, 30 runs, extracted clk_last and selectors) |
-| model eye against the transistor eye | ≤ 20% | 8.5 | ff 125 °C | met, extracted selectors and clk_last |
-| AMI eye against the transistor eye | ≤ 20% | | | AMI model not built yet |
-| drift eye over the temperature and supply sweep | ≥ 80% | 83.1 | tt | met on the model |
-| drift errors | 0 | 0 in 10,001,280 bits | all three | met on the model |
-| energy per bit, stretch | ≤ 27 pJ/bit | 25.7 | tt | met |
-| selector delay model, stretch | ≤ 10% | 2.5 | ff -40 °C | met against the extracted selector |
-| selector clock-to-output delay, drawn block | ≤ 80 ps | 67.6 | ss 125 °C | met (`signoff/sel_mcml.toml`) |
-| clk_last edge at the selector pins, drawn block | ≤ 60 ps | 112.0 | ss 125 °C | not met, pending (`signoff/clk_last.toml`) |
-| logic bench | 0 failures | 0 of 19 cases | | met |
-| logic reset | 0 unknown outputs | 0 of 86 bits | | met |
-| OpenROAD flow rows | | | | flow not built yet |
+<!-- generated: rows -->
+<!-- end generated -->
+
+A row marked pending stands in `signoff/pending` with its reason. The clock-edge row of the drawn
+clk_last is the one row of the specification that is not met; its attempts are in the clk_last
+failure note (`doc/failures/clk_last.md`).
 
 ### Lane
 
-| figure | tt 27 °C | tt -40 °C | tt 125 °C | ss -40 °C | ss 125 °C | ff -40 °C | ff 125 °C |
-|---|---|---|---|---|---|---|---|
-| bit errors in 128 bits | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| far-end eye height (mVppd) | 120.0 | 124.1 | 112.8 | 120.4 | 111.5 | 119.9 | 113.0 |
-| far-end eye width (UI) | 0.86 | 0.91 | 0.88 | 0.89 | 0.91 | 0.86 | 0.86 |
-| model eye height (mVppd) | 121.1 | 123.3 | 119.9 | 119.3 | 116.7 | 123.5 | 122.6 |
-| model eye error (%) | 0.9 | 0.7 | 6.3 | 0.9 | 4.7 | 2.9 | 8.5 |
-| model error rate, log10 (estimate) | -192 | -200 | -197 | -186 | -183 | -200 | -198 |
-| energy (pJ/bit) | 25.7 | 25.7 | 25.9 | 23.1 | 23.2 | 28.3 | 28.5 |
-| termination code | 31 | 28 | 33 | 49 | 53 | 10 | 14 |
-| DCC code | 32 | 33 | 32 | 31 | 31 | 34 | 32 |
-| taps pre, post (main) | 0, 20 (43) | 1, 19 (43) | 1, 20 (42) | 0, 20 (43) | 1, 20 (42) | 0, 20 (43) | 0, 20 (43) |
-| duty at the selector pins from a 45% clock (%) | 49.85 | 50.01 | 50.06 | 49.83 | 50.03 | 49.82 | 49.75 |
-| worst selector launch margin (ps) | 168.9 | 164.5 | 176.5 | 115.2 | 92.0 | 122.8 | 129.5 |
-| aligner sampling margin (ps) | 394 | 389 | 401 | 395 | 414 | 375 | 377 |
-| clock edge at the selector pins (ps) | 99.0 | 94.4 | 114.1 | 97.6 | 116.2 | 90.7 | 111.2 |
-| main switch-gate edge (ps) | 93.5 | 88.3 | 108.8 | 89.3 | 110.8 | 87.4 | 108.6 |
-| selector delay, extracted (ps) | 59.4 | 58.7 | 61.3 | 61.4 | 65.2 | 55.6 | 57.6 |
-| driver DAC Vds - Vdsat, least in traffic (V) | 0.18 | 0.18 | 0.16 | 0.09 | 0.05 | 0.29 | 0.27 |
-| clk_dcc tail Vds - Vdsat (V) | 0.20 | 0.20 | 0.18 | 0.11 | 0.09 | 0.30 | 0.28 |
-| predriver tail Vds - Vdsat (V) | 0.18 | 0.19 | 0.16 | 0.10 | 0.07 | 0.29 | 0.27 |
-| predriver load Vsg - \|Vtp\| - Vsd (V) | 0.12 | 0.08 | 0.18 | 0.06 | 0.16 | 0.09 | 0.18 |
-| data-family vbp (V) | 0.24 | 0.24 | 0.26 | 0.12 | 0.13 | 0.37 | 0.40 |
-| pad mean over the compared bits (mV) | 2.4 | -0.9 | 1.9 | -1.3 | -0.8 | 2.8 | 2.1 |
-| block part and training, CPU s | 48 | 56 | 50 | 54 | 49 | 48 | 49 |
-| transistor lane, CPU s | 381 | 325 | 373 | 579 | 320 | 403 | 353 |
+<!-- generated: lane -->
+<!-- end generated -->
 
-The energy stretch row is held at tt; at ff it reaches 28.5 pJ/bit. The eye plot at tt is
-`doc/img/eye_tt.png`, drawn from a `make lane` run at tt on the extracted selectors and clk_last whose eye equals that of the CI run.
+![Far-end eye at tt](img/eye_tt.png)
+
+![Eye opening against sampling phase and the model's bathtub at tt](img/bathtub_tt.png)
+
+The eye and the opening scan are drawn from a `make lane` run at tt on the extracted selectors and
+clk_last (`make plots`). The bathtub below the scan is the model's estimate at the same point with
+the same codes, with the receiver noise and random jitter named on the plot; it is not a count of
+errors.
+
+### Power by block
+
+<!-- generated: power -->
+<!-- end generated -->
+
+Each group of the lane's blocks is fed through its own 0 V source in the lane bench, and its power
+is VDD times its mean current over the compared bits. The output current of the driver is drawn
+from VDD through the terminations, so it appears in their line, while the driver's own line holds
+its DAC reference and the enables. The logic's power is not included.
+
+### Blocks
+
+<!-- generated: blocks -->
+<!-- end generated -->
+
+The boost is measured by DC levels at the pad: with the switch gates held, an isolated bit (pre and
+post against the main tap's bit) over a long run of equal bits, for post = 0 to 28 at pre = 0. The
+return loss is the pads' differential impedance against 100 Ω, with the driver biased at the
+calibrated codes and the channel removed.
+
+### Drawn blocks
+
+| block | size | wiring (extracted) | configuration |
+|---|---|---|---|
+| sel_mcml | 24.3 × 25.4 µm | 90.1 fF | `signoff/sel_mcml.toml` |
+| clk_last | 21.2 × 27.9 µm | 121 fF | `signoff/clk_last.toml` |
+
+<!-- generated: drawn -->
+<!-- end generated -->
+
+Both pass the kit's DRC deck and match their schematics. Each block's bench runs the clock path
+from a 1 GHz bench clock into the three selectors, with the drawn block extracted and the rest
+schematic. The layouts and their benches are described in the layout notes (`doc/layout.md`).
+
+![sel_mcml layout](img/layout_sel_mcml.png) ![clk_last layout](img/layout_clk_last.png)
 
 ### Extraction
 
@@ -194,93 +197,36 @@ height moves by -3.9 to +2.2 mV and the eye width by at most 0.02 UI, and the wo
 shrinks by 0.8 to 2.3 ps. At four of the seven points (tt and ff at both temperature ends) the logic
 found codes one step away from the earlier run's on the model, so part of each change is the codes'.
 
-### Drawn blocks
-
-| block | size | wiring (extracted) | bench | figure, six points | limit | status |
-|---|---|---|---|---|---|---|
-| sel_mcml | 24.3 × 25.4 µm | 90.1 fF | clock-to-output delay, main predriver load | 57.2 to 67.6 ps | ≤ 80 ps | met |
-| clk_last | 21.2 × 27.9 µm | 121 fF | 20-80% edge at the selector pins | 88.6 to 112.0 ps | ≤ 60 ps | not met |
-
-Both pass the kit's DRC deck and match their schematics. The layouts, their pictures
-(`doc/img/layout_sel_mcml.png`, `doc/img/layout_clk_last.png`) and their benches are described in
-the layout notes (`doc/layout.md`).
-
-### Blocks
-
-| figure | tt -40 °C | tt 125 °C | ss -40 °C | ss 125 °C | ff -40 °C | ff 125 °C |
-|---|---|---|---|---|---|---|
-| taps-off pad swing after calibration (mVppd) | 598.9 | 590.8 | 588.9 | 582.8 | 602.3 | 595.0 |
-| I_T at taps off (mA) | 11.14 | 11.24 | 10.99 | 10.99 | 11.24 | 11.43 |
-| I_T change at pre + post = 28 (%) | +0.38 | +0.46 | +0.36 | +0.44 | +0.39 | +0.50 |
-| largest boost (dB) | 18.06 | 18.03 | 18.06 | 18.04 | 18.05 | 18.00 |
-| largest boost step to 10 dB (dB) | 0.83 | 0.83 | 0.83 | 0.83 | 0.83 | 0.82 |
-| return loss, worst 50 MHz to 1 GHz (dB) | 17.2 | 16.9 | 17.7 | 17.6 | 16.7 | 15.9 |
-| pad capacitance with driver and termination (fF) | 896 | 918 | 846 | 847 | 946 | 1024 |
-| termination code (spare codes below, above) | 28 (28, 35) | 33 (33, 30) | 49 (49, 14) | 53 (53, 10) | 10 (10, 53) | 14 (14, 49) |
-| selector delay, extracted (ps) | 58.7 | 61.3 | 61.4 | 65.2 | 55.6 | 57.6 |
-| selector delay, schematic (ps) | 49.1 | 50.4 | 51.2 | 53.5 | 46.8 | 47.6 |
-| selector delay, model on the extracted wiring (ps) | 57.6 | 61.5 | 60.9 | 65.2 | 54.3 | 58.2 |
-| selector delay model error (%) | 1.8 | 0.3 | 0.8 | 0.0 | 2.5 | 1.0 |
-| selector tail Vds - Vdsat (V) | 0.20 | 0.16 | 0.11 | 0.07 | 0.30 | 0.26 |
-| selector off clock device, share of the tail (%) | 0.03 | 0.73 | 0.01 | 0.46 | 0.04 | 0.89 |
-| duty at the selector pins at code 0 from 45% / 55% (%) | 44.4 / 55.8 | 44.2 / 55.9 | 44.0 / 56.2 | 43.7 / 56.4 | 44.7 / 55.5 | 44.5 / 55.6 |
-| DCC gain at the selector pins (% of the period a code) | 0.174 | 0.187 | 0.191 | 0.207 | 0.156 | 0.167 |
-| main switch-gate edge from a 40 ps input ramp (ps) | 74.2 | 82.2 | 76.2 | 87.3 | 71.3 | 77.6 |
-| predriver tail Vds - Vdsat (V) | 0.25 | 0.20 | 0.16 | 0.10 | 0.34 | 0.30 |
-| driver DAC Vds - Vdsat at taps off (V) | 0.26 | 0.22 | 0.16 | 0.12 | 0.36 | 0.32 |
-| channel DC load, measured (Ω) | 116 | 116 | 116 | 116 | 116 | 116 |
-| CPU s | 101 | 79 | 122 | 73 | 98 | 79 |
-
-The boost is measured by DC levels at the pad: with the switch gates held, an isolated bit (pre and
-post against the main tap's bit) over a long run of equal bits, for post = 0 to 28 at pre = 0. The
-return loss is the pads' differential impedance against 100 Ω, with the driver biased at the
-calibrated codes and the channel removed.
-
 ### Drift
+
+<!-- generated: drift -->
+<!-- end generated -->
 
 The drift bench measures the blocks at both temperature ends and ±5% supply around each corner,
 trains at the corner's own condition, then sends 10,001,280 bits of PRBS31 through the model while
 the temperature sweeps from the corner's value to 125 °C, down to -40 °C and back, in 5% supply
-steps, with the termination and DCC loops of the RTL tracking. Figures from the model, in the same
-signoff run.
+steps, with the termination and DCC loops of the RTL tracking. The eye ratio takes the trained
+PRBS7 eye as its reference, so most of what it loses comes from PRBS31's longer runs at the same
+taps; the next line compares the lowest eye with the trained PRBS31 eye and shows the cost of the
+sweep alone. The error rates are estimates with the noise and jitter named in the table and the
+residual duty error in the waveform.
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| trained eye, PRBS7 (mVppd) | 121.6 | 116.8 | 123.9 |
-| lowest segment eye, PRBS31 (mVppd) | 101.1 | 99.9 | 104.3 |
-| eye ratio (%) | 83.1 | 85.6 | 84.2 |
-| errors in 10,001,280 bits | 0 | 0 | 0 |
-| error rate estimate, log10, worst segment | -127.0 | -125.5 | -134.8 |
-| termination codes walked | 29 to 34 | 49 to 55 | 10 to 14 |
-| DCC codes walked | 31 to 34 | 28 to 31 | 34 to 36 |
-
-The eye ratio takes the trained PRBS7 eye as its reference. Most of the 14 to 17% it loses comes
-from PRBS31's longer runs at the same taps; the temperature and supply sweep alone costs 2.0 to 3.4%.
-The error rates are estimates that assume 2 mV rms of receiver noise and 2 ps rms of random jitter,
-with the residual duty error in the waveform.
+![Training](img/training.png)
 
 ### Clock bench
+
+<!-- generated: clock -->
+<!-- end generated -->
 
 The clock bench closes the DCC loop on transistors: the bench clock through clk_dcc, clk_buf and
 clk_last into the three selectors' clock pairs, dcc_sense, det_mux and the StrongARM, with the
 logic's sequencer, detector timing and DCC loop from `rtl/` in ngspice's d_cosim on Icarus. The
 logic starts from reset, acquires each tracker in 8 decisions and takes 4 tracking updates at one
-decision every 16 ns, 360 ns in all. The duty error is the duty of ckp - ckn at the selector pins
-over the last four decisions, two for each tracker, against 50%. Figures from the `.ci/run` of
-commit 9fdcde6 on a clean clone, with the extracted clk_last and selectors, 5 mismatch samples at
-each corner and bench duty.
-
-| figure | tt 45% | tt 55% | ss 45% | ss 55% | ff 45% | ff 55% |
-|---|---|---|---|---|---|---|
-| duty error, worst sample (% of the period) | 0.53 | 0.68 | 0.53 | 0.57 | 0.83 | 0.94 |
-| trackers' codes, share of full scale (%) | 13 to 34 | -37 to -20 | 13 to 33 | -34 to -18 | 13 to 34 | -40 to -23 |
-| converged | 5 of 5 | 5 of 5 | 3 of 5 | 2 of 5 | 5 of 5 | 5 of 5 |
-| CPU s a run | 188 to 204 | 170 to 198 | 145 to 159 | 180 to 196 | 187 to 242 | 196 to 247 |
-
+decision every 16 ns, 360 ns in all, with 5 mismatch samples at each corner and bench duty. The
+duty error is the duty of ckp - ckn at the selector pins over the last four decisions against 50%.
 The residual error comes from the clock's unequal swing above and below zero, which mismatch sets:
-the loop nulls the mean of ckp - ckn while the figure is read at its crossings. In five of the 30
-runs, all at ss (45%, samples 2 and 3; 55%, samples 1 to 3), a tracker was still stepping after its
-four updates, so the loop reported no convergence, with at most 0.54% of error.
+the loop nulls the mean of ckp - ckn while the figure is read at its crossings. A run that reports
+no convergence had a tracker still stepping after its four updates.
 
 ### Detector
 
@@ -300,13 +246,60 @@ models and fixed seeds (`benches/dev/mismatch.py`).
 ### Logic
 
 The logic bench (cocotb on Icarus, `python3 benches/logic.py`) closes both loops around the loop
-plants and passes all 19 cases in about 8 CPU s: nominal, the corner extremes, ±7.5 mV of
-comparator offset, a precision resistor that no code matches (termination exhausted, nothing else
-lost), a loop that never converges (time-out and status), the tap rule (28 accepted, 29 refused,
-sticky error), PRBS7 and PRBS31 checkers counting injected errors exactly, gearbox order and tap
-training through the register port. The reset test finds no unknown bit on any of the 86 output
-bits. Yosys maps kld_top to 1768 standard cells (298 flip-flops, 28,616 µm² at the typical corner)
-with no latch.
+plants and runs 19 cases: nominal, the corner extremes, ±7.5 mV of comparator offset, a precision
+resistor that no code matches (termination exhausted, nothing else lost), a loop that never
+converges (time-out and status), the tap rule (28 accepted, 29 refused, sticky error), PRBS7 and
+PRBS31 checkers counting injected errors exactly, gearbox order and tap training through the
+register port. The reset test looks for an unknown bit on any of the 86 output bits. Both results
+are rows of the specification table.
+
+### Logic flow
+
+<!-- generated: flow -->
+<!-- end generated -->
+
+The logic goes through the kit's stock OpenROAD flow (`make flow`, `flow/config.mk`) on the
+ihp-sg13g2 platform, synthesised from the same SystemVerilog through Yosys's slang frontend, with
+the slow and fast Liberty both repaired and each timed alone afterwards with a 5% derate. The
+clocks, the port budgets that the analog side gives the codes, the gearbox outputs and the
+comparator, and the flow's settings are in the flow note (`doc/flow.md`).
+
+![Routed kld_top](img/flow_kld_top.png)
+
+### IBIS and AMI views
+
+`make ibis` writes the lane's IBIS file (`ibis/kirlinedriver.ibs`, IBIS 5.0) from transistor runs of
+the driver, terminations and pads at typical (tt, 1.2 V, 27 °C), minimum (ss, 1.14 V, 125 °C) and
+maximum (ff, 1.26 V, -40 °C), with the taps off and the termination at its nearest-50 Ω code. It
+holds the V-I tables, the waveforms into 50 Ω to GND and to VDD, C_comp and the pad pair as a
+differential pin. Its `[Algorithmic Model]` names the AMI library that `make ami` builds with g++
+from `ami/kld_tx.cpp`, whose parameters are the pre, main and post codes and the taps-off pad swing,
+and which applies the FFE exactly as the driver's DACs set it. The lane bench runs the library
+through pyibis-ami on the model's channel at each point's codes and transistor pad swing, and the
+AMI row of the specification table compares its eye with the transistor eye. The IBIS note
+(`doc/ibis.md`) and the AMI note (`doc/ami.md`) give the tables' making and the model's limits.
+
+| figure (`make ibis`) | typ | min | max |
+|---|---|---|---|
+| termination code | 30 | 54 | 10 |
+| C_comp, mean of high and low (fF) | 698.3 | 665.5 | 734.4 |
+| 20-80% rise / fall into 50 Ω to VDD (ps) | 59.1 / 48.4 | 67.6 / 56.4 | 56.4 / 46.1 |
+| swing into 50 Ω to VDD (mV) | 279 | 272 | 281 |
+
+The file has been read by pyibis-ami's parser and the project's own reader, not by a board
+simulator.
+
+### CPU
+
+<!-- generated: cpu -->
+<!-- end generated -->
+
+### Channel
+
+![Channel loss](img/channel_loss.png)
+
+The board channel is the project's own model of a 100 Ω differential line with skin-effect and
+dielectric loss (`model/channel.py`); no standard is claimed.
 
 ## Design budgets
 
@@ -318,14 +311,14 @@ Each design budget is stated once here. The specification's rows are in the tabl
 | selector launch margin | positive at every point | met: 92 ps at ss 125 °C |
 | selector delay | about 55 ps at tt, ≤ 80 ps on the extracted block | met: 59.4 ps at tt and 65.2 ps at ss 125 °C extracted (lane's selector bench); 57.2 to 67.6 ps in the drawn block's bench |
 | selector off clock device | ≤ 2% of the tail | met: 0.89% at ff 125 °C |
-| CML tail headroom | ≥ 0.05 V of Vds - Vdsat outside the clock crossings | met: 0.05 V (driver DAC in traffic) at ss 125 °C |
-| clock edge at the selector pins | ≤ 60 ps at every point (the drawn clk_last's row) | not met: 90.7 to 116.2 ps in the lane, 88.6 to 112.0 ps in clk_last's edge bench |
+| CML tail headroom | ≥ 0.05 V of Vds - Vdsat outside the clock crossings | met where the lane probes it: 0.05 V (driver DAC in traffic) at ss 125 °C; clk_buf's stage 2 and 3 tails reach -0.003 and 0.038 V at ss 125 °C over a whole development transient (not probed in signoff) |
+| clock edge at the selector pins | ≤ 60 ps at every point (the drawn clk_last's row) | not met: 90.7 to 116.2 ps in the lane, 88.6 to 112.0 ps in clk_last's edge bench; out of reach with this topology (clk_last failure note) |
 | main switch-gate edge | ≤ 80 ps at ss | not met in the lane: 89.3 and 110.8 ps at ss; 76 to 87 ps from a 40 ps input ramp |
 | clock swing at the selectors | ≥ 0.46 V, high at VDD | met: 0.50 to 0.54 V in clk_last's edge bench |
 | DCC range | ±16% of the period at clk_dcc's output | met: ±16.0% at ff -40 °C, the least |
 | DCC step | ≤ 0.2% of the period | met at clk_dcc's output (≤ 1.95 ps), not at the selector pins (2.6 to 3.9 ps) |
 | clk_dcc output time constant | ≤ 400 ps | met: 130 to 184 ps |
-| termination spare codes | ≥ 8 at each end of the driver's range | met: 9 below at ff -40 °C, 10 above at ss 125 °C |
+| termination spare codes | ≥ 8 at each end of the driver's range | met: 10 below at ff -40 °C, 10 above at ss 125 °C |
 | comparator offset | sigma ≤ 2.5 mV | not met at ff 125 °C: 6.1 mV |
 | dcc_sense settling | within one DAC step in 16 ns | not met for large steps: 4.6 to 9.3 mV left of 50 mV |
 | det_mux charge injection | ≤ 0.5 mV on the RC nodes | met for the swap (0.51 mV common mode at worst), not for a select change (5 to 7 mV common mode) |
@@ -360,7 +353,9 @@ and their figures are in `doc/crossed_corners.md`.
   estimated wire loads. The drawn blocks' wire resistance (signoff extracts capacitance only).
 - A lane run on the bare schematic of the selectors and clk_last; the extraction table compares
   with the earlier run whose schematics carried estimated wiring.
-- The AMI model, the IBIS tables and the logic's OpenROAD flow.
+- The IBIS file in a board simulator and the AMI library in a channel simulator; both were read and
+  run through pyibis-ami only.
+- The flow's own LVS of the routed logic (`make lvs` fails as installed).
 - The pad wire's 0.5 Ω in any signoff run (signoff's schematic reader refuses the kit's
   `Rparasitic`); `benches/dev/pad_wire.sp` shows it adds 1% to a termination leg.
 - A boost sweep with DAC mismatch samples.

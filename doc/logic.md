@@ -90,13 +90,13 @@ The polarity of the sense path is fixed as follows, and the analog blocks must m
 
 ### Comparator timing
 
-A slot starts at a clk125 edge, where det_sel, det_swap, rterm and dcc change together. cmp_clk rises on the clk250 edge in the middle of the slot's last clk125 cycle and stays high for one clk125 period. The decision is read 4 ns after cmp_clk rises, at the clk125 edge that starts the next slot. The sense nodes therefore settle for INTERVAL - 0.5 cycles (12 ns at the bench value of 2), and the comparator resets for INTERVAL - 1 cycles while cmp_clk is low.
+A slot starts at a clk125 edge, where det_sel, det_swap, rterm and dcc change together. cmp_clk rises on the clk250 edge in the middle of the slot's last clk125 cycle and stays high for one clk125 period. The decision is read 4 ns after cmp_clk rises, at the clk125 edge that starts the next slot. The sense nodes therefore settle for INTERVAL - 0.5 cycles (12 ns at the bench value of 2), and the comparator resets for INTERVAL - 1 cycles while cmp_clk is low. The decision is captured in a register at that edge, with the slot's select and swap, and the loop that owns the slot updates its tracker one clk125 cycle later, because the comparator's delay leaves too little of the 4 ns for the trackers' logic.
 
 ## Data path
 
 In TRAFFIC the data word is either the `word` input or the PRBS generator (PRBS[1:0]), registered once at 125 MHz. Outside TRAFFIC the word is 0. The gearbox sends the low byte of each word on the clk250 edge shared with clk125 and the high byte on the next one. The latency from `word` to d is two clk125 cycles.
 
-The generator uses x^7 + x^6 + 1 (PRBS7) or x^31 + x^28 + 1 (PRBS31), and bit 0 of each word is the oldest bit. The checker reads `word`. It synchronises on the received bits and locks after four error-free words with a non-zero history. Once locked it runs free, so each received bit error is counted exactly once. Eight or more errors in one word drop the lock and start a new search.
+The generator uses x^7 + x^6 + 1 (PRBS7) or x^31 + x^28 + 1 (PRBS31), and bit 0 of each word is the oldest bit. The checker reads `word` through one register, a cycle late, so that the host's port delay and the checker's sixteen steps are in separate cycles. It synchronises on the received bits and locks after four error-free words with a non-zero history. Once locked it runs free, so each received bit error is counted exactly once. Eight or more errors in one word drop the lock and start a new search.
 
 ## Verification
 

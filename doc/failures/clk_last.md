@@ -9,3 +9,11 @@ The 60 ps row is still not met. From a 10 ps input step, clk_last with a 40 um p
 ## The drawn stage
 
 The drawn clk_last puts 23 fF of wiring on each output and 61 fF on the tail, against the 10 fF and 6 fF that the schematic had estimated; the output spines are 5 µm of Metal3, so the wire resistance is negligible against the 231 Ω load. The edge bench on the extracted stage (clk_dcc, clk_buf and the selectors as schematics, the 45 fF route, dcc_sense) gives 92 to 109 ps at tt and 95 to 112 ps at ss, against 89.8 ps on the schematic at tt and 27 °C. The layout cannot recover the row: the stage's own RC into the selector clock pairs is 58 to 72 ps from an ideal step, and the rest is clk_buf's edge. What would reach 60 ps is more current in both clk_buf and clk_last (about 5 mA here, with clk_buf's last stage scaled to keep its input edge) or smaller selector clock pairs, each of which moves the selector tail margin, the DCC range and the lane's energy; it is left for the work that follows the specification's build.
+
+## The whole clock chain
+
+A development sweep of clk_buf and clk_last together (the edge bench with schematic clk_buf and clk_last and the extracted selectors, seven points) looked for the least current that reaches about 55 ps, which leaves room for the drawn stage's wiring. It did not get there. With today's blocks that bench gives 84.3 to 107.3 ps. The best candidate that keeps every changed tail at 0.05 V or more of Vds - Vdsat at ss and 125 °C runs clk_buf's stages at 0.4, 0.9 and 3 mA on 16, 48 and 84 µm pairs and clk_last at 5 mA on an 88 µm pair, and gives 69.6 to 95.0 ps for 4.6 mA more at tt (about 2.8 pJ/bit). Stronger stages that did reach 68 ps at tt (83.9 ps at ss 125 °C) left two tails out of saturation at ss and 125 °C. Lower swings in the inner stages made the edge slower.
+
+The limit is the input of the chain. clk_dcc's output is a slow triangle by design, ±0.22 V differential with about 1.44 mV/ps at the crossing, and each CML stage can only multiply that slope by its gain at 1 GHz, which is 1.2 to 2.0 for stages that keep their tails saturated. The fastest slope reached at the selector pins was 10.3 mV/ps, against about 14 mV/ps at tt that 60 ps at ss and 125 °C needs. The row is therefore out of reach with this topology at any current that the energy goal allows. Meeting it would take another gain stage between clk_dcc and clk_buf, or selector clock pairs small enough to halve clk_last's load, which the selector's tail margin at ss and 125 °C does not allow.
+
+The same sweep found clk_buf's own tails short of the headroom budget at ss and 125 °C: over the whole transient, crossings included, stage 2's tail reaches -0.003 V and stage 3's 0.038 V of Vds - Vdsat. No signoff bench probes them.
