@@ -24,7 +24,8 @@ SLOT = 16e-9                # two clk125 cycles a decision, the register's reset
 ACQUISITION = 16            # eight successive-approximation decisions for each tracker
 TRACKING = 4                # single-step updates after acquisition, two for each tracker
 FIRST_SLOT = 34e-9          # IDLE at 26 ns, the first DCC slot at the next edge
-STOP = FIRST_SLOT + (ACQUISITION + TRACKING) * SLOT + 6e-9
+UPDATE_DELAY = 8e-9         # a tracker takes its decision one clk125 cycle after the decision is read
+STOP = FIRST_SLOT + (ACQUISITION + TRACKING) * SLOT + UPDATE_DELAY + 6e-9
 MAX_STEP = 20e-12          # a 5 ps run at ff, -40 C took the same decisions and read the duty within 0.011%
 FULL_SCALE = 128            # tracker code as a share of full scale
 LOGIC_DELAY = 100e-12       # clock to output of the logic
@@ -234,7 +235,7 @@ def loop_figures(slots, decisions, states):
     acquired = [t for t, _, _, done, _, _ in states if done]
     tracking = [d for d in decisions if acquired and d[0] > acquired[0]]
     t_last, code_a, code_b, done, converged, exhausted = states[-1]
-    if t_last < decisions[-1][0]:
+    if t_last < decisions[-1][0] + UPDATE_DELAY:
         raise BenchError("the logic's record ends before its last decision took effect")
     return {
         "decisions": len(decisions),

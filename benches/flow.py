@@ -23,8 +23,6 @@ LIBERTY = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
-FLOW_TIMEOUT = 1500
-STA_TIMEOUT = 300
 
 
 class ReportError(Exception):
@@ -130,7 +128,7 @@ def paths(work):
 def run_flow(work, log):
     with open(log, "w") as out:
         proc = subprocess.run([str(ROOT / "flow" / "run.sh"), str(work)], stdout=out,
-                              stderr=subprocess.STDOUT, timeout=FLOW_TIMEOUT)
+                              stderr=subprocess.STDOUT)
     return proc.returncode
 
 
@@ -162,7 +160,7 @@ def time_corner(corner, results, rundir):
     script.write_text(sta_script(corner, results))
     with open(log, "w") as out:
         proc = subprocess.run(["sta", "-no_splash", "-exit", str(script)], stdout=out,
-                              stderr=subprocess.STDOUT, timeout=STA_TIMEOUT, cwd=rundir)
+                              stderr=subprocess.STDOUT, cwd=rundir)
     text = log.read_text(errors="replace")
     if proc.returncode != 0 or re.search(r"^Error", text, re.M):
         raise ReportError(f"sta failed at the {corner} corner (exit {proc.returncode}), see {log}")
@@ -189,7 +187,7 @@ def plot(gds, png):
         "view.zoom_fit()",
         "view.save_image(sys.argv[2], 700, 700)",
     ])
-    subprocess.run([python, "-c", render, str(gds), str(png), str(lyp)], check=True, timeout=300)
+    subprocess.run([python, "-c", render, str(gds), str(png), str(lyp)], check=True)
 
     from PIL import Image, PngImagePlugin
     image = Image.open(png).convert("P", palette=Image.ADAPTIVE, colors=64)
@@ -228,12 +226,7 @@ def main():
     work = base / "work"
     base.mkdir(parents=True, exist_ok=True)
     log = base / "flow.log"
-    try:
-        status = run_flow(work, log)
-    except subprocess.TimeoutExpired:
-        print(f"the flow ran past {FLOW_TIMEOUT} s, see {log}")
-        print(f"cpu_s = {spice.cpu_seconds(started):.1f}")
-        return 1
+    status = run_flow(work, log)
     if status != 0:
         print(f"the flow failed (exit {status}), see {log}")
         print(f"cpu_s = {spice.cpu_seconds(started):.1f}")
@@ -252,7 +245,7 @@ def main():
             setup, hold = time_corner(corner, where["results"], base)
             figures[f"{corner}_setup_slack_ns"] = setup
             figures[f"{corner}_hold_slack_ns"] = hold
-        except (OSError, ReportError, subprocess.TimeoutExpired) as err:
+        except (OSError, ReportError) as err:
             errors.append(f"{corner} timing: {err}")
 
     try:

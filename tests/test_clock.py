@@ -85,7 +85,8 @@ slot 50.0200 1 1
 state 54.0100 192 128 0 0 0
 decision 66.0200 1 1
 slot 66.0200 1 0
-state 70.0100 192 64 1 0 0
+state 70.0100 192 128 0 0 0
+state 78.0100 192 64 1 0 0
 """
 
 
@@ -118,6 +119,14 @@ def test_garbled_record_raises(text):
 def test_record_that_stops_early_raises():
     slots, decisions, states = clock.read_loop(RECORD + "decision 82.0200 0 1\n")
     with pytest.raises(clock.BenchError):
+        clock.loop_figures(slots, decisions, states)
+
+
+def test_record_that_ends_before_the_last_update_raises():
+    # the tracker takes a decision one clk125 cycle after it is read
+    early = RECORD.replace("state 78.0100 192 64 1 0 0\n", "")
+    slots, decisions, states = clock.read_loop(early)
+    with pytest.raises(clock.BenchError, match="took effect"):
         clock.loop_figures(slots, decisions, states)
 
 
