@@ -182,8 +182,8 @@ def block_power(t, columns, vdd, start, stop):
     return power
 
 
-def lane_deck(header, netlist, codes, sent, vdd, standins, max_step=MAX_STEP, duty=BENCH_DUTY,
-              lane_netlist=ROOT / "analog" / "tx_lane.sp"):
+def lane_deck(header, netlist, lane_netlist, codes, sent, vdd, standins, max_step=MAX_STEP,
+              duty=BENCH_DUTY):
     saved = ["rxp", "rxn", "padp", "padn", "xtx.ckp", "xtx.ckn", "xtx.gmain_p", "xtx.gmain_n",
              "xtx.ck1", "xtx.xser.even", "xtx.xser.odd"]
     for name, _ in SELECTOR_INPUTS:
@@ -425,7 +425,7 @@ def main(argv):
             standins.write_text(spice.standins(exclude=real))
         metered = rundir / "tx_lane_metered.spice"
         metered.write_text(metered_lane((ROOT / "analog" / "tx_lane.sp").read_text()))
-        deck = lane_deck(header, netlist, codes, sent, vdd, standins, args.max_step, args.duty, metered)
+        deck = lane_deck(header, netlist, metered, codes, sent, vdd, standins, args.max_step, args.duty)
         spice.run(deck, rundir, name="lane")
         columns = spice.read_columns(rundir / "lane.txt")
         figures, result = measure_lane(columns, sent, vdd, probes=args.standins is None)

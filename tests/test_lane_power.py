@@ -26,9 +26,10 @@ def test_an_instance_in_no_group_fails():
 
 
 def test_a_group_instance_missing_from_the_lane_fails():
-    with pytest.raises(ValueError, match="xcmp"):
-        lane.metered_lane(LANE.replace("xcmp cmpp", "xcomparator cmpp").replace(
-            "xcomparator", "xcmp_renamed"))
+    without = LANE.replace("xpad_rprec rprec vdd vss pad_esd\n", "")
+    assert without != LANE
+    with pytest.raises(ValueError, match=r"lacks: \['xpad_rprec'\]"):
+        lane.metered_lane(without)
 
 
 def test_no_lane_fails():
