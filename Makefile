@@ -28,7 +28,7 @@ $(AMI_DIR)/kld_tx.so: ami/kld_tx.cpp
 IBIS_OUT ?= ibis/kirlinedriver.ibs
 
 ibis: setup
-	$(PYTHON) benches/ibis.py --out $(IBIS_OUT)
+	$(PYTHON) tools/ibis.py --out $(IBIS_OUT)
 
 # the logic through the stock OpenROAD flow into build/flow, and a picture of its routed layout
 flow: setup
@@ -51,7 +51,7 @@ extract: layout
 	for cell in $(DRAWN); do \
 	  signoff extract -D merged= --to build/magic --out build/magic/$$cell signoff/$$cell.toml $$cell || exit 1; \
 	  mkdir -p build/extracted; \
-	  $(PYTHON) benches/merge_fingers.py build/magic/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
+	  $(PYTHON) tools/merge_fingers.py build/magic/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
 	done
 
 layout-plots: layout
@@ -79,10 +79,10 @@ EYE_RUN ?= build/signoff/lane.sim.lane/spec/lane/tt
 
 plots: setup
 	$(PYTHON) -m model.channel --plot doc/img/channel_loss.png
-	$(PYTHON) benches/plot_training.py --out doc/img/training.png
-	$(PYTHON) benches/plot_eye.py $(EYE_RUN) --out doc/img/eye_tt.png \
+	$(PYTHON) tools/plot_training.py --out doc/img/training.png
+	$(PYTHON) tools/plot_eye.py $(EYE_RUN) --out doc/img/eye_tt.png \
 	  --label "extracted selectors and clk_last, other blocks schematic; make lane at tt"
-	$(PYTHON) benches/plot_bathtub.py $(EYE_RUN) --out doc/img/bathtub_tt.png \
+	$(PYTHON) tools/plot_bathtub.py $(EYE_RUN) --out doc/img/bathtub_tt.png \
 	  --label "top: extracted selectors and clk_last, other blocks schematic; bottom: model; make lane at tt"
 
 # the tables of the datasheet and the README from the runs in build/signoff
@@ -90,7 +90,7 @@ DATASHEET_RUN ?= the signoff runs of commit $(shell git rev-parse --short HEAD 2
 DATASHEET_OUT ?=
 
 datasheet: setup
-	$(PYTHON) benches/datasheet.py doc/datasheet.md README.md --run "$(DATASHEET_RUN)" \
+	$(PYTHON) tools/datasheet.py doc/datasheet.md README.md --run "$(DATASHEET_RUN)" \
 	  $(if $(DATASHEET_OUT),--out $(DATASHEET_OUT))
 
 clean:

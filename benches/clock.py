@@ -43,17 +43,6 @@ class BenchError(RuntimeError):
     pass
 
 
-def mismatch_header(corner, seed, temp=None, vdd=None):
-    """The corner header with the kit's mismatch sections, one sample for a seed."""
-    text, c = spice.header(corner, temp, vdd)
-    sections = [f"mos_{c['process']}", f"res_{c['res']}", f"cap_{c['cap']}", f"hbt_{c['hbt']}"]
-    for name in sections:
-        text = text.replace(f" {name}\n", f" {name}_mismatch\n")
-    if text.count("_mismatch\n") != 5:
-        raise BenchError(f"mismatch sections missing from the {corner} header")
-    return text + f".option seed={seed}\n", c
-
-
 def compile_logic(rundir):
     """Icarus image of the DCC loop, built in the run folder."""
     image = rundir / "dcc_loop.vvp"
@@ -290,7 +279,7 @@ def main(argv):
         if args.seed is None:
             text, corner = spice.header(args.corner, args.temp, args.vdd)
         else:
-            text, corner = mismatch_header(args.corner, args.seed, args.temp, args.vdd)
+            text, corner = spice.mismatch_header(args.corner, args.seed, args.temp, args.vdd)
         header = rundir / "header.spice"
         header.write_text(text)
         netlist = rundir / "cells.spice"

@@ -354,7 +354,7 @@ async def track(dut):
 
 def run_loops(start, segments, cycles, rundir):
     """Codes of both loops at the end of every segment, from the logic in Icarus."""
-    from benches.logic import quietly, results, runner
+    from benches.logic import results, run_tests
 
     rundir = pathlib.Path(rundir).resolve()
     rundir.mkdir(parents=True, exist_ok=True)
@@ -363,15 +363,9 @@ def run_loops(start, segments, cycles, rundir):
                                "interval": LOOP_INTERVAL}))
     out.unlink(missing_ok=True)
     build, log = rundir / "logic_sim", rundir / "logic_sim.log"
-
-    def simulate():
-        sim = runner(build)
-        return sim.test(hdl_toplevel="tb_kld", test_module="benches.drift", testcase="track",
-                        build_dir=build, test_dir=build, results_xml=str(rundir / "drift_results.xml"),
-                        extra_env={"KLD_DRIFT": str(job), "KLD_OUT": str(out)})
-
     try:
-        xml_file = quietly(log, simulate)
+        xml_file = run_tests("benches.drift", build, log, rundir / "drift_results.xml",
+                             {"KLD_DRIFT": str(job), "KLD_OUT": str(out)}, testcase="track")
     except SystemExit as err:
         raise DriftError(f"logic simulation failed ({err}), see {log}") from None
     if results(xml_file).get("track") != "pass" or not out.exists():

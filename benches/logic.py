@@ -2,13 +2,17 @@
 
 import json
 import os
-import resource
 import sys
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 HERE = ROOT / "benches" / "logic"
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from benches import spice  # noqa: E402
+
 CASES = ["reset", "nominal", "corner_low", "corner_high", "corner_low_slow_gain", "corner_high_fast_gain",
          "offset_plus", "offset_minus", "corner_low_offset", "corner_high_offset",
          "unmatched_high", "unmatched_low", "never_converges", "comparator_timing", "tap_write", "training",
@@ -29,12 +33,6 @@ def runner(build_dir):
     sim.build(sources=sources(), hdl_toplevel="tb_kld", build_dir=build_dir,
               timescale=("1ns", "1ps"), always=True)
     return sim
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def results(xml_file):
@@ -70,6 +68,18 @@ def quietly(log, call, *args, **kwargs):
             os.close(saved[1])
 
 
+def run_tests(test_module, build_dir, log, results_xml, extra_env, testcase=None):
+    """Builds the RTL with the testbench and runs a cocotb module on it; returns the results file."""
+
+    def simulate():
+        sim = runner(build_dir)
+        return sim.test(hdl_toplevel="tb_kld", test_module=test_module, testcase=testcase,
+                        build_dir=build_dir, test_dir=build_dir, results_xml=str(results_xml),
+                        extra_env=extra_env)
+
+    return quietly(log, simulate)
+
+
 def main():
     base = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "bench"))
     build_dir = base / "sim"
@@ -79,15 +89,8 @@ def main():
         old.unlink()
 
     log = base / "sim.log"
-
-    def simulate():
-        sim = runner(build_dir)
-        return sim.test(hdl_toplevel="tb_kld", test_module="test_kld", build_dir=build_dir,
-                        test_dir=build_dir, extra_env={"KLD_OUT": str(out)},
-                        results_xml=str(base / "results.xml"))
-
     try:
-        xml_file = quietly(log, simulate)
+        xml_file = run_tests("test_kld", build_dir, log, base / "results.xml", {"KLD_OUT": str(out)})
     except (SystemExit, Exception) as err:
         print(f"simulation failed: {err!r}, see {log}")
         return 2
@@ -115,7 +118,8 @@ def main():
         print("reset case left no record")
     print(f"failures = {failures}")
     print(f"reset_unknowns = {reset_unknowns}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    # the whole process, start-up included
+    print(f"cpu_s = {spice.cpu_seconds(0.0):.1f}")
     print(f"log: {log}")
     return 0
 

@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.logic import quietly, results, runner  # noqa: E402
+from benches.logic import results, run_tests  # noqa: E402
 from model import loops  # noqa: E402
 from model.lane import LaneParams  # noqa: E402
 
@@ -36,15 +36,9 @@ def find_codes(params, rundir):
 
     build_dir = rundir / "logic_sim"
     log = rundir / "logic_sim.log"
-
-    def simulate():
-        sim = runner(build_dir)
-        return sim.test(hdl_toplevel="tb_kld", test_module="test_train", build_dir=build_dir,
-                        test_dir=build_dir, results_xml=str(rundir / "train_results.xml"),
-                        extra_env={"KLD_PARAMS": str(params_file), "KLD_OUT": str(out_file)})
-
     try:
-        xml_file = quietly(log, simulate)
+        xml_file = run_tests("test_train", build_dir, log, rundir / "train_results.xml",
+                             {"KLD_PARAMS": str(params_file), "KLD_OUT": str(out_file)})
     except SystemExit as err:
         raise TrainError(f"logic simulation failed ({err}), see {log}") from None
     if results(xml_file).get("find_codes") != "pass" or not out_file.exists():

@@ -130,13 +130,6 @@ def test_record_that_ends_before_the_last_update_raises():
         clock.loop_figures(slots, decisions, states)
 
 
-def test_mismatch_header_draws_one_sample():
-    text, _ = clock.mismatch_header("ss", 3)
-    assert text.count("_mismatch\n") == 5
-    assert "res_wcs_mismatch" in text and "mos_ss_mismatch" in text
-    assert text.rstrip().endswith(".option seed=3")
-
-
 def test_every_bridge_sets_its_delays(tmp_path):
     deck = clock.clock_deck(tmp_path / "h", tmp_path / "n", tmp_path / "x.vvp", 1.2, 0.45)
     models = [line for line in deck.splitlines() if line.startswith(".model")]

@@ -1,6 +1,6 @@
 import pytest
 
-from benches import datasheet
+from tools import datasheet
 
 
 def write(path, text):

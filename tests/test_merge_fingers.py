@@ -1,6 +1,6 @@
 import pytest
 
-from benches import merge_fingers as mf
+from tools import merge_fingers as mf
 
 NETLIST = """* block, extracted by Magic
 .subckt pair inp inn outp outn tail vss

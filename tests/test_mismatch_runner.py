@@ -13,14 +13,6 @@ def load():
     return module
 
 
-def test_header_takes_every_mismatch_section_and_the_seed():
-    mismatch = load()
-    text = mismatch.mismatch_header("ss", 7, temp=-40)
-    for name in ("mos_ss_mismatch", "res_wcs_mismatch", "cap_wcs_mismatch"):
-        assert f" {name}\n" in text
-    assert ".temp -40" in text and text.endswith(".options seed=7\n")
-
-
 def test_figures_reads_named_values_and_refuses_a_silent_log():
     mismatch = load()
     log = "noise\noffset_mv = -1.25\nsettle_ns = 3e0\n"

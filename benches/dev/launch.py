@@ -38,13 +38,6 @@ def simulate(name, out):
     return rundir / "launch.txt", corner["vdd"]
 
 
-def read_columns(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1)
-    return {name: data[:, index] for index, name in enumerate(names)}
-
-
 def delays(later, earlier):
     """Time from the last earlier edge to each later edge."""
     result = []
@@ -58,7 +51,7 @@ def delays(later, earlier):
 
 
 def figures(path, vdd):
-    columns = read_columns(path)
+    columns = spice.read_columns(path)
     keep = columns["time"] >= SETTLE
     t = columns["time"][keep]
     wave = {name: values[keep] for name, values in columns.items()}

@@ -16,16 +16,6 @@ import spice  # noqa: E402
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 
-def mismatch_header(corner, seed, temp=None, vdd=None):
-    """The corner header with the kit's mismatch sections and a seed."""
-    text, c = spice.header(corner, temp, vdd)
-    for kind, name in (("mos", c["process"]), ("res", c["res"]), ("cap", c["cap"])):
-        text = text.replace(f" {kind}_{name}\n", f" {kind}_{name}_mismatch\n")
-    if text.count("_mismatch\n") != 4:
-        raise ValueError(f"mismatch sections missing from the {corner} header")
-    return text + f".options seed={seed}\n"
-
-
 def figures(log):
     found = {name: float(value) for name, value in FIGURE.findall(log)}
     if not found:
@@ -54,7 +44,8 @@ def main(argv):
         seed = args.seed + index
         rundir = pathlib.Path(args.out) / f"seed{seed}"
         rundir.mkdir(parents=True, exist_ok=True)
-        (rundir / "header.spice").write_text(mismatch_header(args.corner, seed, args.temp, args.vdd))
+        header, _ = spice.mismatch_header(args.corner, seed, args.temp, args.vdd)
+        (rundir / "header.spice").write_text(header)
         (rundir / "cells.spice").write_text(spice.leaf_netlist())
         (rundir / "stdcells.spice").write_text(f".include {spice.STDCELLS}\n")
         text = spice.run(body, rundir, name=deck.stem)

@@ -102,7 +102,7 @@ def main(argv):
     parser.add_argument("merged")
     args = parser.parse_args(argv)
     text, before, after = merge(pathlib.Path(args.extracted).read_text())
-    header = (f"* written by benches/merge_fingers.py from {args.extracted}: "
+    header = (f"* written by tools/merge_fingers.py from {args.extracted}: "
               f"{before} MOS devices merged into {after}\n")
     pathlib.Path(args.merged).write_text(header + text)
     print(f"{args.merged}: {before} MOS devices merged into {after}")

@@ -15,7 +15,7 @@ import numpy as np  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import plot_eye  # noqa: E402
+from tools import plot_eye  # noqa: E402
 from model.lane import LaneModel, LaneParams  # noqa: E402
 
 

@@ -58,7 +58,7 @@ def main(argv):
     final = trainer.taps
     figure.text(0.99, 0.01,
                 f"from the lane model at design values, not from transistors; "
-                f"benches/plot_training.py --seed {args.seed} --iterations {args.iterations}; "
+                f"tools/plot_training.py --seed {args.seed} --iterations {args.iterations}; "
                 f"lands at pre {final[0]}, post {final[1]}, {1e3 * trainer.height(final):.1f} mV",
                 ha="right", va="bottom", fontsize=6.5, color="dimgray")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
