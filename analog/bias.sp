@@ -13,6 +13,6 @@ xcdec vbn vss cap_cmim w=80u l=80u  ; about 10 pF beside the 10 pF of tail gates
 
 * wire load
 xcw_iref iref vss cparasitic c=5f  ; short strap to the iref pad route
-xcw_vbn vbn vss cparasitic c=20f  ; local strap to the decoupling cap
+xcw_vbn vbn vss cparasitic c=20f  ; strap to the decoupling cap
 xcw_mid mid vss cparasitic c=3f  ; reference to cascode
 .ends bias

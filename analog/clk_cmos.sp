@@ -1,19 +1,19 @@
 .subckt clk_cmos_converter inp inn out vbn vdd vss
 
 * input pair with mirror load
-xm1 mirror inp common vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; steers 400 uA on the clk_last swing
-xm2 amp inn common vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; matches xm1
+xm1 mirror inp common vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; steers the 400 uA tail on the clk_buf swing
+xm2 amp inn common vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmt common vbn vss vss sg13_lv_nmos w=4u l=0.5u m=8 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 400 uA tail, 8 units of 50 uA
 xmp1 mirror mirror vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 400 uA diode
 xmp2 amp mirror vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 1:1 mirror pulls amp up
 xcw_common common vss cparasitic c=2f ; pair to tail strap
-xcw_mirror mirror vss cparasitic c=1f ; local
-xcw_amp amp vss cparasitic c=1f ; local
+xcw_mirror mirror vss cparasitic c=1f
+xcw_amp amp vss cparasitic c=1f
 
 * first inverter skewed for the timed rising edge
 xmi1p stage1 amp vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; weak pull-up keeps the amp load small
 xmi1n stage1 amp vss vss sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u ; fast fall for the rising output
-xcw_stage1 stage1 vss cparasitic c=1f ; local
+xcw_stage1 stage1 vss cparasitic c=1f
 
 * output driver
 xmi2p out stage1 vdd vdd sg13_lv_pmos w=16u l=0.13u ad=5.44p as=5.44p pd=32.68u ps=32.68u ; rising edge into 110 fF of flop clocks and wire

@@ -22,18 +22,18 @@ xmreftail reference_tail vbn vss vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p 
 * wire load
 xcw_replica replica vss cparasitic c=4f  ; 15 um to the ota input
 xcw_reference reference vss cparasitic c=4f  ; 15 um to the ota input
-xcw_replica_tail replica_tail vss cparasitic c=2f  ; local
-xcw_reference_tail reference_tail vss cparasitic c=2f  ; local
+xcw_replica_tail replica_tail vss cparasitic c=2f
+xcw_reference_tail reference_tail vss cparasitic c=2f
 .ends replica_bias_half
 
 .subckt replica_bias_ota inp inn out vbn vdd vss
 
 * input stage
 xmtail common vbn vss vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; quarter unit, about 12 uA
-xminp drive inp common vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; weak inversion for headroom at ss and -40 C
-xminn mirror inn common vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; matched to xminp
+xminp drive inp common vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; weak inversion, about 0.3 V across the pair at every corner
+xminn mirror inn common vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmmirror mirror mirror vdd vdd sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; low vsg keeps the pair saturated at ff and 125 C
-xmload drive mirror vdd vdd sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; matched to xmmirror
+xmload drive mirror vdd vdd sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * output stage
 xmdrive out drive vdd vdd sg13_lv_pmos w=16u l=1u ad=5.44p as=5.44p pd=32.68u ps=32.68u  ; twice the mirror at twice its current, no systematic offset
@@ -44,9 +44,9 @@ xrzero out zero vss rppd w=0.5u l=10u  ; about 5 kohm, puts the zero into the le
 xccomp zero drive cap_cmim w=37u l=37u  ; 2 pF, crossover well below the output pole with a full family on vbp
 
 * wire load
-xcw_common common vss cparasitic c=2f  ; local
-xcw_mirror mirror vss cparasitic c=3f  ; local
-xcw_drive drive vss cparasitic c=3f  ; local
-xcw_zero zero vss cparasitic c=1f  ; local
+xcw_common common vss cparasitic c=2f
+xcw_mirror mirror vss cparasitic c=3f
+xcw_drive drive vss cparasitic c=3f
+xcw_zero zero vss cparasitic c=1f
 xcw_out out vss cparasitic c=10f  ; to the family vbp trunk
 .ends replica_bias_ota

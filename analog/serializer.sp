@@ -1,5 +1,3 @@
-* 8:2 latch mux tree, 1 GHz aligner and CMOS-to-CML converters
-
 .subckt serializer d0 d1 d2 d3 d4 d5 d6 d7 ck250 ck250b ck500 ck500b ck1 ck1b
 + pre_ap pre_an pre_bp pre_bn main_ap main_an main_bp main_bn post_ap post_an post_bp post_bn
 + vbp vbn vdd vss

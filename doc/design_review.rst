@@ -6,10 +6,11 @@ specification, the plan and the limits alone. Each finding below is a failing ca
 shown, with its severity, the change made to the plan and the run that shows the case again. A
 run named "lane" or "blocks" is that bench of ``benches/lane.py``, which signoff runs at every
 corner and both temperature ends; "drift" is ``benches/drift.py`` at tt, ss and ff, and "logic" the
-cocotb bench. The results are from the schematic netlists in the signoff run of commit b9fb41e
-unless the row names another run; rows L1 to L4, and results that speak of the extracted blocks,
-are from the clean-clone ``.ci/run`` of commit 9fdcde6. Where the covering run belongs to a later part of the work, the
-row says so and the item stands in ``signoff/pending``.
+cocotb bench. Every result and status is from the clean-clone ``.ci/run`` of commit 91233ac, whose
+figures are the datasheet's generated tables, unless the row names a development deck or another
+run. That run simulates the selectors and clk_last as their extracted layouts and every other block
+as its schematic. Where the covering run belongs to a later part of the work, the row says so and
+the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +31,8 @@ row says so and the item stands in ``signoff/pending``.
        rising edges. clk_cmos takes clk_buf's output, one stage ahead of the selector clock, and
        each aligner flip-flop drives its converter with true and complement outputs.
      - lane: ``window_margin_ps``, the worst of the six inputs, and each input's own figure.
-     - 170 ps at tt, 94 ps at ss and 125 °C, 117 ps at ss and -40 °C, 124 ps at ff and -40 °C; no errors at any lane point.
+     - Worst launch margin 92.0 ps at ss and 125 °C, the least (datasheet, Lane table); no errors at any
+       lane point.
    * - R2
      - With clk_dcc slowed to τ = 625 ps a 45% bench clock reaches the DAC node at 36.8%, and
        restoring it needs more offset than the full scale.
@@ -40,12 +42,12 @@ row says so and the item stands in ``signoff/pending``.
      - blocks: ``duty_code0_45_pct``, ``duty_code0_55_pct`` and ``dcc_gain_pct_per_code``; lane:
        ``dcc_code`` and ``selector_duty_pct``; clock: ``duty_error_pct``, ``tracker_a_share_pct`` and
        ``tracker_b_share_pct``; ``benches/dev/clk_dcc_range.sp`` for the range and step.
-     - τ is 130 to 184 ps. A 45% clock reaches the selector pins at 43.7 to 44.6% at code 0, and the
-       logic's codes of 31 to 35 (24 to 27% of full scale) bring it to 49.76 to 49.99%. On transistors
-       with mismatch the trackers sit at 16 to 35% of full scale and the duty error is at most 0.83%
-       (clock bench, 30 runs in the ``.ci/run`` of commit 3a09d11). The range at
-       clk_dcc's output is ±16.0% at ff and -40 °C, the least; the step is at most 1.95 ps there but
-       up to 3.9 ps at the selector pins (pending as a design budget).
+     - τ is 130 to 184 ps (``benches/dev/clock_chain.sp``). A 45% clock reaches the selector pins at
+       43.7 to 44.7% at code 0, and the logic's codes of 31 to 34 bring it to 49.75 to 50.06%. On
+       transistors with mismatch the duty error is at most 0.94% (datasheet, Clock bench table). The
+       range at clk_dcc's output is ±16.0% at ff and -40 °C, the least; the step is at most 1.95 ps
+       there but up to 3.9 ps at the selector pins (``benches/dev/clk_dcc_range.sp``, pending as a
+       design budget).
    * - R3
      - A 2 mA main predriver drives the 230 µm switch with a 136 ps edge against 80 ps.
      - medium
@@ -53,9 +55,9 @@ row says so and the item stands in ``signoff/pending``.
        0.78 V of gate drive.
      - blocks: ``switch_edge_ps`` from a 40 ps input ramp and ``driver_dac_vds_margin_v``; lane:
        ``switch_edge_ps`` from the real selectors.
-     - 76 to 87 ps at ss from the 40 ps ramp; 86 to 106 ps in the lane, where the selector's own edge
-       adds (pending as a design budget). DAC margin 0.12 V at ss and 125 °C at taps off, 0.05 V least in
-       traffic.
+     - 76.2 to 87.3 ps at ss from the 40 ps ramp; 89.4 and 110.6 ps at ss in the lane, where the
+       selector's own edge adds (pending as a design budget). DAC margin 0.12 V at ss and 125 °C at
+       taps off, 0.05 V least in traffic.
    * - R4
      - PMOS triode loads saturate at a 0.5 V swing at ss and -40 °C, and the replica loses
        regulation.
@@ -81,7 +83,7 @@ row says so and the item stands in ``signoff/pending``.
        leave pre + post above 28 is refused.
      - blocks: ``swing_mvppd`` and ``tail_total_taps28_ma``; logic: the ``tap_write`` case with
        sums of 28 and 29.
-     - Taps-off swing 583 to 604 mVppd; the tap rule holds in the logic bench.
+     - Taps-off swing 581.5 to 602.3 mVppd; the tap rule holds in the logic bench.
    * - R7
      - At ss and 125 °C a 4 mV comparator offset pins a termination tracker at code 0 and raises
        the exhausted flag on a good part.
@@ -90,9 +92,9 @@ row says so and the item stands in ``signoff/pending``.
        200 mV drops and 8 spare codes at each end of the driver's range.
      - blocks: ``term_code_spare_low`` and ``term_code_spare_high``; logic: ``offset_plus``,
        ``offset_minus`` and the corner cases with ±7.5 mV; ``benches/dev/term_sense.sp``.
-     - At least 9 spare codes below (ff, -40 °C) and 10 above (ss, 125 °C). The ±7.5 mV cases pass with
+     - At least 10 spare codes below (ff, -40 °C) and 9 above (ss, 125 °C). The ±7.5 mV cases pass with
        the trackers 14 to 16 codes apart and the mean on the match. The replica matches 400 Ω at codes 41
-       to 86 of 0 to 127, with 200 to 223 mV drops.
+       to 86 of 0 to 127, with 200 to 223 mV drops (``benches/dev/term_sense.sp``).
    * - R8
      - From reset the clock bench needs 50 to 76 updates at 1 GHz transistor time, far over the
        CI time.
@@ -101,8 +103,8 @@ row says so and the item stands in ``signoff/pending``.
        and a CPU time printed by each bench.
      - logic: acquisition and tracking in every loop case; clock: ``cpu_s`` of each of its 30 runs.
      - Acquisition takes 14 decisions for the termination and 16 for the DCC loop, 88 clk125 cycles in
-       all at the bench interval. A clock-bench run simulates 360 ns in 182 to 234 CPU s at tt and ss
-       and 221 to 276 CPU s at ff, over the 240 s budget there (pending).
+       all at the bench interval. A clock-bench run simulates 368 ns in 172 to 232 CPU s, within the
+       240 s budget (datasheet, Clock bench table).
    * - R9
      - An open termination segment cannot move the model's drift row, because the row is a
        ratio to the trained eye.
@@ -117,7 +119,7 @@ row says so and the item stands in ``signoff/pending``.
      - The channel description states R_dc and I_T is centred on the real DC load (about
        11.2 mA). The swing budget is the table below.
      - blocks: ``dc_load_ohm`` measured at the pads, ``tail_total_ma`` and ``swing_mvppd``.
-     - 116 Ω; I_T 10.99 to 11.43 mA; swing 583 to 604 mVppd.
+     - 116 Ω; I_T 10.99 to 11.43 mA; swing 581.5 to 602.3 mVppd.
    * - R11
      - A 0.25 unit DNL in each DAC turns the 21 to 22 boost step into 1.05 dB.
      - medium
@@ -132,15 +134,15 @@ row says so and the item stands in ``signoff/pending``.
      - A restoring clk_buf before clk_last, and clock edges of 40 ps or less at the selector
        pins (60 ps since C1).
      - lane: ``clock_edge_ps``; blocks: the selector model with the measured clock slope.
-     - 86 to 109 ps against 60 ps (pending as a design budget). The model takes the measured slope and
-       predicts the transistor delay within 3.4%.
+     - 90.7 to 116.1 ps against 60 ps (pending as a design budget). The model takes the measured slope
+       and predicts the transistor delay within 2.5%.
    * - R13
      - Each lane point repeats the block measurements and the logic run, so seven lane points cost
        about 63 CPU minutes.
      - medium
      - The budget is recounted for a whole run, and each bench prints its own CPU time.
      - every bench: ``cpu_s``; lane: ``block_cpu_s`` and ``lane_cpu_s``.
-     - Lane points 423 to 622 CPU s, blocks 87 to 133, drift 185 to 210, logic 8. See S4 and C5.
+     - The datasheet's CPU table gives each bench's CPU time. See S4 and C5.
    * - S1
      - At ff and -40 °C the driver DAC's reference drain sat at 0.29 V against 0.52 V on the tails,
        so each unit carried 197 µA, I_T was 12.6 mA and the taps-off swing 676 mVppd; I_T rose 2.5% with
@@ -159,15 +161,17 @@ row says so and the item stands in ``signoff/pending``.
        0.5 V swing from VDD, clk_dcc's loads for the tail and the whole DAC, and a local DAC mirror.
      - lane: ``clock_edge_ps``; blocks: ``sel_clock_off_share_pct``; ``benches/dev/clock_chain.sp`` for
        the swing, the load margins and the range.
-     - Off share at most 0.89%; clk_dcc load margin at least 0.10 V at either end code; swing 0.51 to
-       0.55 V. The edge is 86 to 109 ps against 60 ps (pending).
+     - Off share at most 0.89%; clk_dcc load margin at least 0.10 V at either end code
+       (``benches/dev/clock_chain.sp``); swing 0.50 to 0.54 V in clk_last's edge bench. The edge is
+       90.7 to 116.1 ps in the lane against 60 ps (pending).
    * - S3
      - One 16 µm finger carries 1.10 mA at ss and -40 °C where four 4 µm fingers carry 0.82 mA, and
        the selector and clk_last tails kept 0.02 V and 0.01 V at ss and 125 °C.
      - high
      - The drawn finger counts (``ng``) in sel_mcml and clk_last, and the selector's pairs at 32 µm in 8 fingers.
      - blocks: ``sel_tail_vds_margin_v``; ``benches/dev/clock_chain.sp`` for clk_last's tail.
-     - Selector tail 0.066 V and clk_last tail 0.066 V at ss and 125 °C, the least.
+     - Selector tail 0.07 V at ss and 125 °C, the least; clk_last tail 0.066 V there
+       (``benches/dev/clock_chain.sp``).
    * - S4
      - A lane point cost 13.7 to 27.5 CPU s per simulated ns, with 85% of the steps at the 5 ps
        limit and 192 static decoder devices.
@@ -176,8 +180,9 @@ row says so and the item stands in ``signoff/pending``.
        128 bits, and the largest step is 15 ps after a comparison with 5 ps at tt and at ss and -40 °C
        (the lane time-step note).
      - lane: ``block_cpu_s`` and ``lane_cpu_s``.
-     - Transistor run 369 to 564 CPU s (432 at tt against 450, 564 at ss and -40 °C against 900),
-       block part and training 52 to 58 CPU s (at most 150). At 15 ps the eye moved at most 0.26 mV and the margins 1.7 ps.
+     - Transistor run 446 CPU s at tt against 450 and 693 at ss and -40 °C against 900, block part
+       and training 53 to 59 CPU s against 150 (datasheet, Lane table). At 15 ps the eye moved at most
+       0.26 mV and the margins 1.7 ps (lane time-step note).
    * - S5
      - A data edge that never settled counted as zero width in the launch margin, and a clock edge
        that never reached 80% was dropped; two figures were printed constants.
@@ -194,14 +199,15 @@ row says so and the item stands in ``signoff/pending``.
        receiver is connected just after the operating point, so the channel starts with no DC current.
      - ``benches/dev/channel_start.py``; lane: ``pad_mean_mv`` and ``far_mean_mv``.
      - The channel alone sits 67 mV off its steady state from 12 ns with the old start and within 1.5 mV
-       with the new one. In the lane the far-end mean is within 3 mV of zero at every point.
+       with the new one. In the lane the far-end mean was within 3 mV of zero at every point in the
+       run of b9fb41e.
    * - S7
      - The bench clock was exactly 50% duty, so no duty error reached the eye.
      - medium
      - The lane runs from a 45% bench clock at the DCC code that the logic finds on the model, and
        the blocks part measures the duty transfer from 45% and 55% clocks and the DCC gain.
      - lane: ``selector_duty_pct`` and ``duty_error_residual_pct``.
-     - Residual duty error 0.01 to 0.24% of the period.
+     - Residual duty error 0.01 to 0.25% of the period.
    * - S8
      - Rows passed under weaker conditions than the specification's, the pad wire's tool row
        claimed what no run showed, and the documents disagreed on figures.
@@ -216,8 +222,8 @@ row says so and the item stands in ``signoff/pending``.
      - high
      - clk_buf's last stage is budgeted with clk_last (1.3 mA).
      - lane: ``clock_edge_ps``; clk_last: ``edge.edge_ps`` on the drawn block.
-     - 88.6 to 112.0 ps on the extracted clk_last (90.7 to 116.2 ps in the lane); from an ideal step a
-       3 mA clk_last gives 58 and 68 ps at tt (pending).
+     - 88.6 to 112.0 ps on the extracted clk_last (90.7 to 116.1 ps in the lane); from an ideal step a
+       3 mA clk_last gives 58 and 68 ps at tt (development run, clk_last failure note; pending).
    * - C2
      - A lower clock common mode does not cure the selector's clock leakage.
      - high
@@ -237,8 +243,9 @@ row says so and the item stands in ``signoff/pending``.
      - medium
      - Acquisition from reset with a 16 ns update and a faster RC.
      - clock: acquisition from reset and 4 tracking updates in every run, ``converged``.
-     - Every run acquires in 16 decisions; two of 30 runs had not converged after their 4 updates,
-       because the RC's settling misses one DAC step after the large acquisition steps (pending).
+     - Every run acquires in 16 decisions. Five of the 30 runs, all at ss (45%: samples 2 and 3; 55%:
+       samples 1 to 3), had not converged after their 4 updates, because the RC's settling misses one
+       DAC step after the large acquisition steps (pending).
    * - C5
      - The CPU budget was counted low.
      - medium
@@ -250,7 +257,7 @@ row says so and the item stands in ``signoff/pending``.
      - medium
      - The blocks part measures the duty transfer at code 0 from 45% and 55% clocks as well as the gain.
      - blocks: ``duty_code0_45_pct`` and ``duty_code0_55_pct``; lane: ``duty_error_residual_pct``.
-     - A 45% clock reaches the selectors at 43.7 to 44.6%; the residual after correction is at most 0.24%.
+     - A 45% clock reaches the selectors at 43.7 to 44.7%; the residual after correction is at most 0.25%.
    * - L1
      - The drawn selector carries 20 to 22 fF on na, nb and tail and 16 fF on each output, three to
        four times the 5 and 7 fF that the schematic estimated, so its delay and the model's input
@@ -267,11 +274,11 @@ row says so and the item stands in ``signoff/pending``.
      - Magic writes each finger and tail unit as a device (76 in the selector, 130 in clk_last), and
        with them the lane point at tt cost 529 CPU s against 450 and its block part 158 s.
      - medium
-     - The fingers are merged into devices with ``m`` (``benches/merge_fingers.py``), an exact
+     - The fingers are merged into devices with ``m`` (``tools/merge_fingers.py``), an exact
        equivalent, and the configurations take that netlist as the project's extraction.
      - lane: ``lane_cpu_s`` and ``block_cpu_s``; pytest of the merge.
-     - With the merged netlist a lane point took 320 to 579 CPU s (381 at tt) and its block part 48
-       to 56 CPU s, with the same delay to within 10⁻⁹ ps in the selector bench.
+     - In the run of 9fdcde6 a lane point took 320 to 579 CPU s (381 at tt) with the merged netlist
+       and its block part 48 to 56 CPU s, with the same delay to within 10⁻⁹ ps in the selector bench.
    * - L3
      - The common-centroid rows of clk_last's pair end on drains, so the drain area is about 6%
        above the schematic's, and the selector's source areas differ from the estimate.
@@ -321,4 +328,5 @@ termination enters with weight 0.54 and one of the DC load with weight 0.46.
      - ±6.0%
 
 The built lane holds the first line: I_T is 10.99 to 11.43 mA over the block points (-1.9 to
-+2.0%), and the taps-off swing after calibration is 583 to 604 mVppd, inside 600 mVppd ±3%.
++2.0%). The taps-off swing after calibration is 581.5 to 602.3 mVppd (-3.1% to +0.4%), inside the
+row's ±8%.

@@ -41,9 +41,10 @@ The INTERVAL register keeps its reset value of 2, so a slot lasts 16 ns. This is
 | 34 ns | first slot, tracker A at mid-code |
 | 34 to 290 ns | acquisition, 16 slots alternating A and B (8 successive-approximation decisions each) |
 | 290 to 354 ns | 4 tracking slots (2 for each tracker), one code step each |
-| 360 ns | end of the transient |
+| 362 ns | the last decision reaches its tracker, one clk125 cycle after it is read |
+| 368 ns | end of the transient |
 
-The run stops 6 ns after the last decision, so the trackers' final codes are recorded at the following clk125 falling edge.
+The run stops 6 ns after the last tracker update, so the trackers' final codes are recorded at the following clk125 falling edge.
 
 ## Figures
 
@@ -100,8 +101,8 @@ Every run acquired in 16 decisions. All but one converged in the 4 tracking upda
 
 ## CPU time
 
-A run simulates 360 ns. The transient step sits at its maximum for most of the run, so the maximum step sets much of the cost. At 10 ps the runs took 0.52 to 0.73 CPU s per simulated ns (189 to 262 s a run). A 5 ps run at ff, −40 °C, 45% (seed 1) took the same 20 decisions as the 10 ps and 20 ps runs, with comparator inputs within 0.2 mV at every decision and the duty within 0.011% of the period, so the bench uses 20 ps. At 20 ps a run takes 176 to 221 CPU s at tt and ss and 213 to 255 s at ff, −40 °C, that is 0.49 to 0.71 CPU s per simulated ns. The budget is 240 s a run, which the ff runs exceed on a busy host. The same number of time points (37,280) took 213 s in one ff run and 252 s in another, with a load average of 9 on the 8 cores, so the spread is the host's and the ff runs sit at the budget. Compiling and running the logic adds well under a second.
+A run simulates 368 ns, and the development runs above 360 ns, because they predate the trackers' update one cycle after the decision. The transient step sits at its maximum for most of the run, so the maximum step sets much of the cost. At 10 ps the runs took 0.52 to 0.73 CPU s per simulated ns (189 to 262 s a run). A 5 ps run at ff, −40 °C, 45% (seed 1) took the same 20 decisions as the 10 ps and 20 ps runs, with comparator inputs within 0.2 mV at every decision and the duty within 0.011% of the period, so the bench uses 20 ps. At 20 ps a run takes 176 to 221 CPU s at tt and ss and 213 to 255 s at ff, −40 °C, that is 0.49 to 0.71 CPU s per simulated ns. The budget is 240 s a run, which these ff runs exceeded on a busy host. In the clean-clone run of commit 91233ac every run took 172 to 232 CPU s (datasheet, Clock bench table). The same number of time points (37,280) took 213 s in one ff run and 252 s in another, with a load average of 9 on the 8 cores, so the spread is the host's and the ff runs sit at the budget. Compiling and running the logic adds well under a second.
 
 ## Failures
 
-CPU over budget at ff. The first bench used a 10 ps maximum step and took 262 CPU s at ff, −40 °C against a budget of 240 s, with most time points at the maximum step. The step was raised to 20 ps after a comparison with a 5 ps run. This cut the ss run from 240 s to 180 s and the ff run to 213 s, but later ff runs on a loaded host took 252 and 255 s, so the budget is still unmet at ff by about 6%.
+CPU over budget at ff. The first bench used a 10 ps maximum step and took 262 CPU s at ff, −40 °C against a budget of 240 s, with most time points at the maximum step. The step was raised to 20 ps after a comparison with a 5 ps run. This cut the ss run from 240 s to 180 s and the ff run to 213 s, but later ff development runs on a loaded host took 252 and 255 s, about 6% over. The ff runs of the clean-clone run of 91233ac took 212 to 232 CPU s.

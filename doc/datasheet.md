@@ -103,7 +103,7 @@ The sequencer, the status codes and the loops' timing are described in the lane 
 
 ## Results
 
-The tables marked as generated are written by `make datasheet` (`benches/datasheet.py`) from the
+The tables marked as generated are written by `make datasheet` (`tools/datasheet.py`) from the
 signoff runs in `build/signoff`, and each names its run and its source in its caption. The three
 selectors and clk_last are their extracted layouts (Magic's wiring capacitance, fingers merged);
 every other block is its schematic, with junction areas and estimated wire loads. The lane points
@@ -279,7 +279,9 @@ calibrated codes and the channel removed.
 | clk_last clock swing (mV) | 512 | 520 | 524 | 538 | 498 | 499 |
 <!-- end generated -->
 
-Both pass the kit's DRC deck and match their schematics. Each block's bench runs the clock path
+Both pass signoff's DRC (the kit's KLayout deck) with two rule sets left out: antenna rules are not
+run, and density rules run only on cells marked `density = true`, which neither block is. Both match
+their schematics in LVS. Each block's bench runs the clock path
 from a 1 GHz bench clock into the three selectors, with the drawn block extracted and the rest
 schematic. The layouts and their benches are described in the layout notes (`doc/layout.md`).
 
@@ -308,6 +310,7 @@ schematic's selector delay, 6.0 to 7.8 ps more than the estimates did. The lane 
 height moves by -3.9 to +2.2 mV and the eye width by at most 0.02 UI, and the worst launch margin
 shrinks by 0.8 to 2.3 ps. At four of the seven points (tt and ff at both temperature ends) the logic
 found codes one step away from the earlier run's on the model, so part of each change is the codes'.
+The Lane table above holds the later run of 91233ac on the same extraction.
 
 ### Drift
 
@@ -357,11 +360,12 @@ The clock bench closes the DCC loop on transistors: the bench clock through clk_
 clk_last into the three selectors' clock pairs, dcc_sense, det_mux and the StrongARM, with the
 logic's sequencer, detector timing and DCC loop from `rtl/` in ngspice's d_cosim on Icarus. The
 logic starts from reset, acquires each tracker in 8 decisions and takes 4 tracking updates at one
-decision every 16 ns, 360 ns in all, with 5 mismatch samples at each corner and bench duty. The
+decision every 16 ns, 368 ns in all, with 5 mismatch samples at each corner and bench duty. The
 duty error is the duty of ckp - ckn at the selector pins over the last four decisions against 50%.
 The residual error comes from the clock's unequal swing above and below zero, which mismatch sets:
 the loop nulls the mean of ckp - ckn while the figure is read at its crossings. A run that reports
-no convergence had a tracker still stepping after its four updates.
+no convergence had a tracker still stepping after its four updates. The five such runs, all at ss
+(45%: samples 2 and 3; 55%: samples 1 to 3), stand in `signoff/pending` under the dcc_sense budget.
 
 ### Detector
 
@@ -464,7 +468,9 @@ dielectric loss (`model/channel.py`); no standard is claimed.
 
 ## Design budgets
 
-Each design budget is stated once here. The specification's rows are in the tables above.
+Each design budget is stated once here. The specification's rows are in the tables above. Every
+status is from the clean-clone run of commit 91233ac (the generated tables) unless the line names a
+development deck.
 
 | budget | value | status |
 |---|---|---|
@@ -472,21 +478,21 @@ Each design budget is stated once here. The specification's rows are in the tabl
 | selector launch margin | positive at every point | met: 92 ps at ss 125 °C |
 | selector delay | about 55 ps at tt, ≤ 80 ps on the extracted block | met: 59.4 ps at tt and 65.2 ps at ss 125 °C extracted (lane's selector bench); 57.2 to 67.6 ps in the drawn block's bench |
 | selector off clock device | ≤ 2% of the tail | met: 0.89% at ff 125 °C |
-| CML tail headroom | ≥ 0.05 V of Vds - Vdsat outside the clock crossings | met where the lane probes it: 0.05 V (driver DAC in traffic) at ss 125 °C; clk_buf's stage 2 and 3 tails reach -0.003 and 0.038 V at ss 125 °C over a whole development transient (not probed in signoff) |
+| CML tail headroom | ≥ 0.05 V of Vds - Vdsat outside the clock crossings | open: the lane's probes hold 0.05 V at least (driver DAC in traffic at ss 125 °C), but no signoff bench probes clk_buf's tails, and a development run of clk_last's edge bench at ss 125 °C took stage 2's tail to -0.003 V and stage 3's to 0.038 V over the transient, crossings included |
 | clock edge at the selector pins | ≤ 60 ps at every point (the drawn clk_last's row) | not met: 90.7 to 116.1 ps in the lane, 88.6 to 112.0 ps in clk_last's edge bench; out of reach with this topology (clk_last failure note) |
 | main switch-gate edge | ≤ 80 ps at ss | not met in the lane: 89.4 and 110.6 ps at ss; 76 to 87 ps from a 40 ps input ramp |
 | clock swing at the selectors | ≥ 0.46 V, high at VDD | met: 0.50 to 0.54 V in clk_last's edge bench |
-| DCC range | ±16% of the period at clk_dcc's output | met: ±16.0% at ff -40 °C, the least |
-| DCC step | ≤ 0.2% of the period | met at clk_dcc's output (≤ 1.95 ps), not at the selector pins (2.6 to 3.9 ps) |
-| clk_dcc output time constant | ≤ 400 ps | met: 130 to 184 ps |
+| DCC range | ±16% of the period at clk_dcc's output | met: ±16.0% at ff -40 °C, the least (`benches/dev/clk_dcc_range.sp`) |
+| DCC step | ≤ 0.2% of the period | met at clk_dcc's output, at most 1.95 ps, and not at the selector pins, 2.6 to 3.9 ps (`benches/dev/clk_dcc_range.sp`) |
+| clk_dcc output time constant | ≤ 400 ps | met: 130 to 184 ps (`benches/dev/clock_chain.sp`) |
 | termination spare codes | ≥ 8 at each end of the driver's range | met: 10 below at ff -40 °C, 9 above at ss 125 °C |
-| comparator offset | sigma ≤ 2.5 mV | not met at ff 125 °C: 6.1 mV |
-| dcc_sense settling | within one DAC step in 16 ns | not met for large steps: 4.6 to 9.3 mV left of 50 mV |
-| det_mux charge injection | ≤ 0.5 mV on the RC nodes | met for the swap (0.51 mV common mode at worst), not for a select change (5 to 7 mV common mode) |
-| lane point CPU | transistor run ≤ 450 CPU s at tt and ≤ 900 at ss -40 °C; block part and training ≤ 150 more | met in the run of 0843e35, which had the machine to itself: 406 and 582 CPU s, block parts 51 to 54 CPU s; 446 and 693 CPU s in the run of 91233ac, which shared the machine with a second signoff run |
-| clock bench CPU | ≤ 4 CPU minutes a run | not met in the run of 0843e35 (123 to 240.3 CPU s, one of the ten ff runs over); 172 to 232 CPU s in the run of 91233ac, 8 ns longer, on the shared machine |
+| comparator offset | sigma ≤ 2.5 mV | not met at ff 125 °C: 6.1 mV (Detector table, development decks) |
+| dcc_sense settling | within one DAC step in 16 ns | not met for large steps: 4.6 to 9.3 mV left of 50 mV (Detector table, development decks) |
+| det_mux charge injection | ≤ 0.5 mV on the RC nodes | not met: a swap moves them 0.51 mV in common mode at ss 125 °C and a select change 5 to 7 mV (`benches/dev/det_mux.sp`) |
+| lane point CPU | transistor run ≤ 450 CPU s at tt and ≤ 900 at ss -40 °C; block part and training ≤ 150 more | met: 446 and 693 CPU s, block parts 53 to 59 CPU s (Lane table) |
+| clock bench CPU | ≤ 4 CPU minutes a run | met: 172 to 232 CPU s (Clock bench table) |
 
-The budgets not met stand in `signoff/pending` with their figures.
+The budgets not met or open stand in `signoff/pending` with their figures.
 
 ## Selector sizing
 
@@ -517,6 +523,8 @@ and their figures are in `doc/crossed_corners.md`.
 - The IBIS file in a board simulator and the AMI library in a channel simulator; both were read and
   run through pyibis-ami only.
 - The flow's own LVS of the routed logic (`make lvs` fails as installed).
+- Antenna and density rules on the drawn blocks; signoff's DRC leaves antennas out and runs density
+  rules only on cells marked `density = true`.
 - The pad wire's 0.5 Ω in any signoff run (signoff's schematic reader refuses the kit's
   `Rparasitic`); `benches/dev/pad_wire.sp` shows it adds 1% to a termination leg.
 - A boost sweep with DAC mismatch samples.

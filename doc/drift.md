@@ -19,7 +19,7 @@ The conditions are the four extremes, -40 C and 125 C each at VDD-5% and VDD+5%,
 | return loss at the matching code | yes | yes | pad capacitance |
 | clock path | 45% and 55% at code 0, 45% at code 64 | 45% at code 0 | duty at code 0, DCC gain |
 
-The DCC gain is measured at the own condition only and used at the extremes. It moves by about 5% over temperature (0.166%/code at tt and -40 C, 0.176%/code at 27 C), which the loop absorbs, and leaving it out saves two clock transients of about 11 CPU s at each extreme.
+The DCC gain is measured at the own condition only and used at the extremes. It moves by about 7% over temperature at tt (0.174% a code at -40 °C and 0.187% at 125 °C in the datasheet's Blocks table), which the loop absorbs, and leaving it out saves two clock transients of about 11 CPU s at each extreme.
 
 Between the conditions every parameter, the termination table included, is interpolated bilinearly over the four extremes, with the own condition's residual added as a pyramid that is zero on the edges of the rectangle. The result is exact at all five measured points and linear along the edges and along each axis through the own condition.
 
@@ -41,24 +41,7 @@ Receiver noise of 2 mV rms and random jitter of 2 ps rms (through the slope at t
 
 ## Results
 
-Development runs, `python3 benches/drift.py --corner C --out build/drift/C`:
-
-| figure | tt | ss | ff |
-|---|---|---|---|
-| trained eye, mVppd | 122.4 | 117.5 | 125.7 |
-| lowest segment eye, mVppd | 102.2 | 99.0 | 103.6 |
-| eye ratio, % | 83.5 | 84.3 | 82.4 |
-| lowest segment at the trained condition, mVppd | 102.8 | 100.0 | 104.3 |
-| drift ratio, % | 97.6 | 97.2 | 97.7 |
-| errors | 0 | 0 | 0 |
-| bits | 10,001,280 | 10,001,280 | 10,001,280 |
-| log10 error rate estimate, worst segment | -127.7 | -121.3 | -129.6 |
-| termination codes walked | 29 to 34 | 49 to 55 | 10 to 14 |
-| DCC codes walked | 32 to 34 | 29 to 31 | 34 to 36 |
-| block part, CPU s | 166 | 146 | 142 |
-| whole bench, CPU s | 208 | 186 | 184 |
-
-Most of the distance between the eye ratio and 100% is pattern, not drift. The same bits of the lowest segment at the trained condition give 100 to 104 mVppd against 117 to 126 mVppd for PRBS7, because 83,344 bits of PRBS31 hold longer runs than PRBS7. Drift alone takes the eye to 97.2% to 97.7% of that, so the eye ratio clears its limit of 80% by only 2 to 4 points.
+The figures of the clean-clone run of commit 91233ac are the datasheet's Drift table. Most of the distance between the eye ratio and 100% is pattern, not drift. In that run the eye ratio, which takes the trained PRBS7 eye as its reference, is 84.1 to 85.8%, while no segment's eye falls below 97.0% (tt) to 98.4% (ff) of the eye of its own bits at the trained condition, because 83,344 bits of PRBS31 hold longer runs than PRBS7. The eye ratio therefore clears its limit of 80% by only 4 to 6 points.
 
 ## Reversed DCC gain
 

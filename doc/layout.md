@@ -12,7 +12,7 @@ Magic writes every finger and every tail unit as a device of its own: 76 devices
 and 130 for clk_last, against 9 and 5 in the schematics. ngspice evaluates each of them at every
 time step, and with the four drawn instances (three selectors and clk_last) the lane point at tt
 took 529 CPU s against its 450 budget, and the block part 158 s against about 55.
-`benches/merge_fingers.py` therefore merges the fingers that share model, nets (drain and source
+`tools/merge_fingers.py` therefore merges the fingers that share model, nets (drain and source
 either way round), width and length into one device with `m` equal to their count and their mean
 junction values, drops the dummies whose four terminals are on one net, and keeps every capacitor.
 The merged netlist gives the same delay as Magic's to within 10⁻⁹ ps in the drawn selector's delay
@@ -109,8 +109,11 @@ others are schematics.
 
 The schematic figures are development runs of `benches/drawn.py` at tt with the schematics (no
 wiring inside the two blocks); the extracted ones are from the clean-clone `.ci/run` of commit
-9fdcde6, at tt, ss and ff at -40 and 125 °C. In that run `sel_mcml.toml` ended in SIGNOFF PASS and
+91233ac, at tt, ss and ff at -40 and 125 °C (datasheet, Drawn blocks table), and the run of 9fdcde6
+gave the same ranges. In the run of 91233ac `sel_mcml.toml` ended in SIGNOFF PASS and
 `clk_last.toml` in SIGNOFF OPEN with the edge row pending; both passed DRC, LVS and extraction.
+Their DRC is the kit's KLayout deck without antenna rules, and without density rules, which signoff
+runs only on cells marked `density = true`, as neither block is.
 
 The layout fault (the balancing pair's drains swapped, `tests/faults/selector_drains_swapped.patch`)
-keeps DRC clean and fails the LVS match; in the same run signoff planted it and caught it.
+passes the same DRC and fails the LVS match; in the same run signoff planted it and caught it.

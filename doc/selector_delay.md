@@ -44,7 +44,7 @@ Three corrections are added, each computed from the same operating points:
 
 ## Results
 
-The bench is `benches/selector.py`, which the blocks and lane benches call through `measure(header, netlist, vdd, rundir)`. The clock is high at VDD with a 0.46 V swing behind 250 ohm a side, about 61 ps 20-80% at the pins, and the output drives the main predriver (units=4) through 6 fF a side. The transistor delay is the mean of the rising and falling clock-to-output delays at 1 GHz, which agree within 0.1 ps. The error is (predicted - transistor)/transistor. The figures come from the schematic.
+The bench is `benches/selector.py`, which the blocks and lane benches call through `measure(header, netlist, vdd, rundir)`. The clock is high at VDD with a 0.46 V swing behind 250 ohm a side, about 61 ps 20-80% at the pins, and the output drives the main predriver (units=4) through 6 fF a side. The transistor delay is the mean of the rising and falling clock-to-output delays at 1 GHz, which agree within 0.1 ps. The error is (predicted - transistor)/transistor. The figures come from the schematic, in the signoff run of commit b9fb41e.
 
 | point | transistor ps | predicted ps | error % | tau_o ps | tau_a ps | tail margin V | off share % |
 |---|---|---|---|---|---|---|---|
@@ -78,6 +78,7 @@ on the outputs. The extraction puts 15.6 and 16.4 fF on the outputs, about 20 fF
 | ff 125 C | 47.6 | 57.6 | 58.2 | +1.0 | 37.0 | 25.9 |
 
 The figures are from the clean-clone `.ci/run` of commit 9fdcde6 (the lane bench at tt, the blocks
-bench elsewhere). The averaging of the reference document, with the three corrections above, still
+bench elsewhere), and the run of 91233ac gave the same at the six blocks points (datasheet, Blocks
+table). The averaging of the reference document, with the three corrections above, still
 predicts the extracted selector within 2.5% at every point, well inside 10%. The drawn block's own
 bench, clocked through the real clock path with its slower edge, gives 57.2 to 67.6 ps.

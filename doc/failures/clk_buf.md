@@ -8,4 +8,4 @@ The last stage was raised to 1.3 mA for a faster edge into clk_last, with stages
 
 More current does not buy much. Stages of 0.5, 1.0 and 2.0 mA, or 1.0, 1.0 and 2.0 mA, with a 4 mA clk_last gave 77 ps at tt and 97 to 100 ps at ss 125 C. A rising edge is bounded by about 1.4·Vswing·C/I, and the next stage's input pair makes most of C, so every stage would need nearly the current of the stage it drives.
 
-The tails of stages 2 and 3 then kept only 0.021 and 0.035 V of Vds - Vdsat at ss 125 C, because stage 1 does not reach vdd on the clk_dcc swing and a 20 um pair needs a high vgs at 1.3 mA. The pairs are now 16 and 28 um, which gives 0.055 and 0.052 V.
+The tails of stages 2 and 3 then kept only 0.021 and 0.035 V of Vds - Vdsat at ss 125 C, because stage 1 does not reach vdd on the clk_dcc swing and a 20 um pair needs a high vgs at 1.3 mA. The pairs are now 16 and 28 um, which gives 0.055 and 0.052 V at the settled operating point. Over the transient the tails still dip during the edges. The clock-chain sweep in the clk_last failure note found stage 2's tail at -0.003 V and stage 3's at 0.038 V at their least, crossings included. No signoff bench probes them.

@@ -24,7 +24,7 @@ With the clock swing raised to 0.46 V and the wider clock pair, the off clock de
 
 ## Delay model low at cold corners
 
-The step model tPD = tau_o ln2 + tau_a ln3 with the paper's Miller ratio of 1 read 9.7% low at tt and -40 C and 10.3% low at ff and -40 C. A faster clock edge made the transistor delay longer, not shorter (57.7 ps with a 24 ps edge against 54.5 ps with 57 ps at ss and -40 C), which pointed to charge pushed in by the clock rather than to the ramp. Two terms were missing. The clock gate swings about 1.35 times as far as the inner node, so the Miller terms of the clock device were low, and the tail node dips by up to 0.08 V at the crossing and takes its charge back through the selected side. Both are now in the model, and the error is within -1.3% to +3.4% at every point.
+The step model tPD = tau_o ln2 + tau_a ln3 with the paper's Miller ratio of 1 read 9.7% low at tt and -40 C and 10.3% low at ff and -40 C. A faster clock edge made the transistor delay longer, not shorter (57.7 ps with a 24 ps edge against 54.5 ps with 57 ps at ss and -40 C), which pointed to charge pushed in by the clock rather than to the ramp. Two terms were missing. The clock gate swings about 1.35 times as far as the inner node, so the Miller terms of the clock device were low, and the tail node dips by up to 0.08 V at the crossing and takes its charge back through the selected side. Both are now in the model, and the error was within -1.3% to +3.4% at every point on the schematic. On the extracted wiring it is at most 2.5% (datasheet, Blocks table).
 
 ## Operating-point values broken in the log
 
