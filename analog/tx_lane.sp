@@ -1,5 +1,3 @@
-* kirlinedriver lane: serializer, clock path, selectors, predrivers, driver and pads
-
 .subckt tx_lane d0 d1 d2 d3 d4 d5 d6 d7 ck250 ck250b ck500 ck500b ckinp ckinn iref
 + dcc7 dcc6 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0
 + main_b0 main_b1 main_u1 main_u2 main_u3 main_u4 main_u5 main_u6 main_u7 main_u8 main_u9 main_u10
@@ -12,7 +10,6 @@
 xbias iref vbn vdd vss bias
 xrep_data vbn vbp_data vdd vss replica_bias
 xrep_clock vbn vbp_clock vdd vss replica_bias
-xrep_pre vbn vbp_pre vdd vss replica_bias
 
 * data and clock
 xser d0 d1 d2 d3 d4 d5 d6 d7 ck250 ck250b ck500 ck500b ck1 ck1b
@@ -27,16 +24,20 @@ xsel_main ckp ckn main_ap main_an main_bp main_bn smain_p smain_n vbp_data vbn v
 xsel_post ckp ckn post_ap post_an post_bp post_bn spost_p spost_n vbp_data vbn vdd vss sel_mcml
 
 * predrivers, sized 1:4:2 for the pre, main and post switch pairs
-xpd_pre spre_p spre_n gpre_p gpre_n vbp_pre vbn vdd vss predriver units=1
-xpd_main smain_p smain_n gmain_p gmain_n vbp_pre vbn vdd vss predriver units=4
-xpd_post spost_p spost_n gpost_p gpost_n vbp_pre vbn vdd vss predriver units=2
+xpd_pre spre_p spre_n gpre_p gpre_n vgp vgh vbn vdd vss predriver units=1
+xpd_main smain_p smain_n gmain_p gmain_n vgp vgh vbn vdd vss predriver units=4
+xpd_post spost_p spost_n gpost_p gpost_n vgp vgh vbn vdd vss predriver units=2
 
 * output stage
 xdrv gmain_p gmain_n gpre_p gpre_n gpost_p gpost_n
 + main_b0 main_b1 main_u1 main_u2 main_u3 main_u4 main_u5 main_u6 main_u7 main_u8 main_u9 main_u10
 + main_u11 main_u12 main_u13 main_u14 main_u15 pre_b0 pre_b1 pre_u1 pre_u2 pre_u3 post_b0 post_b1
 + post_u1 post_u2 post_u3 post_u4 post_u5 post_u6 post_u7
-+ padp padn vbn vdd vss driver
++ padp padn vgh vbn vdd vss driver
+
+* switch-gate high level, through the predrivers' headers
+xgate_ref vbn vgp vgh vdd vss gate_ref
+
 xterm term5 term4 term3 term2 term1 term0 padp padn vdd vss term
 xpadp padp vdd vss pad_esd
 xpadn padn vdd vss pad_esd
@@ -71,7 +72,6 @@ xcw_post_bn post_bn vss cparasitic c=15f
 xcw_vbn vbn vss cparasitic c=200f
 xcw_vbp_data vbp_data vss cparasitic c=50f
 xcw_vbp_clock vbp_clock vss cparasitic c=50f
-xcw_vbp_pre vbp_pre vss cparasitic c=50f
 xcw_ck1 ck1 vss cparasitic c=10f
 xcw_ck1b ck1b vss cparasitic c=10f
 

@@ -1,5 +1,6 @@
 """Block measurements at one corner: the figures the model and the loops read, and the block rows."""
 
+import pathlib
 import re
 
 import numpy as np
@@ -10,7 +11,6 @@ from model import channel, ffe
 TERM_BIAS = 0.3             # volts below VDD at which a leg is measured
 I_T = 11.2e-3               # the DAC's design current, 64 units
 TAPS_28 = {"pre": 10, "post": 18, "main": 35}   # largest boost the registers accept
-GATE_OHM = 400              # predriver output resistance, each side
 RL_BAND = (50e6, 1e9)
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
@@ -108,10 +108,36 @@ def term_sweep(header, netlist, vdd, rundir):
 
 # driver at DC
 
-def driver_fixture(header, netlist, vdd, term, load):
-    """Driver, terminations and pads with the switch gates held through the predriver's output
-    resistance; load is 'channel' (its ladder and the receiver), 'dc' (the channel's DC load
-    as one bench resistor, from the description) or 'open'."""
+SELECTOR_OHM = 400          # selector output, rppd in parallel with its triode trim
+SELECTOR_LOW = 0.4          # selector output swing below vdd
+PREDRIVER_SOURCE_OHM = SELECTOR_OHM
+PREDRIVER_RAMP = 40e-12
+TAPS = ("pre", "main", "post")
+PREDRIVER = re.compile(r"^xpd_(\w+)\s.*\spredriver\b(.*)$", re.IGNORECASE)
+
+
+def predriver_params(lane=spice.ANALOG / "tx_lane.sp"):
+    """Each tap's predriver instance parameters as tx_lane sets them, e.g. {'main': 'units=4'}."""
+    params = {}
+    for line in pathlib.Path(lane).read_text().splitlines():
+        match = PREDRIVER.match(line.strip())
+        if match:
+            params[match.group(1)] = match.group(2).strip()
+    if sorted(params) != sorted(TAPS):
+        raise BlockError(f"tx_lane has predrivers for {sorted(params)}, not for {list(TAPS)}")
+    return params
+
+
+def selector_levels(vdd, bit):
+    """Selector output levels (p, n) for a bit; +1 steers a main pair's current to padn."""
+    return (vdd, vdd - SELECTOR_LOW) if bit > 0 else (vdd - SELECTOR_LOW, vdd)
+
+
+def driver_fixture(header, netlist, vdd, term, load, main_wave=None):
+    """Driver, terminations and pads with their own predrivers and gate_ref, the predrivers fed
+    from selector-like sources; load is 'channel' (its ladder and the receiver), 'dc' (the
+    channel's DC load as one bench resistor, from the description) or 'open'. main_wave replaces
+    the main selector's static levels with two source waveforms (p, n)."""
     lines = [
         f".include {header}",
         f".include {netlist}",
@@ -120,17 +146,23 @@ def driver_fixture(header, netlist, vdd, term, load):
         "iiref vddb iref 100u",
         "rrefsrc vddb iref 1meg",
         "xbias iref vbn vdd 0 bias",
-        f"* predriver outputs held, {GATE_OHM} ohm each",
+        "xgate_ref vbn vgp vgh vdd 0 gate_ref",
+        f"* selector outputs, {SELECTOR_OHM} ohm each, and the route to each predriver",
     ]
-    for tap in ("main", "pre", "post"):
-        lines += [f"vg{tap}p g{tap}p_src 0 {vdd}", f"rg{tap}p g{tap}p_src g{tap}p {GATE_OHM}",
-                  f"vg{tap}n g{tap}n_src 0 {vdd - 0.4}", f"rg{tap}n g{tap}n_src g{tap}n {GATE_OHM}"]
+    params = predriver_params()
+    for tap in TAPS:
+        high, low = selector_levels(vdd, +1)
+        waves = main_wave if (tap == "main" and main_wave) else (high, low)
+        lines += [f"vs{tap}p s{tap}p_src 0 {waves[0]}", f"rs{tap}p s{tap}p_src s{tap}p {SELECTOR_OHM}",
+                  f"vs{tap}n s{tap}n_src 0 {waves[1]}", f"rs{tap}n s{tap}n_src s{tap}n {SELECTOR_OHM}",
+                  f"xcw_s{tap}p s{tap}p 0 cparasitic c=6f", f"xcw_s{tap}n s{tap}n 0 cparasitic c=6f",
+                  f"xpd_{tap} s{tap}p s{tap}n g{tap}p g{tap}n vgp vgh vbn vdd 0 predriver {params[tap]}"]
     lines.append(code_sources({"dcc": 0, "term": term, "pre": 0, "post": 0, "main": 63}, vdd))
     lines += [
         "* the switch pairs' current is read where it leaves the pads",
         "xdrv gmainp gmainn gprep gpren gpostp gpostn",
         f"+ {enable_ports()}",
-        "+ drvp drvn vbn vdd 0 driver",
+        "+ drvp drvn vgh vbn vdd 0 driver",
         "vdrvp padp drvp 0",
         "vdrvn padn drvn 0",
         "xterm term5 term4 term3 term2 term1 term0 padp padn vdd 0 term",
@@ -148,12 +180,24 @@ def driver_fixture(header, netlist, vdd, term, load):
 
 
 def gate_alters(vdd, main, pre, post):
-    """Bit values on the three switch pairs: +1 steers the pair's current to padn."""
+    """Bit values on the three taps' selector outputs: +1 steers the pair's current to padn."""
     lines = []
     for tap, bit in (("main", main), ("pre", pre), ("post", post)):
-        high, low = (vdd, vdd - 0.4) if bit > 0 else (vdd - 0.4, vdd)
-        lines += [f"alter vg{tap}p dc={high}", f"alter vg{tap}n dc={low}"]
+        high, low = selector_levels(vdd, bit)
+        lines += [f"alter vs{tap}p dc={high}", f"alter vs{tap}n dc={low}"]
     return lines
+
+
+# gate_ref's replica: the on switch and the DAC unit at the pad's lowest level
+GATE_REF_SWITCH = "xgate_ref.xrep_sw"
+GATE_REF_DAC = "xgate_ref.xrep_dac"
+
+
+def gate_ref_lets():
+    return ["let vgh = v(vgh)",
+            f"let gate_ref_switch = @n.{GATE_REF_SWITCH}.nsg13_lv_nmos[vsat]",
+            f"let gate_ref_dac = @n.{GATE_REF_DAC}.nsg13_lv_nmos[vsat]",
+            "print vgh gate_ref_switch gate_ref_dac"]
 
 
 def drive_deck(header, netlist, term, vdd):
@@ -163,7 +207,9 @@ def drive_deck(header, netlist, term, vdd):
              "let taps_off_padn = v(padn)",
              "let channel_load = (v(padp)-v(padn))/i(vchp)",
              "let dac_margin = @n.xdrv.xmain_fixed.nsg13_lv_nmos[vsat]",
-             "print taps_off_current taps_off_diff taps_off_padn channel_load dac_margin",
+             "let switch_margin = @n.xdrv.xmain_fixed_p.nsg13_lv_nmos[vsat]",
+             "print taps_off_current taps_off_diff taps_off_padn channel_load dac_margin switch_margin",
+             *gate_ref_lets(),
              *code_alters(TAPS_28, vdd), "op", "let taps_28_current = i(vdrvp) + i(vdrvn)",
              "print taps_28_current", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -172,7 +218,7 @@ def drive_deck(header, netlist, term, vdd):
 def drive(header, netlist, term, vdd, rundir):
     """I_T at taps off and at the largest boost, and the taps-off swing on the channel's DC load."""
     names = ("taps_off_current", "taps_off_diff", "taps_off_padn", "channel_load", "dac_margin",
-             "taps_28_current")
+             "switch_margin", "vgh", "gate_ref_switch", "gate_ref_dac", "taps_28_current")
     values = read_values(spice.run(drive_deck(header, netlist, term, vdd), rundir, name="drive"), names)
     off, boosted = values["taps_off_current"], values["taps_28_current"]
     return {
@@ -183,6 +229,11 @@ def drive(header, netlist, term, vdd, rundir):
         "tail_taps28_change_pct": 100 * (boosted - off) / off,
         "tail_error_pct": 100 * (off - I_T) / I_T,
         "driver_dac_vds_margin_v": values["dac_margin"],
+        "driver_switch_vds_margin_v": values["switch_margin"],
+        "vgh_v": values["vgh"],
+        "vgh_below_vdd_mv": 1e3 * (vdd - values["vgh"]),
+        "gate_ref_switch_margin_v": values["gate_ref_switch"],
+        "gate_ref_dac_margin_v": values["gate_ref_dac"],
         "dc_load_ohm": values["channel_load"],
     }
 
@@ -240,6 +291,13 @@ def boost_figures(steady, peak):
 
 # return loss
 
+def return_loss_settings(trained):
+    """The tap settings the return loss is judged at: taps off, the trained taps, the largest boost."""
+    return {"taps_off": {"pre": 0, "post": 0, "main": ffe.UNITS - 1},
+            "trained": {name: trained[name] for name in ("pre", "post", "main")},
+            "boost": dict(TAPS_28)}
+
+
 def return_loss_deck(header, netlist, term, taps, vdd):
     lines = ["* differential return loss at the pads", *driver_fixture(header, netlist, vdd, term, "open"),
              "iport padn padp dc 0 ac 1",
@@ -268,31 +326,43 @@ def return_loss(header, netlist, term, taps, vdd, rundir):
             "pad_capacitance_ff": 1e15 * values["cpad"]}
 
 
+def worst_return_loss(settings):
+    """The worst of the settings' return losses, with every setting's figures by name."""
+    if not settings:
+        raise BlockError("no return-loss setting was run")
+    figures = {}
+    for name, result in settings.items():
+        figures[f"return_loss_{name}_db"] = result["return_loss_db"]
+        figures[f"pad_capacitance_{name}_ff"] = result["pad_capacitance_ff"]
+    worst = min(settings, key=lambda name: settings[name]["return_loss_db"])
+    figures["return_loss_db"] = settings[worst]["return_loss_db"]
+    figures["pad_capacitance_max_ff"] = max(result["pad_capacitance_ff"] for result in settings.values())
+    return figures
+
+
+def return_loss_all(header, netlist, term, trained, vdd, rundir):
+    """Return loss at taps off, the trained taps and the largest boost, and the worst of them."""
+    settings = {name: return_loss(header, netlist, term, taps, vdd, rundir / name)
+                for name, taps in return_loss_settings(trained).items()}
+    return worst_return_loss(settings), settings
+
+
 # predriver into the main switch pair
 
-PREDRIVER_SOURCE_OHM = 400  # selector output, rppd in parallel with its triode trim
-PREDRIVER_RAMP = 40e-12
-
-
 def predriver_deck(header, netlist, vdd):
-    """The main predriver from a selector-like source into the driver's main pair, pads loaded."""
-    low, ramp = vdd - 0.4, PREDRIVER_RAMP
-    pattern = f"pulse({low} {vdd} 1n {ramp:g} {ramp:g} 1n 2n)"
-    inverse = f"pulse({vdd} {low} 1n {ramp:g} {ramp:g} 1n 2n)"
-    lines = ["* main predriver into the switch pair", *driver_fixture(header, netlist, vdd, 0, "dc")]
-    lines = [line for line in lines if not line.startswith(("vgmain", "rgmain"))]
+    """The main predriver from a selector-like source into the driver's main pair, pads loaded,
+    with the pre and post predrivers and gate_ref in place."""
+    high, low = selector_levels(vdd, +1)
+    ramp = PREDRIVER_RAMP
+    pattern = f"pulse({low} {high} 1n {ramp:g} {ramp:g} 1n 2n)"
+    inverse = f"pulse({high} {low} 1n {ramp:g} {ramp:g} 1n 2n)"
+    lines = ["* main predriver into the switch pair",
+             *driver_fixture(header, netlist, vdd, 0, "dc", main_wave=(pattern, inverse))]
     lines += [
-        "xrep vbn vbp_pre vdd 0 replica_bias",
-        f"vinp inp_src 0 {pattern}", f"rinp inp_src inp {PREDRIVER_SOURCE_OHM}",
-        f"vinn inn_src 0 {inverse}", f"rinn inn_src inn {PREDRIVER_SOURCE_OHM}",
-        "xpd inp inn gmainp gmainn vbp_pre vbn vdd 0 predriver units=4",
         ".control",
         "op",
-        "let tail_margin = @n.xpd.xtail2.nsg13_lv_nmos[vsat]",
-        "let load_margin = abs(@n.xpd.xpp2.nsg13_lv_pmos[vgs]) - abs(@n.xpd.xpp2.nsg13_lv_pmos[vth])"
-        " - abs(@n.xpd.xpp2.nsg13_lv_pmos[vds])",
-        "let vbp = v(vbp_pre)",
-        "print tail_margin load_margin vbp",
+        "let tail_margin = @n.xpd_main.xtail2.nsg13_lv_nmos[vsat]",
+        "print tail_margin",
         "tran 2p 4.5n 0 5p",
         "let gate = v(gmainp) - v(gmainn)",
         "meas tran gate_high avg gate from=1.6n to=1.95n",
@@ -312,8 +382,8 @@ def predriver_deck(header, netlist, vdd):
 
 
 def predriver(header, netlist, vdd, rundir):
-    """Switch-gate edge of the main predriver, its time constant for the model, and its stack margins."""
-    names = ("tail_margin", "load_margin", "vbp", "rise", "fall", "gate_high", "gate_low")
+    """Switch-gate edge of the main predriver, its time constant for the model, and its stack margin."""
+    names = ("tail_margin", "rise", "fall", "gate_high", "gate_low")
     values = read_values(spice.run(predriver_deck(header, netlist, vdd), rundir, name="predriver"), names)
     edge = max(values["rise"], values["fall"])
     if not (0 < edge < 1e-9) or values["gate_high"] - values["gate_low"] < 0.4:
@@ -323,8 +393,7 @@ def predriver(header, netlist, vdd, rundir):
         # 20-80% of one pole is tau * ln 4; the model takes the predriver as that one pole
         "predriver_tau_ps": 1e12 * edge / np.log(4),
         "predriver_tail_vds_margin_v": values["tail_margin"],
-        "predriver_load_triode_margin_v": values["load_margin"],
-        "vbp_pre_v": values["vbp"],
+        "switch_gate_swing_mvppd": 1e3 * (values["gate_high"] - values["gate_low"]),
     }
 
 

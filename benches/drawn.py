@@ -17,12 +17,12 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import spice  # noqa: E402
-from benches.blocks import register_sources  # noqa: E402
+from benches.blocks import predriver_params, register_sources  # noqa: E402
 from model import measure  # noqa: E402
 
 DRAWN = {"delay": "sel_mcml", "edge": "clk_last"}
 CELLS = ["bias", "replica_bias", "clk_dcc", "clk_buf", "clk_last", "clk_cmos", "sel_mcml",
-         "predriver", "dcc_sense"]
+         "gate_ref", "predriver", "dcc_sense"]
 
 PERIOD = 1e-9
 CLOCK_EDGE = 100e-12        # bench clock, as in the lane
@@ -32,8 +32,8 @@ MAX_STEP = 2e-12
 DATA_SOURCE_OHM = 680       # cmos2cml output, 0.4 V at 0.6 mA
 DATA_SWING = 0.4
 
-# predriver units and the switch-gate load that each one drives in the driver
-TAPS = {"pre": (1, "100f"), "main": (4, "400f"), "post": (2, "200f")}
+# the switch-gate load that each predriver drives in the driver
+GATE_LOAD = {"pre": "100f", "main": "400f", "post": "200f"}
 
 
 class BenchError(RuntimeError):
@@ -66,7 +66,7 @@ def deck(header, cell_file, vdd):
         "xbias iref vbn vdd 0 bias",
         "xrep_clock vbn vbp_clock vdd 0 replica_bias",
         "xrep_data vbn vbp_data vdd 0 replica_bias",
-        "xrep_pre vbn vbp_pre vdd 0 replica_bias",
+        "xgate_ref vbn vgp vgh vdd 0 gate_ref",
         "",
         "* 1 GHz CML bench clock, 50 ohm a side",
         f"vck_p ck_src_p 0 pulse({low} {vdd} 0.25n {CLOCK_EDGE:g} {CLOCK_EDGE:g} {high_time:g} {PERIOD:g})",
@@ -89,7 +89,8 @@ def deck(header, cell_file, vdd):
         f"vdhigh dhigh_src 0 {vdd}",
         f"vdlow dlow_src 0 {vdd - DATA_SWING}",
     ]
-    for tap, (units, gate) in TAPS.items():
+    predrivers = predriver_params()
+    for tap, gate in GATE_LOAD.items():
         for port, source in (("ap", "dhigh"), ("an", "dlow"), ("bp", "dlow"), ("bn", "dhigh")):
             lines += [f"r{tap}_{port} {source}_src {tap}_{port} {DATA_SOURCE_OHM}",
                       f"xcw_{tap}_{port} {tap}_{port} 0 cparasitic c=15f"]
@@ -97,7 +98,7 @@ def deck(header, cell_file, vdd):
             f"xsel_{tap} ckp ckn {tap}_ap {tap}_an {tap}_bp {tap}_bn s{tap}_p s{tap}_n vbp_data vbn vdd 0 sel_mcml",
             f"xcw_s{tap}_p s{tap}_p 0 cparasitic c=6f",
             f"xcw_s{tap}_n s{tap}_n 0 cparasitic c=6f",
-            f"xpd_{tap} s{tap}_p s{tap}_n g{tap}_p g{tap}_n vbp_pre vbn vdd 0 predriver units={units}",
+            f"xpd_{tap} s{tap}_p s{tap}_n g{tap}_p g{tap}_n vgp vgh vbn vdd 0 predriver {predrivers[tap]}",
             f"xcw_g{tap}_p g{tap}_p 0 cparasitic c={gate}",
             f"xcw_g{tap}_n g{tap}_n 0 cparasitic c={gate}",
         ]

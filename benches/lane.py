@@ -38,26 +38,27 @@ SELECTOR_INPUTS = [
 ]
 
 
-# stack margins: Vds - Vdsat of tails, and Vsg - |Vtp| - Vsd of PMOS loads at the low level.
+# stack margins: least Vds - Vdsat in traffic.
 # sel_mcml and clk_last are drawn blocks whose devices extraction renumbers, so no probe reaches
 # inside them; their device figures come from their own schematic runs.
 TAIL_PROBES = {
     "driver_dac": "xtx.xdrv.xmain_fixed",
+    "driver_switch_p": "xtx.xdrv.xmain_fixed_p",
+    "driver_switch_n": "xtx.xdrv.xmain_fixed_n",
     "clk_dcc_tail": "xtx.xclk.xdcc.xmt",
     "predriver_tail": "xtx.xpd_main.xtail2",
+    "predriver_first_tail": "xtx.xpd_main.xtail1",
 }
-LOAD_PROBES = {
-    "predriver_load": "xtx.xpd_main.xpp2",
-}
-BIAS_NODES = ["xtx.vbp_data", "xtx.vbp_clock", "xtx.vbp_pre", "xtx.vbn"]
+BIAS_NODES = ["xtx.vbp_data", "xtx.vbp_clock", "xtx.vbn", "xtx.vgh"]
 
 # supply groups for power by block; every instance of tx_lane on vdd must be in one
 SUPPLY_GROUPS = {
-    "bias": ("xbias", "xrep_data", "xrep_clock", "xrep_pre"),
+    "bias": ("xbias", "xrep_data", "xrep_clock"),
     "serializer": ("xser",),
     "clock_path": ("xclk",),
     "selectors": ("xsel_pre", "xsel_main", "xsel_post"),
     "predrivers": ("xpd_pre", "xpd_main", "xpd_post"),
+    "gate_ref": ("xgate_ref",),
     "driver": ("xdrv",),
     "terminations": ("xterm",),
     "detector": ("xterm_sense", "xdet_mux", "xcmp"),
@@ -71,8 +72,6 @@ def device(path, kind):
 
 def probe_vectors():
     vectors = [f"{device(path, 'nmos')}[vsat]" for path in TAIL_PROBES.values()]
-    for path in LOAD_PROBES.values():
-        vectors += [f"{device(path, 'pmos')}[{name}]" for name in ("vgs", "vth", "vds")]
     return vectors + [f"v({node})" for node in BIAS_NODES]
 
 
@@ -293,11 +292,6 @@ def measure_lane(columns, sent, vdd, probes=True):
     figures["switch_edge_ps"] = 1e12 * measure.slowest_edge(t[keep], gate[keep])
     for name, path in TAIL_PROBES.items() if probes else ():
         figures[f"{name}_vds_margin_v"] = float(columns[f"{device(path, 'nmos')}[vsat]"][keep].min())
-    for name, path in LOAD_PROBES.items() if probes else ():
-        prefix = device(path, "pmos")
-        margin = (np.abs(columns[f"{prefix}[vgs]"]) - np.abs(columns[f"{prefix}[vth]"])
-                  - np.abs(columns[f"{prefix}[vds]"]))
-        figures[f"{name}_triode_margin_v"] = float(margin[keep].min())
     for node in BIAS_NODES if probes else ():
         figures[f"{node.split('.')[-1]}_v"] = float(np.mean(columns[f"v({node})"][keep]))
     pads = columns["v(padp)"] - columns["v(padn)"]
@@ -310,7 +304,7 @@ def measure_lane(columns, sent, vdd, probes=True):
 def block_part(header, netlist, vdd, rundir, full):
     """The block figures at this corner, the logic's codes on the model, and the model's parameters.
 
-    full adds the rows that only the blocks bench holds (boost and return loss).
+    full adds the row that only the blocks bench holds (boost).
     """
     from benches.train import find_codes
 
@@ -352,10 +346,10 @@ def block_part(header, netlist, vdd, rundir, full):
     figures["pad_capacitance_ff"] = pad["pad_capacitance_ff"]
     model_params = lane_params(drive, legs[codes["term"]], sel, pre, pad)
 
+    return_loss, _ = blocks.return_loss_all(header, netlist, codes["term"], codes, vdd, rundir / "return_loss")
+    figures.update(return_loss)
     if full:
         figures.update(blocks.boost(header, netlist, codes["term"], vdd, rundir / "boost"))
-        taps = {name: codes[name] for name in ("pre", "post", "main")}
-        figures.update(blocks.return_loss(header, netlist, codes["term"], taps, vdd, rundir / "return_loss"))
     return figures, codes, model_params
 
 

@@ -10,6 +10,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import spice  # noqa: E402
+from benches.blocks import predriver_params  # noqa: E402
 from model import mcml_delay  # noqa: E402
 
 PERIOD = 1e-9
@@ -153,7 +154,8 @@ def stage(copy, instance, subcircuit, start, ramp, width):
         "* route to the main predriver",
         f"xcw_routep{copy} {n('outp')} 0 cparasitic c={ROUTE_WIRE:.3g}",
         f"xcw_routen{copy} {n('outn')} 0 cparasitic c={ROUTE_WIRE:.3g}",
-        f"xload{copy} {n('outp')} {n('outn')} {n('gp')} {n('gn')} vbp_pre vbn vdd 0 predriver units=4",
+        f"xload{copy} {n('outp')} {n('outn')} {n('gp')} {n('gn')} vgp vgh vbn vdd 0 predriver "
+        f"{predriver_params()['main']}",
         f"xcw_gp{copy} {n('gp')} 0 cparasitic c=400f",
         f"xcw_gn{copy} {n('gn')} 0 cparasitic c=400f",
         "",
@@ -176,7 +178,7 @@ def deck(header_path, netlist_path, schematic_path, vdd):
         "iiref vdd iref 100u",
         "xbias iref vbn vdd 0 bias",
         "xrep_data vbn vbp_data vdd 0 replica_bias",
-        "xrep_pre vbn vbp_pre vdd 0 replica_bias",
+        "xgate_ref vbn vgp vgh vdd 0 gate_ref",
         "",
         *stage("", "xdut", "sel_mcml_schematic", start, ramp, width),
         *stage("_e", "xext", "sel_mcml", start, ramp, width),

@@ -31,7 +31,7 @@ EXTRACTED = ROOT / "build" / "extracted"
 # leaf blocks, in the order a netlist lists them
 LEAVES = [
     "bias", "replica_bias", "latch_mux2", "tap_align", "cmos2cml", "clk_dcc", "clk_buf",
-    "clk_last", "clk_cmos", "sel_mcml", "predriver", "driver", "term", "pad_esd",
+    "clk_last", "clk_cmos", "sel_mcml", "gate_ref", "predriver", "driver", "term", "pad_esd",
     "dcc_sense", "term_sense", "det_mux", "strongarm",
 ]
 
@@ -89,6 +89,17 @@ def header(corner, temp=None, vdd=None, passives=None):
         f".param vdd={c['vdd']}",
     ]
     return "\n".join(lines) + "\n", c
+
+
+def mismatch_header(corner, seed, temp=None, vdd=None):
+    """The corner header with the kit's mismatch sections, one sample for a seed."""
+    text, c = header(corner, temp, vdd)
+    sections = [f"mos_{c['process']}", f"res_{c['res']}", f"cap_{c['cap']}", f"hbt_{c['hbt']}"]
+    for name in sections:
+        text = text.replace(f" {name}\n", f" {name}_mismatch\n")
+    if text.count("_mismatch\n") != 5:
+        raise ValueError(f"mismatch sections missing from the {corner} header")
+    return text + f".option seed={seed}\n", c
 
 
 def leaf_netlist(blocks=None):

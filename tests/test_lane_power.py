@@ -10,7 +10,7 @@ def test_every_supply_group_gets_one_ammeter():
     metered = lane.metered_lane(LANE)
     for group in lane.SUPPLY_GROUPS:
         assert metered.count(f"vmeter_{group} vdd vdd_{group} 0") == 1
-    assert "xdrv" in metered and "padp padn vbn vdd_driver vss driver" in metered
+    assert "xdrv" in metered and "padp padn vgh vbn vdd_driver vss driver" in metered
     assert "xterm term5 term4 term3 term2 term1 term0 padp padn vdd_terminations vss term" in metered
     assert "+ vbp_clock vbn vdd_clock_path vss clock_path" in metered
     body = metered.split("rprec padp padn vdd vss\n", 1)[1]

@@ -3,6 +3,7 @@ driver dac reference and tap currents at dc
 .include $ROOT/analog/bias.sp
 .include $ROOT/analog/replica_bias.sp
 .include $ROOT/analog/predriver.sp
+.include $ROOT/analog/gate_ref.sp
 .include $ROOT/analog/driver.sp
 .include $ROOT/analog/term.sp
 .include $ROOT/analog/pad_esd.sp
@@ -11,11 +12,12 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 .csparam supply={vdd}
 
-* bias and predriver load gate
+* bias, predriver load gate and switch-gate level
 iiref vdd iref 100u
 rrefsrc vdd iref 1meg
 xbias iref vbn vdd vss bias
 xreplica vbn vbp vdd vss replica_bias
+xgate_ref vbn vgp vgh vdd vss gate_ref
 
 * selector outputs held, 400 ohm each side
 vs_main_p src_main_p 0 {vdd}
@@ -32,9 +34,9 @@ rs_post_p src_post_p in_post_p 400
 rs_post_n src_post_n in_post_n 400
 
 * predrivers
-xpd_pre in_pre_p in_pre_n pre_p pre_n vbp vbn vdd vss predriver units=1
-xpd_main in_main_p in_main_n main_p main_n vbp vbn vdd vss predriver units=4
-xpd_post in_post_p in_post_n post_p post_n vbp vbn vdd vss predriver units=2
+xpd_pre in_pre_p in_pre_n pre_p pre_n vgp vgh vbn vdd vss predriver units=1
+xpd_main in_main_p in_main_n main_p main_n vgp vgh vbn vdd vss predriver units=4
+xpd_post in_post_p in_post_n post_p post_n vgp vgh vbn vdd vss predriver units=2
 
 * unary and binary enables from logic outputs of about 1 kohm
 ven_main_b0 src_main_b0 0 0
@@ -103,7 +105,7 @@ ren_post_u7 src_post_u7 post_u7 1k
 xdut main_p main_n pre_p pre_n post_p post_n
 + main_b0 main_b1 main_u1 main_u2 main_u3 main_u4 main_u5 main_u6 main_u7 main_u8 main_u9 main_u10 main_u11 main_u12 main_u13 main_u14 main_u15
 + pre_b0 pre_b1 pre_u1 pre_u2 pre_u3 post_b0 post_b1 post_u1 post_u2 post_u3 post_u4 post_u5 post_u6 post_u7
-+ padp_drv padn_drv vbn vdd vss driver
++ padp_drv padn_drv vgh vbn vdd vss driver
 vip padp padp_drv 0
 vin padn padn_drv 0
 
@@ -205,6 +207,8 @@ let sense_top = vector(1)
 let amp_s = vector(1)
 let ref_low = vector(1)
 let supply_ma = vector(1)
+let vgh_v = vector(1)
+let switch_margin = vector(1)
 while index < cases
   if index = 0
     let pre = 0
@@ -412,6 +416,8 @@ while index < cases
     let bias_ua[0] = 1e6*@n.xbias.xmref.nsg13_lv_nmos[ids]
     let ref_low[0] = v(xdut.ref_low)
     let supply_ma[0] = -1e3*i(vdd)
+    let vgh_v[0] = v(vgh)
+    let switch_margin[0] = @n.xdut.xmain_fixed_p.nsg13_lv_nmos[vsat]
   end
   destroy
   let index = index + 1
@@ -471,5 +477,7 @@ echo "copy_g = $&copy_g"
 echo "bias_ua = $&bias_ua"
 echo "ref_low = $&ref_low"
 echo "supply_ma = $&supply_ma"
+echo "vgh_v = $&vgh_v"
+echo "switch_margin = $&switch_margin"
 .endc
 .end

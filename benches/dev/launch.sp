@@ -20,11 +20,10 @@ rref vddb iref 1meg
 xbias iref vbn vdd vss bias
 xrep_data vbn vbp_data vdd vss replica_bias
 xrep_clock vbn vbp_clock vdd vss replica_bias
-xrep_pre vbn vbp_pre vdd vss replica_bias
+xgate_ref vbn vgp vgh vdd vss gate_ref
 xcw_vbn vbn vss cparasitic c=200f ; bias trunk across the lane
 xcw_vbp_data vbp_data vss cparasitic c=50f ; family trunk
 xcw_vbp_clock vbp_clock vss cparasitic c=50f ; family trunk
-xcw_vbp_pre vbp_pre vss cparasitic c=50f ; family trunk
 
 * 1 GHz CML clock behind the clk_buf output impedance
 * ckp - ckn rises at 0.3 ns and falls at 0.8 ns in every period
@@ -92,9 +91,9 @@ xcw_spost_p spost_p vss cparasitic c=6f ; route to the predriver
 xcw_spost_n spost_n vss cparasitic c=6f ; route to the predriver
 
 * predrivers into an estimate of the switch gates
-xpd_pre spre_p spre_n gpre_p gpre_n vbp_pre vbn vdd vss predriver units=1
-xpd_main smain_p smain_n gmain_p gmain_n vbp_pre vbn vdd vss predriver units=4
-xpd_post spost_p spost_n gpost_p gpost_n vbp_pre vbn vdd vss predriver units=2
+xpd_pre spre_p spre_n gpre_p gpre_n vgp vgh vbn vdd vss predriver units=1
+xpd_main smain_p smain_n gmain_p gmain_n vgp vgh vbn vdd vss predriver units=4
+xpd_post spost_p spost_n gpost_p gpost_n vgp vgh vbn vdd vss predriver units=2
 cgpre_p gpre_p vss 50f
 cgpre_n gpre_n vss 50f
 cgmain_p gmain_p vss 200f

@@ -48,8 +48,8 @@ rbn bn_src bn 680
 xdut ckp ckn ap an bp bn outp outn vbp vbn vdd_dut 0 sel_mcml
 
 * main predriver and its route
-xrep_pre vbn vbp_pre vdd 0 replica_bias
-xload outp outn gp gn vbp_pre vbn vdd 0 predriver units=4
+xgate_ref vbn vgp vgh vdd 0 gate_ref
+xload outp outn gp gn vgp vgh vbn vdd 0 predriver units=4
 xcw_gp gp 0 cparasitic c=400f
 xcw_gn gn 0 cparasitic c=400f
 xcwp outp 0 cparasitic c=6f

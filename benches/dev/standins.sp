@@ -99,7 +99,7 @@ cp outp 0 40f
 cn outn 0 40f
 .ends sel_mcml
 
-.subckt predriver inp inn outp outn vbp vbn vdd vss units=1
+.subckt predriver inp inn outp outn vgp vgh vbn vdd vss units=1
 bp xp 0 v=v(vdd)-0.2+0.2*tanh(8*(v(inp)-v(inn)))
 bn xn 0 v=v(vdd)-0.2-0.2*tanh(8*(v(inp)-v(inn)))
 rp xp outp 400

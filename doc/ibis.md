@@ -6,7 +6,7 @@ termination legs at their calibrated code and the two ESD pads. Every table come
 of the transistor netlists of `driver`, `term` and `pad_esd`, joined as in `tx_lane`. The switch
 gates are driven by the lane's own predrivers (units 4 for the main pair, 1 and 2 for pre and
 post), biased by `bias` and `replica_bias`, so no ideal source stands between blocks. `make ibis`
-runs the generator `benches/ibis.py` and rewrites the file. `make ibis
+runs the generator `tools/ibis.py` and rewrites the file. `make ibis
 IBIS_OUT=build/ibis/kirlinedriver.ibs` writes a copy under `build/ibis/` and leaves the committed
 file alone. The file is IBIS 5.0 and is read without errors or warnings by pyibis-ami's parser.
 
@@ -36,9 +36,9 @@ smallest and largest of the three values in its min and max columns.
 
 At each corner a DC run of the termination over all 64 codes (the blocks bench's leg sweep, 0.3 V
 below VDD) picks the code whose leg is nearest 50 Ω, and every other run uses it. The lane's logic
-settles on 31 at tt, 53 at ss and 125 °C and 10 at ff and -40 °C in the lane bench (datasheet,
-Lane table), against 30, 54 and 10 here, because the logic matches a replica against the 400 Ω
-precision resistor rather than the leg itself.
+settles on 31 at tt, 54 at ss and 125 °C and 10 at ff and -40 °C in the lane bench (datasheet,
+Lane table, run of 91233ac), against 30, 54 and 10 here, because the logic matches a replica
+against the 400 Ω precision resistor rather than the leg itself.
 
 | column | code | leg |
 |---|---|---|

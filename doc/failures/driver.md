@@ -27,3 +27,20 @@ The DC testbench `benches/dev/driver_dc.sp` runs the real bias block (100 µA th
 | ss, 125 °C | 10.96 | 11.01 | +0.44% | 582 | 0.114 | 0.007 |
 | ff, -40 °C | 11.23 | 11.27 | +0.39% | 602 | 0.363 | 0.007 |
 | ff, 125 °C | 11.39 | 11.44 | +0.44% | 581 | 0.313 | -0.004 |
+
+**The servo's mirror no longer matched the wider DAC unit.** The DAC unit grew from 14.4 µm to 57.6 µm (eight fingers of 7.2 µm at L = 0.5 µm) for headroom at the top swing, so vdac fell by about 0.1 V. The servo's output mirror was still sized for the old unit's current density, its output device ran at another drain voltage than its diode, and the amplifier settled with about 11 mV between the reference and sense loads. I_T read +4.0% at ff and 125 °C. The mirror devices are now 14.4 µm wide, near the new unit's density, and the offset fell below 1 mV. With the reference switch's gate on vgh the spread of I_T moved, and the reference load is now 1.7% longer than the sense load, which centres the spread between ss at -40 °C and ff at 125 °C with the taps on.
+
+The same DC testbench, with gate_ref setting the switch-gate level and the predrivers as they stood, gives the table below (taps on is pre = 4, post = 24; the margin is the least Vds - Vdsat of the enabled DAC sources).
+
+| Point | I_T taps off (mA) | I_T taps on (mA) | Change | Swing (mVppd) | Margin (V) | DNL (unit) |
+|---|---|---|---|---|---|---|
+| tt, 27 °C | 11.10 | 11.16 | +0.56% | 595 | 0.184 | 0.010 |
+| tt, -40 °C | 11.08 | 11.14 | +0.54% | 596 | 0.210 | 0.009 |
+| tt, 125 °C | 11.21 | 11.28 | +0.58% | 590 | 0.141 | -0.007 |
+| ss, -40 °C | 10.94 | 11.00 | +0.54% | 588 | 0.172 | 0.009 |
+| ss, 125 °C | 10.96 | 11.03 | +0.61% | 584 | 0.102 | 0.008 |
+| ff, -40 °C | 11.18 | 11.23 | +0.51% | 600 | 0.252 | 0.009 |
+| ff, 125 °C | 11.42 | 11.48 | +0.50% | 582 | 0.177 | -0.026 |
+| ff, 125 °C, 1.14 V, bcs | 11.34 | 11.41 | +0.59% | 578 | 0.129 | -0.025 |
+| ss, 125 °C, 1.14 V, bcs | 10.95 | 11.01 | +0.58% | 574 | 0.132 | 0.007 |
+| ff, -40 °C, 1.26 V, wcs | 11.20 | 11.25 | +0.51% | 601 | 0.218 | 0.009 |
