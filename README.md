@@ -17,12 +17,12 @@ pads.
         │           (DCC DAC)    │                  │                               │
         │                        │                  └─────► sel_mcml ×3 ◄───────────┘
         │                        │                               │
-        │           dcc_sense ◄──┘(selector clock)         predriver ×3 (1, 4, 2 units)
+        │           dcc_sense ◄──┘(selector clock)         predriver ×3 (1, 4, 2 units) ◄─ vgh ─ gate_ref
         │               │                                        │
         └─ strongarm ◄─ det_mux ◄─ term_sense ◄─ RPREC     driver (64 units, 3 tap DACs)
                                                                  │
              IREF ─► bias (vbn)                     term (6-bit trim) ─► pad_esd ─► channel ─► receiver
-             replica_bias ×3 (vbp: data, clock, predriver)
+             replica_bias ×2 (vbp: data, clock)
 ```
 
 ## Results

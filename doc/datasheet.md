@@ -58,12 +58,13 @@ above 28 (18 dB).
 | `clk_last` | last CML clock stage, 0.5 V swing from VDD into the three selectors and dcc_sense | 3.08 mA |
 | `clk_cmos` | two CML-to-CMOS converters on clk_buf's output making ck1 and ck1b | 1.14 mA |
 | `sel_mcml` | balanced MCML 2:1 selector, three instances | 1.0 mA each |
-| `predriver` | two-stage tapered CML buffer, 1, 4 and 2 units for pre, main and post | 1.9, 7.6 and 3.8 mA |
-| `driver` | three switch pairs in one slice a DAC segment, 64 units, servoed DAC reference | 11.2 mA plus about 1 mA of reference |
-| `term` | two rppd legs to VDD with a 6-bit conductance trim | from the pads |
+| `predriver` | two-stage CML buffer whose output loads hang from vgh through its own PMOS header, 1, 4 and 2 units for pre, main and post | 0.85, 3.4 and 1.7 mA |
+| `gate_ref` | replica of the on switch and one DAC unit at the pad's lowest level in traffic; its loop sets the switch gates' high level vgh through the predrivers' headers | 0.29 mA |
+| `driver` | three switch pairs in one slice a DAC segment, 64 units of 3.6 µm switch and 57.6 µm (L = 0.5 µm) source, servoed DAC reference | 11.2 mA plus about 1 mA of reference |
+| `term` | two rppd legs to VDD with a 6-bit conductance trim built from one 0.5 × 4.25 µm segment | from the pads |
 | `pad_esd` | the kit's ESD diodes and the pad's capacitance estimate, 200 fF | none |
 | `bias` | 100 µA reference to the tail gate voltage vbn | 0.1 mA |
-| `replica_bias` | half-circuit replica and OTA setting a family's load gate vbp, three instances | 0.18 mA each |
+| `replica_bias` | half-circuit replica and OTA setting a family's load gate vbp, two instances (data, clock) | 0.18 mA each |
 | `dcc_sense` | two RC sections (rppd, cap_cmim) on each side of the selector clock | none |
 | `term_sense` | 1:8 termination replica with a 7-bit trim and the precision-resistor leg, 500 µA each, swapped with the comparator inputs | 1.0 mA |
 | `det_mux` | transmission-gate matrix picking the sense pair and swapping it | none |
