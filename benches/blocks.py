@@ -249,8 +249,10 @@ def boost_deck(header, netlist, term, vdd):
     A staircase transient is not used because switching the DAC enables kicks vbn, which
     settles over tens of nanoseconds behind its decoupling.
     """
+    # every op starts from scratch and plain Newton rarely reaches this fixture's point, so the
+    # deck goes straight to gmin stepping
     lines = ["* ffe boost by dc levels at the pad", *driver_fixture(header, netlist, vdd, term, "dc"),
-             ".control"]
+             ".control", "option noopiter"]
     for index, (pre, post) in enumerate(boost_settings()):
         lines += code_alters({"pre": pre, "post": post, "main": ffe.UNITS - 1 - pre - post}, vdd)
         lines += gate_alters(vdd, +1, +1, +1)

@@ -294,10 +294,55 @@ the item stands in ``signoff/pending``.
        selector clock pairs (clk_last failure note).
      - clk_last: ``edge.edge_ps``.
      - 88.6 to 112.0 ps against 60 ps over the edge bench's six points; pending.
+   * - D1
+     - The return loss held only at the trained taps. With taps off the main switch carries all of
+       I_T, sits in triode at fast and hot points, and lets the DAC's tail node show at the pad;
+       the bench also held the switch gates through 400 Ω instead of the predriver's own output.
+       A run of the bench's own pad deck gave 13.9 dB at ff 125 °C and 14.9 dB at tt 125 °C,
+       with up to 1,170 fF a side.
+     - high
+     - gate_ref sets the switch gates' high level vgh from a replica of the on switch and a DAC
+       unit at the pad's lowest level, the terminations' trim legs are rebuilt from short segments,
+       and the row is judged over taps off, the trained taps and the largest boost with the real
+       predrivers on the gates.
+     - blocks and lane: ``return_loss_db`` and ``return_loss_taps_off_db``, ``_trained_db``,
+       ``_boost_db``, with each setting's pad capacitance; blocks: ``vgh_v``,
+       ``gate_ref_switch_margin_v``, ``gate_ref_dac_margin_v``.
+     - 17.6 dB at the worst point and setting (ff 125 °C, taps off) and 835 fF a side at most
+       over the seven lane points (datasheet, Lane and Blocks tables). The 17 dB and 850 fF aims
+       hold at every lane point; at the crossing ff 125 °C, 1.14 V, bcs a development run gave
+       17.1 dB and 874 fF (pending).
+   * - F2
+     - A 2.4 µm switch unit needs 0.834 V of gate drive at ss, 125 °C and 1.14 V, which takes the
+       DAC into triode, and leaves the top swing setting no headroom.
+     - high
+     - The switch unit stays 3.6 µm and the DAC unit is four times wider (57.6 µm at
+       L = 0.5 µm).
+     - blocks: ``driver_dac_vds_margin_v`` and ``driver_switch_vds_margin_v``; lane: the same
+       devices' least margin in traffic; ``benches/dev/gate_ref.py`` at 1.25 times the unit
+       current.
+     - At the default swing the DAC keeps 0.10 V and the on switch 0.18 V at ss 125 °C at the
+       static low pad; in traffic the DAC dips to 0.021 V at the switch crossings there. At 1.25
+       times the unit current the development deck leaves the on switch at -0.015 V at ff,
+       125 °C, 1.14 V, bcs (pending until the swing settings are built).
+   * - F4
+     - A 3.0 + 1.4 mA main predriver gave a 91.6 ps switch-gate edge at ss and 125 °C, and the
+       plan's power allocations did not sum.
+     - medium
+     - The far-end eye sets the predriver current, not a fixed edge. The predrivers are two
+       stages of 0.25 and 0.6 mA a unit with rppd loads from vgh, and the power budget is a table
+       that sums.
+     - lane: ``eye_height_mvppd`` at ss, ``switch_edge_ps``, ``power_predrivers_mw`` and
+       ``energy_pj_per_bit`` at every point.
+     - Predrivers 7.57 mW at tt (16.57 before), energy 21.3 pJ/bit at tt (25.7 before). The eye
+       at ss is 114.7 mVppd at 125 °C and 111.5 mVppd at -40 °C, against 112.8 and 123.4 before,
+       so the -40 °C point is 9.6% down (pending).
 
 Rows S1 to S8 are the repairs of the faults found in the first transistor lane, C1 to C6 the
-findings on the plan's changes that followed from them, and L1 to L4 the changes that the drawn
-selector and clk_last forced.
+findings on the plan's changes that followed from them, L1 to L4 the changes that the drawn
+selector and clk_last forced, and D1, F2 and F4 the output stage's findings from the review of the
+built lane. D1, F2 and F4 name the clean-clone ``.ci/run`` of this output stage, not the run of
+91233ac.
 
 Swing budget
 ------------

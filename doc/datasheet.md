@@ -470,28 +470,33 @@ dielectric loss (`model/channel.py`); no standard is claimed.
 ## Design budgets
 
 Each design budget is stated once here. The specification's rows are in the tables above. Every
-status is from the clean-clone run of commit 91233ac (the generated tables) unless the line names a
-development deck.
+status is from the clean-clone run of commit @RUN@ (the generated tables) unless the line names a
+development deck or another run.
 
 | budget | value | status |
 |---|---|---|
-| I_T | 11.2 mA within 3% at every point, within 1% between taps off and pre + post = 28 | met: 10.99 to 11.43 mA (-1.9 to +2.0%), +0.36 to +0.50% |
-| selector launch margin | positive at every point | met: 92 ps at ss 125 °C |
-| selector delay | about 55 ps at tt, ≤ 80 ps on the extracted block | met: 59.4 ps at tt and 65.2 ps at ss 125 °C extracted (lane's selector bench); 57.2 to 67.6 ps in the drawn block's bench |
+| I_T | 11.2 mA within 3% at every point, within 1% between taps off and pre + post = 28 | met: 10.94 to 11.42 mA (-2.3 to +2.0%), +0.50 to +0.61% |
+| selector launch margin | positive at every point | met: 92.0 ps at ss 125 °C |
+| selector delay | about 55 ps at tt, ≤ 80 ps on the extracted block | met: 58.3 ps at tt and 64.1 ps at ss 125 °C extracted (lane's selector bench); the drawn block's bench in the Drawn blocks table |
 | selector off clock device | ≤ 2% of the tail | met: 0.89% at ff 125 °C |
 | CML tail headroom | ≥ 0.05 V of Vds - Vdsat outside the clock crossings | open: the lane's probes hold 0.05 V at least (driver DAC in traffic at ss 125 °C), but no signoff bench probes clk_buf's tails, and a development run of clk_last's edge bench at ss 125 °C took stage 2's tail to -0.003 V and stage 3's to 0.038 V over the transient, crossings included |
-| clock edge at the selector pins | ≤ 60 ps at every point (the drawn clk_last's row) | not met: 90.7 to 116.1 ps in the lane, 88.6 to 112.0 ps in clk_last's edge bench; out of reach with this topology (clk_last failure note) |
-| main switch-gate edge | ≤ 80 ps at ss | not met in the lane: 89.4 and 110.6 ps at ss; 76 to 87 ps from a 40 ps input ramp |
-| clock swing at the selectors | ≥ 0.46 V, high at VDD | met: 0.50 to 0.54 V in clk_last's edge bench |
+| clock edge at the selector pins | ≤ 60 ps at every point (the drawn clk_last's row) | not met: 90.8 to 116.0 ps in the lane, 88.8 to 112.1 ps in clk_last's edge bench; needs the CMOS sharpening stage of the clock chain's rework |
+| main switch-gate edge | printed at every point; the far-end eye at ss, not a fixed edge, sets the predriver current | 112.4 to 124.5 ps in the lane, 108.7 to 121.9 ps from a 40 ps input ramp (Blocks table) |
+| far-end eye at ss | within 5% of 112.8 mVppd (125 °C) and 123.4 mVppd (-40 °C), the eyes before the output stage's rework | met at 125 °C, 114.7 mVppd; not met at -40 °C, 111.5 mVppd against 117.2 |
+| predrivers | ≤ 10 mW at tt for all three | met: 7.57 mW |
+| gate_ref margins | replica switch and DAC Vds - Vdsat ≥ 0.05 V at every point | met: switch 0.082 V and DAC 0.100 V at ss 125 °C, the least |
+| driver margins in traffic | on switch and DAC Vds - Vdsat ≥ 0.05 V at the lowest pad level | met: on switch 0.153 V in traffic and DAC 0.103 V at the static low pad at ss 125 °C; the DAC dips to 0.021 V at the switch crossings there |
+| pad on the schematic | return loss ≥ 17 dB and ≤ 850 fF a side at every point and tap setting | met at the lane points: 17.6 dB and 835 fF at ff 125 °C with taps off; not met at the crossing ff 125 °C, 1.14 V, bcs in a development run: 17.1 dB and 874 fF (`benches/dev/gate_ref.py`) |
+| clock swing at the selectors | ≥ 0.46 V, high at VDD | met: see the Drawn blocks table (clk_last's edge bench) |
 | DCC range | ±16% of the period at clk_dcc's output | met: ±16.0% at ff -40 °C, the least (`benches/dev/clk_dcc_range.sp`) |
 | DCC step | ≤ 0.2% of the period | met at clk_dcc's output, at most 1.95 ps, and not at the selector pins, 2.6 to 3.9 ps (`benches/dev/clk_dcc_range.sp`) |
 | clk_dcc output time constant | ≤ 400 ps | met: 130 to 184 ps (`benches/dev/clock_chain.sp`) |
-| termination spare codes | ≥ 8 at each end of the driver's range | met: 10 below at ff -40 °C, 9 above at ss 125 °C |
+| termination spare codes | ≥ 8 at each end of the driver's range | met: 9 below at ff -40 °C, 8 above at ss 125 °C |
 | comparator offset | sigma ≤ 2.5 mV | not met at ff 125 °C: 6.1 mV (Detector table, development decks) |
 | dcc_sense settling | within one DAC step in 16 ns | not met for large steps: 4.6 to 9.3 mV left of 50 mV (Detector table, development decks) |
 | det_mux charge injection | ≤ 0.5 mV on the RC nodes | not met: a swap moves them 0.51 mV in common mode at ss 125 °C and a select change 5 to 7 mV (`benches/dev/det_mux.sp`) |
-| lane point CPU | transistor run ≤ 450 CPU s at tt and ≤ 900 at ss -40 °C; block part and training ≤ 150 more | met: 446 and 693 CPU s, block parts 53 to 59 CPU s (Lane table) |
-| clock bench CPU | ≤ 4 CPU minutes a run | met: 172 to 232 CPU s (Clock bench table) |
+| lane point CPU | transistor run ≤ 450 CPU s at tt and ≤ 900 at ss -40 °C; block part and training ≤ 150 more | not met at tt on this machine: 493 and 745 CPU s, block parts 93 to 113 CPU s (Lane table); the unchanged flow and clock benches ran about 1.45 times slower than in the run of 91233ac |
+| clock bench CPU | ≤ 4 CPU minutes a run | not met: 221 to 334 CPU s (Clock bench table) |
 
 The budgets not met or open stand in `signoff/pending` with their figures.
 
