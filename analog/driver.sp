@@ -41,15 +41,15 @@ xcw_tail tail vss cparasitic c={2f + 3f*units} ; common source of the pair over 
 * copy_g sits at the bias block's iref voltage and the cascodes below hold each vbn device's
 * drain near the bias reference's own drain voltage. A vbn device at another drain voltage
 * carries about 0.5% more current for every 10 mV.
-xcopy_ref copy_mid copy_vbn vss vss sg13_lv_nmos w=4u l=0.5u m=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; matches the bias reference
-xcopy_cas copy_vbn copy_g copy_mid vss sg13_lv_nmos w=4u l=0.5u m=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; matches the bias cascode
-xcopy_shift copy_g copy_vbn vss rppd w=1u l=11.7u ; matches the bias level shift
+xcopy_ref copy_mid copy_vbn vss vss sg13_lv_nmos w=4u l=0.5u m=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xcopy_cas copy_vbn copy_g copy_mid vss sg13_lv_nmos w=4u l=0.5u m=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xcopy_shift copy_g copy_vbn vss rppd w=1u l=11.7u
 xcopy_p copy_g feed_top vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u ; 100 uA from the feed mirror
 xstart copy_g vss vdd vdd sg13_lv_pmos w=0.3u l=20u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; start-up leak near 0.5 uA, moves the copy's drain by under 2 mV
 
 * feed of the copy, 100 uA from vbn
 xfeed_in feed_mid vbn vss vss sg13_lv_nmos w=4u l=0.5u m=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; two bias units
-xfeed_cas feed_top copy_g feed_mid vss sg13_lv_nmos w=4u l=0.5u m=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; matches the bias cascode
+xfeed_cas feed_top copy_g feed_mid vss sg13_lv_nmos w=4u l=0.5u m=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xfeed_p feed_top feed_top vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
 
 * sense leg, 350 uA from vbn

@@ -1,20 +1,20 @@
 .subckt term_sense rterm6 rterm5 rterm4 rterm3 rterm2 rterm1 rterm0 swap rprec sp sn vbn vdd vss
 
 * code inverters, a high bit turns its pmos switch on
-xmn6 gate6 rterm6 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; static gate, minimum size
-xmp6 gate6 rterm6 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; static gate, minimum size
-xmn5 gate5 rterm5 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; static gate, minimum size
-xmp5 gate5 rterm5 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; static gate, minimum size
-xmn4 gate4 rterm4 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; static gate, minimum size
-xmp4 gate4 rterm4 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; static gate, minimum size
-xmn3 gate3 rterm3 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; static gate, minimum size
-xmp3 gate3 rterm3 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; static gate, minimum size
-xmn2 gate2 rterm2 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; static gate, minimum size
-xmp2 gate2 rterm2 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; static gate, minimum size
-xmn1 gate1 rterm1 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; static gate, minimum size
-xmp1 gate1 rterm1 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; static gate, minimum size
-xmn0 gate0 rterm0 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; static gate, minimum size
-xmp0 gate0 rterm0 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; static gate, minimum size
+xmn6 gate6 rterm6 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmp6 gate6 rterm6 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmn5 gate5 rterm5 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmp5 gate5 rterm5 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmn4 gate4 rterm4 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmp4 gate4 rterm4 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmn3 gate3 rterm3 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmp3 gate3 rterm3 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmn2 gate2 rterm2 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmp2 gate2 rterm2 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmn1 gate1 rterm1 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmp1 gate1 rterm1 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmn0 gate0 rterm0 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmp0 gate0 rterm0 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * replica of one termination leg at 1:8
 * Each fixed segment copies the driver's fixed leg, so heads and body keep the driver's share.
@@ -141,14 +141,14 @@ xr0_31 link0_30 link0_31 vss rppd w=0.5u l=4.25u
 xr0_32 link0_31 replica vss rppd w=0.5u l=4.25u
 
 * two 500 uA sinks, steered together with the comparator inputs
-xswn swapb swap vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; static gate, minimum size
-xswp swapb swap vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; static gate, minimum size
+xswn swapb swap vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xswp swapb swap vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xsinka taila vbn vss vss sg13_lv_nmos w=4u l=0.5u m=10 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 500 uA, 10 tail units of 50 uA
-xsinkb tailb vbn vss vss sg13_lv_nmos w=4u l=0.5u m=10 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; matches xsinka
+xsinkb tailb vbn vss vss sg13_lv_nmos w=4u l=0.5u m=10 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xstra replica swapb taila vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; 8 um leaves the sinks 0.1 V of saturation margin at ss and 125 C
-xstrb rprec swapb tailb vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; matches xstra
-xcrsa rprec swap taila vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; matches xstra
-xcrsb replica swap tailb vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; matches xstra
+xstrb rprec swapb tailb vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xcrsa rprec swap taila vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xcrsb replica swap tailb vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
 * sense taps
 * The taps carry no current, so their resistance only keeps pad charge and kickback apart.

@@ -6,7 +6,7 @@ specification, the plan and the limits alone. Each finding below is a failing ca
 shown, with its severity, the change made to the plan and the run that shows the case again. A
 run named "lane" or "blocks" is that bench of ``benches/lane.py``, which signoff runs at every
 corner and both temperature ends; "drift" is ``benches/drift.py`` at tt, ss and ff, and "logic" the
-cocotb bench. Every result and status is from the clean-clone ``.ci/run`` of commit 91233ac, whose
+cocotb bench. Every result and status is from the clean-clone ``.ci/run`` of commit 01386e4, whose
 figures are the datasheet's generated tables, unless the row names a development deck or another
 run. That run simulates the selectors and clk_last as their extracted layouts and every other block
 as its schematic. Where the covering run belongs to a later part of the work, the row says so and
@@ -43,7 +43,7 @@ the item stands in ``signoff/pending``.
        ``dcc_code`` and ``selector_duty_pct``; clock: ``duty_error_pct``, ``tracker_a_share_pct`` and
        ``tracker_b_share_pct``; ``benches/dev/clk_dcc_range.sp`` for the range and step.
      - τ is 130 to 184 ps (``benches/dev/clock_chain.sp``). A 45% clock reaches the selector pins at
-       43.7 to 44.7% at code 0, and the logic's codes of 31 to 34 bring it to 49.75 to 50.06%. On
+       43.7 to 44.7% at code 0, and the logic's codes of 31 to 35 bring it to 49.91 to 50.06%. On
        transistors with mismatch the duty error is at most 0.94% (datasheet, Clock bench table). The
        range at clk_dcc's output is ±16.0% at ff and -40 °C, the least; the step is at most 1.95 ps
        there but up to 3.9 ps at the selector pins (``benches/dev/clk_dcc_range.sp``, pending as a
@@ -55,19 +55,19 @@ the item stands in ``signoff/pending``.
        0.78 V of gate drive.
      - blocks: ``switch_edge_ps`` from a 40 ps input ramp and ``driver_dac_vds_margin_v``; lane:
        ``switch_edge_ps`` from the real selectors.
-     - 76.2 to 87.3 ps at ss from the 40 ps ramp; 89.4 and 110.6 ps at ss in the lane, where the
-       selector's own edge adds (pending as a design budget). DAC margin 0.12 V at ss and 125 °C at
-       taps off, 0.05 V least in traffic.
+     - Superseded by F4: the far-end eye sets the predriver current. The switch-gate edge is
+       120.5 and 121.9 ps at ss from the 40 ps ramp and 117.0 and 124.5 ps at ss in the lane. DAC
+       margin 0.10 V at ss and 125 °C at taps off, 0.021 V least in traffic at the switch crossings.
    * - R4
      - PMOS triode loads saturate at a 0.5 V swing at ss and -40 °C, and the replica loses
        regulation.
      - medium to high
      - Every CML family swings 0.4 V, with an rppd in parallel that carries at least 60% of the
        current.
-     - blocks: ``predriver_load_triode_margin_v`` and ``vbp_pre_v``; lane:
-       ``predriver_load_triode_margin_v`` and the replica outputs ``vbp_data_v``, ``vbp_clock_v`` and
-       ``vbp_pre_v``.
-     - At least 0.06 V at every lane point; vbp from 0.12 V (ss) to 0.40 V (ff at 125 °C).
+     - lane: the replica outputs ``vbp_data_v`` and ``vbp_clock_v``. The predriver's loads are
+       rppd alone since the output stage's rework, and its replica bias is gone.
+     - vbp from 0.12 V (ss) to 0.40 V (ff at 125 °C). No signoff bench probes the data and clock
+       families' loads themselves.
    * - R5
      - A bench clock centred at 0.8 V leaves clk_dcc's tail in triode at the crossings at ss
        and -40 °C.
@@ -83,7 +83,7 @@ the item stands in ``signoff/pending``.
        leave pre + post above 28 is refused.
      - blocks: ``swing_mvppd`` and ``tail_total_taps28_ma``; logic: the ``tap_write`` case with
        sums of 28 and 29.
-     - Taps-off swing 581.5 to 602.3 mVppd; the tap rule holds in the logic bench.
+     - Taps-off swing 581.8 to 599.7 mVppd; the tap rule holds in the logic bench.
    * - R7
      - At ss and 125 °C a 4 mV comparator offset pins a termination tracker at code 0 and raises
        the exhausted flag on a good part.
@@ -92,7 +92,7 @@ the item stands in ``signoff/pending``.
        200 mV drops and 8 spare codes at each end of the driver's range.
      - blocks: ``term_code_spare_low`` and ``term_code_spare_high``; logic: ``offset_plus``,
        ``offset_minus`` and the corner cases with ±7.5 mV; ``benches/dev/term_sense.sp``.
-     - At least 10 spare codes below (ff, -40 °C) and 9 above (ss, 125 °C). The ±7.5 mV cases pass with
+     - At least 9 spare codes below (ff, -40 °C) and 8 above (ss, 125 °C). The ±7.5 mV cases pass with
        the trackers 14 to 16 codes apart and the mean on the match. The replica matches 400 Ω at codes 41
        to 86 of 0 to 127, with 200 to 223 mV drops (``benches/dev/term_sense.sp``).
    * - R8
@@ -103,8 +103,8 @@ the item stands in ``signoff/pending``.
        and a CPU time printed by each bench.
      - logic: acquisition and tracking in every loop case; clock: ``cpu_s`` of each of its 30 runs.
      - Acquisition takes 14 decisions for the termination and 16 for the DCC loop, 88 clk125 cycles in
-       all at the bench interval. A clock-bench run simulates 368 ns in 172 to 232 CPU s, within the
-       240 s budget (datasheet, Clock bench table).
+       all at the bench interval. A clock-bench run simulates 368 ns in 234 to 359 CPU s, over the
+       240 s budget on this machine (datasheet, Clock bench table; pending).
    * - R9
      - An open termination segment cannot move the model's drift row, because the row is a
        ratio to the trained eye.
@@ -119,23 +119,23 @@ the item stands in ``signoff/pending``.
      - The channel description states R_dc and I_T is centred on the real DC load (about
        11.2 mA). The swing budget is the table below.
      - blocks: ``dc_load_ohm`` measured at the pads, ``tail_total_ma`` and ``swing_mvppd``.
-     - 116 Ω; I_T 10.99 to 11.43 mA; swing 581.5 to 602.3 mVppd.
+     - 116 Ω; I_T 10.94 to 11.42 mA; swing 581.8 to 599.7 mVppd.
    * - R11
      - A 0.25 unit DNL in each DAC turns the 21 to 22 boost step into 1.05 dB.
      - medium
      - Unary upper bits so no major carry falls on the boost path, DNL ≤ 0.15 unit there.
      - blocks: ``boost_step_db`` from 0 to 10 dB by DC levels at the pad; ``benches/dev/driver_dc.sp``
        for the DNL. A sweep with DAC mismatch samples is not run.
-     - 0.82 to 0.83 dB at every point, the 21 to 22 step itself; the worst post-step DNL is 0.007 unit
-       without mismatch.
+     - 0.81 to 0.83 dB at every point, the 21 to 22 step itself; the worst post-step DNL is 0.026 unit
+       without mismatch (``benches/dev/driver_dc.sp``, ff and 125 °C).
    * - R12
      - clk_last alone cannot restore clk_dcc's slow edge, so the step-input delay model reads low.
      - medium
      - A restoring clk_buf before clk_last, and clock edges of 40 ps or less at the selector
        pins (60 ps since C1).
      - lane: ``clock_edge_ps``; blocks: the selector model with the measured clock slope.
-     - 90.7 to 116.1 ps against 60 ps (pending as a design budget). The model takes the measured slope
-       and predicts the transistor delay within 2.5%.
+     - 90.8 to 116.0 ps against 60 ps (pending as a design budget). The model takes the measured slope
+       and predicts the transistor delay within 1.9%.
    * - R13
      - Each lane point repeats the block measurements and the logic run, so seven lane points cost
        about 63 CPU minutes.
@@ -151,7 +151,7 @@ the item stands in ``signoff/pending``.
      - One switch slice a DAC segment, so every enabled unit sees the same tail voltage, and a
        servo that sets the DAC gate from a reference leg at the tails' drain voltage.
      - blocks: ``tail_total_ma``, ``tail_total_taps28_ma``, ``tail_error_pct``, ``tail_taps28_change_pct``.
-     - I_T within -1.9 to +2.0% of 11.2 mA and within +0.50% between taps off and pre + post = 28 at every point.
+     - I_T within -2.3 to +2.0% of 11.2 mA and within +0.61% between taps off and pre + post = 28 at every point.
    * - S2
      - The clock route to the selectors was counted twice; the clock edge at the selector pins was
        146 ps at ss; the selector's off clock device carried 7% of the tail at ff and 125 °C; clk_dcc's
@@ -163,7 +163,7 @@ the item stands in ``signoff/pending``.
        the swing, the load margins and the range.
      - Off share at most 0.89%; clk_dcc load margin at least 0.10 V at either end code
        (``benches/dev/clock_chain.sp``); swing 0.50 to 0.54 V in clk_last's edge bench. The edge is
-       90.7 to 116.1 ps in the lane against 60 ps (pending).
+       90.8 to 116.0 ps in the lane against 60 ps (pending).
    * - S3
      - One 16 µm finger carries 1.10 mA at ss and -40 °C where four 4 µm fingers carry 0.82 mA, and
        the selector and clk_last tails kept 0.02 V and 0.01 V at ss and 125 °C.
@@ -180,8 +180,9 @@ the item stands in ``signoff/pending``.
        128 bits, and the largest step is 15 ps after a comparison with 5 ps at tt and at ss and -40 °C
        (the lane time-step note).
      - lane: ``block_cpu_s`` and ``lane_cpu_s``.
-     - Transistor run 446 CPU s at tt against 450 and 693 at ss and -40 °C against 900, block part
-       and training 53 to 59 CPU s against 150 (datasheet, Lane table). At 15 ps the eye moved at most
+     - Transistor run 524 CPU s at tt against 450 and 804 at ss and -40 °C against 900, block part
+       and training 97 to 125 CPU s against 150 (datasheet, Lane table); the unchanged flow and clock
+       benches ran about 1.45 times slower than in the run of 91233ac on an earlier machine. At 15 ps the eye moved at most
        0.26 mV and the margins 1.7 ps (lane time-step note).
    * - S5
      - A data edge that never settled counted as zero width in the launch margin, and a clock edge
@@ -207,7 +208,7 @@ the item stands in ``signoff/pending``.
      - The lane runs from a 45% bench clock at the DCC code that the logic finds on the model, and
        the blocks part measures the duty transfer from 45% and 55% clocks and the DCC gain.
      - lane: ``selector_duty_pct`` and ``duty_error_residual_pct``.
-     - Residual duty error 0.01 to 0.25% of the period.
+     - Residual duty error 0.01 to 0.09% of the period.
    * - S8
      - Rows passed under weaker conditions than the specification's, the pad wire's tool row
        claimed what no run showed, and the documents disagreed on figures.
@@ -222,7 +223,7 @@ the item stands in ``signoff/pending``.
      - high
      - clk_buf's last stage is budgeted with clk_last (1.3 mA).
      - lane: ``clock_edge_ps``; clk_last: ``edge.edge_ps`` on the drawn block.
-     - 88.6 to 112.0 ps on the extracted clk_last (90.7 to 116.1 ps in the lane); from an ideal step a
+     - 88.8 to 112.1 ps on the extracted clk_last (90.8 to 116.0 ps in the lane); from an ideal step a
        3 mA clk_last gives 58 and 68 ps at tt (development run, clk_last failure note; pending).
    * - C2
      - A lower clock common mode does not cure the selector's clock leakage.
@@ -257,7 +258,7 @@ the item stands in ``signoff/pending``.
      - medium
      - The blocks part measures the duty transfer at code 0 from 45% and 55% clocks as well as the gain.
      - blocks: ``duty_code0_45_pct`` and ``duty_code0_55_pct``; lane: ``duty_error_residual_pct``.
-     - A 45% clock reaches the selectors at 43.7 to 44.7%; the residual after correction is at most 0.25%.
+     - A 45% clock reaches the selectors at 43.7 to 44.7%; the residual after correction is at most 0.09%.
    * - L1
      - The drawn selector carries 20 to 22 fF on na, nb and tail and 16 fF on each output, three to
        four times the 5 and 7 fF that the schematic estimated, so its delay and the model's input
@@ -268,8 +269,8 @@ the item stands in ``signoff/pending``.
        selector has none; its device figures still come from the schematic run in the same bench.
      - sel_mcml: ``delay.clock_to_output_ps``; blocks and lane: ``sel_transistor_ps``,
        ``sel_schematic_ps`` and ``sel_delay_error_pct``.
-     - The lane's selector bench gives 55.6 to 65.2 ps extracted (46.8 to 53.5 ps on the bare
-       schematic) and the model is within 2.5%; the drawn block's bench gives 57.2 to 67.6 ps against 80 ps.
+     - The lane's selector bench gives 54.7 to 64.1 ps extracted (45.8 to 52.3 ps on the bare
+       schematic) and the model is within 1.9%; the drawn block's bench gives 56.3 to 66.4 ps against 80 ps.
    * - L2
      - Magic writes each finger and tail unit as a device (76 in the selector, 130 in clk_last), and
        with them the lane point at tt cost 529 CPU s against 450 and its block part 158 s.
@@ -293,7 +294,7 @@ the item stands in ``signoff/pending``.
      - None within the layout; the row needs more current in clk_buf and clk_last or smaller
        selector clock pairs (clk_last failure note).
      - clk_last: ``edge.edge_ps``.
-     - 88.6 to 112.0 ps against 60 ps over the edge bench's six points; pending.
+     - 88.8 to 112.1 ps against 60 ps over the edge bench's six points; pending.
    * - D1
      - The return loss held only at the trained taps. With taps off the main switch carries all of
        I_T, sits in triode at fast and hot points, and lets the DAC's tail node show at the pad;
@@ -341,8 +342,7 @@ the item stands in ``signoff/pending``.
 Rows S1 to S8 are the repairs of the faults found in the first transistor lane, C1 to C6 the
 findings on the plan's changes that followed from them, L1 to L4 the changes that the drawn
 selector and clk_last forced, and D1, F2 and F4 the output stage's findings from the review of the
-built lane. D1, F2 and F4 name the clean-clone ``.ci/run`` of this output stage, not the run of
-91233ac.
+built lane.
 
 Swing budget
 ------------
@@ -372,6 +372,6 @@ termination enters with weight 0.54 and one of the DC load with weight 0.46.
    * - Total
      - ±6.0%
 
-The built lane holds the first line: I_T is 10.99 to 11.43 mA over the block points (-1.9 to
-+2.0%). The taps-off swing after calibration is 581.5 to 602.3 mVppd (-3.1% to +0.4%), inside the
+The built lane holds the first line: I_T is 10.94 to 11.42 mA over the block points (-2.3 to
++2.0%). The taps-off swing after calibration is 581.8 to 599.7 mVppd (-3.0% to -0.05%), inside the
 row's ±8%.

@@ -101,7 +101,7 @@ Every run acquired in 16 decisions. All but one converged in the 4 tracking upda
 
 ## CPU time
 
-A run simulates 368 ns, and the development runs above 360 ns, because they predate the trackers' update one cycle after the decision. The transient step sits at its maximum for most of the run, so the maximum step sets much of the cost. At 10 ps the runs took 0.52 to 0.73 CPU s per simulated ns (189 to 262 s a run). A 5 ps run at ff, −40 °C, 45% (seed 1) took the same 20 decisions as the 10 ps and 20 ps runs, with comparator inputs within 0.2 mV at every decision and the duty within 0.011% of the period, so the bench uses 20 ps. At 20 ps a run takes 176 to 221 CPU s at tt and ss and 213 to 255 s at ff, −40 °C, that is 0.49 to 0.71 CPU s per simulated ns. The budget is 240 s a run, which these ff runs exceeded on a busy host. In the clean-clone run of commit 91233ac every run took 172 to 232 CPU s (datasheet, Clock bench table). The same number of time points (37,280) took 213 s in one ff run and 252 s in another, with a load average of 9 on the 8 cores, so the spread is the host's and the ff runs sit at the budget. Compiling and running the logic adds well under a second.
+A run simulates 368 ns, and the development runs above 360 ns, because they predate the trackers' update one cycle after the decision. The transient step sits at its maximum for most of the run, so the maximum step sets much of the cost. At 10 ps the runs took 0.52 to 0.73 CPU s per simulated ns (189 to 262 s a run). A 5 ps run at ff, −40 °C, 45% (seed 1) took the same 20 decisions as the 10 ps and 20 ps runs, with comparator inputs within 0.2 mV at every decision and the duty within 0.011% of the period, so the bench uses 20 ps. At 20 ps a run takes 176 to 221 CPU s at tt and ss and 213 to 255 s at ff, −40 °C, that is 0.49 to 0.71 CPU s per simulated ns. The budget is 240 s a run, which these ff runs exceeded on a busy host. In the clean-clone run of commit 91233ac every run took 172 to 232 CPU s, and in that of 01386e4, on a slower machine and beside two development runs for part of its time, 234 to 359 CPU s (datasheet, Clock bench table). The deck of tt, 45%, sample 1 took 272 CPU s on that machine alone. The same number of time points (37,280) took 213 s in one ff run and 252 s in another, with a load average of 9 on the 8 cores, so the spread is the host's and the ff runs sit at the budget. Compiling and running the logic adds well under a second.
 
 ## Failures
 

@@ -41,7 +41,7 @@ Receiver noise of 2 mV rms and random jitter of 2 ps rms (through the slope at t
 
 ## Results
 
-The figures of the clean-clone run of commit 91233ac are the datasheet's Drift table. Most of the distance between the eye ratio and 100% is pattern, not drift. In that run the eye ratio, which takes the trained PRBS7 eye as its reference, is 84.1 to 85.8%, while no segment's eye falls below 97.0% (tt) to 98.4% (ff) of the eye of its own bits at the trained condition, because 83,344 bits of PRBS31 hold longer runs than PRBS7. The eye ratio therefore clears its limit of 80% by only 4 to 6 points.
+The figures of the clean-clone run of commit 01386e4 are the datasheet's Drift table. Most of the distance between the eye ratio and 100% is pattern, not drift. In that run the eye ratio, which takes the trained PRBS7 eye as its reference, is 82.9 (ss) to 85.1% (ff), while no segment's eye falls below 94.9% (ss) to 99.0% (ff) of the eye of its own bits at the trained condition, because 83,344 bits of PRBS31 hold longer runs than PRBS7. The eye ratio therefore clears its limit of 80% by only 3 to 5 points.
 
 ## Reversed DCC gain
 

@@ -36,8 +36,8 @@ smallest and largest of the three values in its min and max columns.
 
 At each corner a DC run of the termination over all 64 codes (the blocks bench's leg sweep, 0.3 V
 below VDD) picks the code whose leg is nearest 50 Ω, and every other run uses it. The lane's logic
-settles on 31 at tt, 54 at ss and 125 °C and 10 at ff and -40 °C in the lane bench (datasheet,
-Lane table, run of 91233ac), against 30, 54 and 10 here, because the logic matches a replica
+settles on 30 at tt, 55 at ss and 125 °C and 9 at ff and -40 °C in the lane bench (datasheet,
+Lane table, run of 01386e4), against 30, 54 and 9 here, because the logic matches a replica
 against the 400 Ω precision resistor rather than the leg itself.
 
 | column | code | leg |
@@ -71,14 +71,17 @@ from the shared tail into the pad, and the GND clamp carries -6.7 mA at 0.16 V a
 C_comp is the imaginary part of the pad's admittance at 1 GHz, read in the same deck through the
 three probes, with `padp` held at its design levels on the 50 Ω fixture to VDD (VDD when high,
 VDD - 0.28 V when low). The file carries the mean of the two states. With the switch on, the tail
-node's junctions are seen through it, so the low state reads about 150 fF more. At 0.64 V, the
-pad's open-load low level, the low state reads 1.56 pF at tt, which no single C_comp describes.
+node's junctions are seen through it, so the low state reads about 500 fF more, most of it the
+drain junctions of the DAC units, which are four times wider since the output stage's rework. At 0.64 V, the
+pad's open-load low level, the low state read 1.56 pF at tt before the output stage's rework,
+which no single C_comp describes; that point was not run again. The figures in this note are from
+`make ibis` of commit 01386e4.
 
 | column | high | low | C_comp |
 |---|---|---|---|
-| typ | 623.6 fF | 773.0 fF | 698.3 fF |
-| min (ss) | 594.3 fF | 736.8 fF | 665.5 fF |
-| max (ff) | 658.3 fF | 810.5 fF | 734.4 fF |
+| typ | 529.0 fF | 1049.2 fF | 789.1 fF |
+| min (ss) | 535.8 fF | 1018.8 fF | 777.3 fF |
+| max (ff) | 533.2 fF | 1075.7 fF | 804.4 fF |
 
 ## Waveforms
 
@@ -90,19 +93,19 @@ zero of each table is the start of the bench edge, so the tables include the pre
 
 | column | fixture | swing | rise 20-80% | fall 20-80% | low level | pulldown at the low level |
 |---|---|---|---|---|---|---|
-| typ | 50 Ω to VDD | 279 mV | 59.1 ps | 48.4 ps | 0.920 V | 5.55 mA |
-| min | 50 Ω to VDD | 272 mV | 67.6 ps | 56.4 ps | 0.866 V | 5.40 mA |
-| max | 50 Ω to VDD | 281 mV | 56.4 ps | 46.1 ps | 0.978 V | 5.60 mA |
-| typ | 50 Ω to GND | 224 mV | 84.2 ps | 87.9 ps | 0.358 V | -7.62 mA |
-| min | 50 Ω to GND | 227 mV | 88.6 ps | 94.6 ps | 0.329 V | -6.98 mA |
-| max | 50 Ω to GND | 197 mV | 87.8 ps | 87.2 ps | 0.402 V | -8.46 mA |
+| typ | 50 Ω to VDD | 279 mV | 70.3 ps | 70.2 ps | 0.920 V | 5.54 mA |
+| min | 50 Ω to VDD | 274 mV | 78.1 ps | 76.9 ps | 0.864 V | 5.44 mA |
+| max | 50 Ω to VDD | 281 mV | 67.2 ps | 67.6 ps | 0.978 V | 5.58 mA |
+| typ | 50 Ω to GND | 255 mV | 110.7 ps | 106.7 ps | 0.342 V | -6.89 mA |
+| min | 50 Ω to GND | 249 mV | 119.4 ps | 120.1 ps | 0.315 V | -6.42 mA |
+| max | 50 Ω to GND | 257 mV | 108.3 ps | 106.5 ps | 0.371 V | -7.46 mA |
 
 On the GND fixture both pads sit below 0.6 V, the tail current source loses headroom and the tail
-delivers about 9.7 mA instead of 11.2 mA, so the swing is smaller and the edges slower.
+delivers less than its 11.2 mA, so the swing is smaller and the edges slower.
 
 The generator checks each waveform's settled level against the V-I tables: the tables' current
-there must equal the fixture's current. On the VDD fixture they agree within 43 µA (limit 0.3 mA).
-On the GND fixture they differ by 0.5 to 1.2 mA (limit 2 mA), because with both pads low the off
+there must equal the fixture's current. On the VDD fixture they agree within 55 µA (limit 0.3 mA).
+On the GND fixture they differ by 0.12 to 0.18 mA (limit 2 mA), because with both pads low the off
 switch conducts into the shared tail more than in the sweeps, where `padn` sits near 0.64 V on
 its own termination. An IBIS model treats the two pins as independent, so it cannot carry that
 coupling.

@@ -104,13 +104,13 @@ others are schematics.
 
 | row | limit | schematic, tt 27 °C | extracted, six points | status |
 |---|---|---|---|---|
-| selector clock-to-output delay | ≤ 80 ps | 50.9 ps | 57.2 to 67.6 ps (ss 125 °C worst) | met, SIGNOFF PASS |
-| clk_last 20-80% edge at the selector pins | ≤ 60 ps | 89.8 ps | 88.6 to 112.0 ps (ss 125 °C worst) | not met, pending |
+| selector clock-to-output delay | ≤ 80 ps | 50.9 ps | 56.3 to 66.4 ps (ss 125 °C worst) | met, SIGNOFF PASS |
+| clk_last 20-80% edge at the selector pins | ≤ 60 ps | 89.8 ps | 88.8 to 112.1 ps (ss 125 °C worst) | not met, pending |
 
 The schematic figures are development runs of `benches/drawn.py` at tt with the schematics (no
-wiring inside the two blocks); the extracted ones are from the clean-clone `.ci/run` of commit
-91233ac, at tt, ss and ff at -40 and 125 °C (datasheet, Drawn blocks table), and the run of 9fdcde6
-gave the same ranges. In the run of 91233ac `sel_mcml.toml` ended in SIGNOFF PASS and
+wiring inside the two blocks), made with the predriver as it was before the output stage's rework; the extracted ones are from the clean-clone `.ci/run` of commit
+01386e4, at tt, ss and ff at -40 and 125 °C (datasheet, Drawn blocks table), with the predrivers and
+gate_ref of that commit as the selectors' load. In that run `sel_mcml.toml` ended in SIGNOFF PASS and
 `clk_last.toml` in SIGNOFF OPEN with the edge row pending; both passed DRC, LVS and extraction.
 Their DRC is the kit's KLayout deck without antenna rules, and without density rules, which signoff
 runs only on cells marked `density = true`, as neither block is.

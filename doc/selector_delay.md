@@ -78,7 +78,8 @@ on the outputs. The extraction puts 15.6 and 16.4 fF on the outputs, about 20 fF
 | ff 125 C | 47.6 | 57.6 | 58.2 | +1.0 | 37.0 | 25.9 |
 
 The figures are from the clean-clone `.ci/run` of commit 9fdcde6 (the lane bench at tt, the blocks
-bench elsewhere), and the run of 91233ac gave the same at the six blocks points (datasheet, Blocks
-table). The averaging of the reference document, with the three corrections above, still
-predicts the extracted selector within 2.5% at every point, well inside 10%. The drawn block's own
-bench, clocked through the real clock path with its slower edge, gives 57.2 to 67.6 ps.
+bench elsewhere). In the run of 01386e4, with the lighter predriver of the output stage's rework as
+the load, the extracted selector takes 54.7 to 64.1 ps and the averaging of the reference
+document, with the three corrections above, still predicts it within 1.9% at every point, well
+inside 10% (datasheet, Blocks table). The drawn block's own bench, clocked through the real clock
+path with its slower edge, gives 56.3 to 66.4 ps.

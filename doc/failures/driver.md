@@ -44,3 +44,5 @@ The same DC testbench, with gate_ref setting the switch-gate level and the predr
 | ff, 125 °C, 1.14 V, bcs | 11.34 | 11.41 | +0.59% | 578 | 0.129 | -0.025 |
 | ss, 125 °C, 1.14 V, bcs | 10.95 | 11.01 | +0.58% | 574 | 0.132 | 0.007 |
 | ff, -40 °C, 1.26 V, wcs | 11.20 | 11.25 | +0.51% | 601 | 0.218 | 0.009 |
+
+**Disabled DAC units leak at ff and 125 °C.** The four times wider DAC units have their gates pulled to vss when disabled, and at ff and 125 °C an sg13_lv_nmos of L = 0.5 µm leaks about 56 nA/µm there. With taps off the 46 disabled pre and post units (2.6 mm of source) leak about 150 µA, which flows through whichever pre or post switch the predriver turns on and so acts as a small tap of about 1.3% of I_T. The blocks bench's boost sweep shows it as 0.21 dB of boost at taps off at ff and 125 °C (0.07 dB at tt and 125 °C, 0.0002 dB at ff and -40 °C); the boost rows and the eye are not moved by it. It is not mended yet. A short series device in each disabled slice, which power-down needs as well, would cut it.
