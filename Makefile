@@ -24,11 +24,16 @@ $(AMI_DIR)/kld_tx.so: ami/kld_tx.cpp
 	mkdir -p $(AMI_DIR)
 	g++ -std=c++17 -O2 -fPIC -shared -Wall -Wextra -o $@ $<
 
-# the IBIS view, or a copy under build/ibis with IBIS_OUT=build/ibis/kirlinedriver.ibs
-IBIS_OUT ?= ibis/kirlinedriver.ibs
+# the IBIS file, its AMI parameter file and the AMI library in one folder that a channel simulator
+# loads as it is; the committed ibis/ holds only the two text files (tools/ibis.py --out ibis)
+IBIS_DIR ?= build/ibis/kirlinedriver
+IBIS_RUN ?= build/ibis/run
 
 ibis: setup
-	$(PYTHON) tools/ibis.py --out $(IBIS_OUT)
+	@if [ "$(abspath $(IBIS_DIR))" = "$(abspath ibis)" ]; then \
+	  echo "make ibis builds a library into IBIS_DIR, so it must lie outside the committed ibis/"; exit 1; fi
+	$(PYTHON) tools/ibis.py --out $(IBIS_DIR) --rundir $(IBIS_RUN)
+	$(MAKE) ami AMI_DIR=$(IBIS_DIR)
 
 # the logic through the stock OpenROAD flow into build/flow, and a picture of its routed layout
 flow: setup
@@ -72,7 +77,7 @@ signoff: setup extract ami
 # the views and the tables are made again from the clean run, into build/, and the committed
 # copies are left alone
 test: pytest signoff
-	$(MAKE) ibis IBIS_OUT=build/ibis/kirlinedriver.ibs
+	$(MAKE) ibis IBIS_DIR=build/ibis/kirlinedriver
 	$(MAKE) datasheet DATASHEET_OUT=build/datasheet
 
 EYE_RUN ?= build/signoff/lane.sim.lane/spec/lane/tt

@@ -14,10 +14,6 @@ constexpr long pre_max = 15;
 constexpr long post_max = 31;
 constexpr long sum_max = 28;
 constexpr long main_max = units - 1;
-constexpr long main_min = main_max - sum_max;
-constexpr double swing_min = 400.0;
-constexpr double swing_max = 800.0;
-constexpr double nominal_swing = 600.0;
 
 struct Model {
     std::string message;
@@ -31,9 +27,7 @@ struct Model {
 
 struct Setting {
     long pre = -1;
-    long main = -1;
     long post = -1;
-    double swing = 0.0;
 };
 
 // parameter string
@@ -93,25 +87,9 @@ bool read_integer(const std::string &text, long &value)
     return errno == 0 && *stop == '\0';
 }
 
-bool read_number(const std::string &text, double &value)
-{
-    if (text.empty())
-        return false;
-    char *stop = nullptr;
-    errno = 0;
-    value = std::strtod(text.c_str(), &stop);
-    return errno == 0 && *stop == '\0' && std::isfinite(value);
-}
-
 std::string range_text(const std::string &name)
 {
-    if (name == "pre")
-        return "0.." + std::to_string(pre_max);
-    if (name == "post")
-        return "0.." + std::to_string(post_max);
-    if (name == "main")
-        return std::to_string(main_min) + ".." + std::to_string(main_max);
-    return "400..800 mVppd";
+    return "0.." + std::to_string(name == "pre" ? pre_max : post_max);
 }
 
 std::string format_number(double value)
@@ -121,7 +99,7 @@ std::string format_number(double value)
     return text;
 }
 
-// (root (pre 1) (main 43) (post 19) (swing 600)), every leaf once and nothing else
+// (root (pre 1) (post 19)), each leaf once and nothing else
 bool parse(const char *input, Setting &setting, std::string &error)
 {
     if (input == nullptr) {
@@ -144,20 +122,28 @@ bool parse(const char *input, Setting &setting, std::string &error)
     }
     ++k;
 
-    const std::string names[] = {"pre", "main", "post", "swing"};
-    bool seen[4] = {false, false, false, false};
+    const std::string names[] = {"pre", "post"};
+    bool seen[2] = {false, false};
     while (tokens[k].kind == Token::open) {
         const Token &name = tokens[k + 1];
         if (name.kind != Token::atom) {
             error = "expected a parameter name " + where(name);
             return false;
         }
+        if (name.text == "main") {
+            error = "main is not an input: the model sets it to 63 - pre - post and returns it";
+            return false;
+        }
+        if (name.text == "swing") {
+            error = "swing is not an input: the IBIS model carries the measured swing";
+            return false;
+        }
         int index = -1;
-        for (int n = 0; n < 4; ++n)
+        for (int n = 0; n < 2; ++n)
             if (name.text == names[n])
                 index = n;
         if (index < 0) {
-            error = "unknown parameter '" + name.text + "'; the model takes pre, main, post and swing";
+            error = "unknown parameter '" + name.text + "'; the model takes pre and post";
             return false;
         }
         if (seen[index]) {
@@ -171,17 +157,12 @@ bool parse(const char *input, Setting &setting, std::string &error)
             return false;
         }
         seen[index] = true;
-        if (index < 3) {
-            long code = 0;
-            if (!read_integer(value.text, code)) {
-                error = name.text + " = " + value.text + " is not an integer code (" + range_text(name.text) + ")";
-                return false;
-            }
-            (index == 0 ? setting.pre : index == 1 ? setting.main : setting.post) = code;
-        } else if (!read_number(value.text, setting.swing)) {
-            error = "swing = " + value.text + " is not a number (" + range_text("swing") + ")";
+        long code = 0;
+        if (!read_integer(value.text, code)) {
+            error = name.text + " = " + value.text + " is not an integer code (" + range_text(name.text) + ")";
             return false;
         }
+        (index == 0 ? setting.pre : setting.post) = code;
         k += 4;
     }
     if (tokens[k].kind != Token::close) {
@@ -192,7 +173,7 @@ bool parse(const char *input, Setting &setting, std::string &error)
         error = "unexpected text after the closing ')' " + where(tokens[k + 1]);
         return false;
     }
-    for (int n = 0; n < 4; ++n) {
+    for (int n = 0; n < 2; ++n) {
         if (!seen[n]) {
             error = names[n] + " is missing (" + range_text(names[n]) + ")";
             return false;
@@ -201,6 +182,7 @@ bool parse(const char *input, Setting &setting, std::string &error)
     return true;
 }
 
+// the register file refuses the same writes, so a setting it cannot hold is never modelled
 bool check(const Setting &setting, std::string &error)
 {
     if (setting.pre < 0 || setting.pre > pre_max) {
@@ -211,22 +193,9 @@ bool check(const Setting &setting, std::string &error)
         error = "post = " + std::to_string(setting.post) + " is outside its range " + range_text("post");
         return false;
     }
-    if (setting.main < main_min || setting.main > main_max) {
-        error = "main = " + std::to_string(setting.main) + " is outside its range " + range_text("main");
-        return false;
-    }
-    if (!(setting.swing >= swing_min && setting.swing <= swing_max)) {
-        error = "swing = " + format_number(setting.swing) + " mVppd is outside its range " + range_text("swing");
-        return false;
-    }
     if (setting.pre + setting.post > sum_max) {
-        error = "pre + post = " + std::to_string(setting.pre + setting.post) + " is over " + std::to_string(sum_max);
-        return false;
-    }
-    long expected = main_max - setting.pre - setting.post;
-    if (setting.main != expected) {
-        error = "main = " + std::to_string(setting.main) + " must equal 63 - pre - post = " +
-                std::to_string(expected) + ", because the DACs share one total current";
+        error = "pre + post = " + std::to_string(setting.pre + setting.post) + " is over " + std::to_string(sum_max) +
+                ", which the tap registers refuse";
         return false;
     }
     return true;
@@ -285,21 +254,24 @@ long AMI_Init(double *impulse_matrix, long row_size, long aggressors, double sam
             return fail(model, msg, "bit_time / sample_interval = " + format_number(ratio) +
                                         " is not a whole number of samples");
 
-        double scale = setting.swing / nominal_swing;
+        long main = main_max - setting.pre - setting.post;
         model->samples_per_ui = samples;
-        model->pre = -scale * setting.pre / units;
-        model->main = scale * (units - setting.pre - setting.post) / units;
-        model->post = -scale * setting.post / units;
+        model->pre = -static_cast<double>(setting.pre) / units;
+        model->main = static_cast<double>(main + 1) / units;
+        model->post = -static_cast<double>(setting.post) / units;
         model->history.assign(2 * samples, 0.0);
+        model->parameters_out = "(kld_tx (main " + std::to_string(main) + "))";
+        if (AMI_parameters_out)
+            *AMI_parameters_out = const_cast<char *>(model->parameters_out.c_str());
 
         // row 0 only, so the aggressor rows pass through unchanged
         std::vector<double> victim(impulse_matrix, impulse_matrix + row_size);
         equalise(*model, victim.data(), impulse_matrix, row_size, nullptr);
 
-        model->message = "kld_tx: pre " + std::to_string(setting.pre) + ", main " + std::to_string(setting.main) +
-                         ", post " + std::to_string(setting.post) + ", swing " + format_number(setting.swing) +
-                         " mVppd, taps " + format_number(model->pre) + " " + format_number(model->main) + " " +
-                         format_number(model->post) + ", " + std::to_string(samples) + " samples per UI";
+        model->message = "kld_tx: pre " + std::to_string(setting.pre) + ", post " + std::to_string(setting.post) +
+                         ", main " + std::to_string(main) + ", taps " + format_number(model->pre) + " " +
+                         format_number(model->main) + " " + format_number(model->post) + ", " +
+                         std::to_string(samples) + " samples per UI";
         if (msg)
             *msg = const_cast<char *>(model->message.c_str());
         return 1;

@@ -2,14 +2,16 @@
 + vbp vbn vdd vss
 xdcc ckinp ckinn dcc7 dcc6 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 c1p c1n vbp vbn vdd vss clk_dcc
 xbuf c1p c1n c2p c2n vbp vbn vdd vss clk_buf
-xlast c2p c2n ckp ckn vbp vbn vdd vss clk_last
-* clk_cmos taps clk_buf rather than clk_last, which takes clk_last's delay out of the CMOS
-* launch path and moves the launch nearer the middle of the selector window
-xcmos c2p c2n ck1 ck1b vbn vdd vss clk_cmos
+* ck1 and clk_last's input leave clk_sharp from one shared node, so the launch and the
+* selector clock follow the same stages up to clk_last
+xsharp c2p c2n ck1 ck1b c3p c3n vdd vss clk_sharp
+xlast c3p c3n ckp ckn vbp vbn vdd vss clk_last
 
 * stage to stage, about 20 um
 xcw_c1p c1p vss cparasitic c=3f
 xcw_c1n c1n vss cparasitic c=3f
 xcw_c2p c2p vss cparasitic c=3f
 xcw_c2n c2n vss cparasitic c=3f
+xcw_c3p c3p vss cparasitic c=3f
+xcw_c3n c3n vss cparasitic c=3f
 .ends clock_path

@@ -24,6 +24,18 @@ xc_main_b main_b main_b_n main_bp main_bn vbp vbn vdd vss cmos2cml
 xc_post_a post_a post_a_n post_ap post_an vbp vbn vdd vss cmos2cml
 xc_post_b post_b post_b_n post_bp post_bn vbp vbn vdd vss cmos2cml
 
+* post flop output loads
+* The pre and main flop outputs also feed the next flop's master, so the post outputs carry
+* the same gates to launch at the same time.
+xdpa_p vdd post_a vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; one master input, 4 um and 2 um
+xdpa_n vss post_a vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xdpan_p vdd post_a_n vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xdpan_n vss post_a_n vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xdpb_p vdd post_b vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xdpb_n vss post_b vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xdpbn_p vdd post_b_n vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xdpbn_n vss post_b_n vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
 * tree and aligner wiring, about 30 um each
 xcw_s0 s0 vss cparasitic c=5f
 xcw_s1 s1 vss cparasitic c=5f

@@ -402,13 +402,48 @@ def predriver(header, netlist, vdd, rundir):
 # clock path duty
 
 CLOCK_CASES = {"duty45_code0": (0.45, 0), "duty55_code0": (0.55, 0), "duty45_code64": (0.45, 64)}
-CLOCK_STOP = 14e-9
-CLOCK_READ = 6e-9           # the duty is read over the last periods, after clk_dcc has settled
+CLOCK_STOP = 20e-9
+CLOCK_READ = 6e-9           # the duty is read over the last six periods
+
+
+def clock_tails(instance):
+    """Every clock tail that a probe reaches inside a clock_path instance (e.g. "xtx.xclk"), with
+    the two nodes of the input clock that times it.
+
+    clk_last's extracted devices are renumbered, so its tail is probed on the schematic in
+    benches/dev/clock_chain.sp.
+    """
+    return {
+        "clk_dcc_tail": (f"{instance}.xdcc.xmt", "ckinp", "ckinn"),
+        "clk_buf_tail1": (f"{instance}.xbuf.xmt1", f"{instance}.c1p", f"{instance}.c1n"),
+        "clk_buf_tail2": (f"{instance}.xbuf.xmt2", f"{instance}.xbuf.s1p", f"{instance}.xbuf.s1n"),
+        "clk_buf_tail3": (f"{instance}.xbuf.xmt3", f"{instance}.xbuf.s2p", f"{instance}.xbuf.s2n"),
+        "clk_sharp_tail_p": (f"{instance}.xsharp.xmtp", f"{instance}.c2p", f"{instance}.c2n"),
+        "clk_sharp_tail_n": (f"{instance}.xsharp.xmtn", f"{instance}.c2p", f"{instance}.c2n"),
+    }
+
+
+def clock_from_mean(vdd, duty, first_edge, period=1e-9, edge=100e-12, swing=0.4):
+    """Source lines of the differential CML bench clock (vck_p, vck_n into ck_src_p, ck_src_n).
+
+    Each side holds its mean level until first_edge and then runs as a pulse whose first rise
+    starts at first_edge, so no stage starts from a static clock.
+    """
+    low, high = vdd - swing, vdd
+    middle = (low + high) / 2
+    start = first_edge + edge / 2
+    sources = []
+    for side, (top, bottom) in (("p", (high, low)), ("n", (low, high))):
+        mean = bottom + (top - bottom) * duty
+        points = [(0.0, mean), (first_edge, mean), (start, middle), (start + edge / 2, top),
+                  (start + duty * period - edge / 2, top), (start + duty * period + edge / 2, bottom),
+                  (start + period - edge / 2, bottom), (start + period, middle)]
+        text = " ".join(f"{t:.5e} {v:.4f}" for t, v in points)
+        sources.append(f"vck_{side} ck_src_{side} 0 pwl({text}) r={start:.5e}")
+    return sources
 
 
 def clock_deck(header, netlist, vdd, duty, code):
-    low, edge = vdd - 0.4, 100e-12
-    high_time = duty * 1e-9 - edge
     lines = [
         "* clock path duty transfer", f".include {header}", f".include {netlist}",
         f".include {spice.ANALOG / 'clock_path.sp'}",
@@ -416,9 +451,8 @@ def clock_deck(header, netlist, vdd, duty, code):
         "xbias iref vbn vdd 0 bias",
         "xrep_clock vbn vbp_clock vdd 0 replica_bias",
         "xrep_data vbn vbp_data vdd 0 replica_bias",
-        "* 1 GHz CML clock, 50 ohm a side",
-        f"vck_p ck_src_p 0 pulse({low} {vdd} 0.25n {edge:g} {edge:g} {high_time:g} 1n)",
-        f"vck_n ck_src_n 0 pulse({vdd} {low} 0.25n {edge:g} {edge:g} {high_time:g} 1n)",
+        "* 1 GHz CML clock from its mean level, 50 ohm a side",
+        *clock_from_mean(vdd, duty, 0.25e-9),
         "rck_p ck_src_p ckinp 50", "rck_n ck_src_n ckinn 50",
         *register_sources({"dcc": code}, vdd),
         "xclk ckinp ckinn dcc7 dcc6 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 ckp ckn ck1 ck1b vbp_clock vbn vdd 0 clock_path",
@@ -434,28 +468,119 @@ def clock_deck(header, netlist, vdd, duty, code):
         ".control",
         f"tran 2p {CLOCK_STOP:g} 0 5p",
         "let clock = v(ckp) - v(ckn)",
-        "wrdata clock.txt clock",
+        "set wr_singlescale",
+        "wrdata clock.txt clock v(ckp)",
         ".endc", ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
 def clock_duty(header, netlist, vdd, rundir):
-    """Duty at the selector clock pins at code 0 from 45% and 55% bench clocks, and the DCC gain."""
+    """Duty at the selector clock pins at code 0 from 45% and 55% bench clocks, the DCC gain,
+    and the least single-ended swing at those pins."""
     from model import measure
 
-    duty = {}
+    duty, swing = {}, {}
     for name, (bench, code) in CLOCK_CASES.items():
         folder = rundir / name
         spice.run(clock_deck(header, netlist, vdd, bench, code), folder, name="clock")
         data = np.loadtxt(folder / "clock.txt")
-        if data.ndim != 2 or data.shape[1] != 2 or data[-1, 0] < 0.99 * CLOCK_STOP:
+        if data.ndim != 2 or data.shape[1] != 3 or data[-1, 0] < 0.99 * CLOCK_STOP:
             raise BlockError(f"the clock run in {folder} is short or garbled")
         keep = data[:, 0] >= CLOCK_STOP - CLOCK_READ
         duty[name] = measure.duty_cycle(data[keep, 0], data[keep, 1])
+        swing[name] = float(data[keep, 2].max() - data[keep, 2].min())
     gain = (duty["duty45_code64"] - duty["duty45_code0"]) / 64
     return {
         "duty_code0_45_pct": 100 * duty["duty45_code0"],
         "duty_code0_55_pct": 100 * duty["duty55_code0"],
         "dcc_gain_pct_per_code": 100 * gain,
+        "clock_swing_v": min(swing.values()),
     }
+
+
+# replica ratio of term_sense
+
+REPLICA_BITS = 7
+REPLICA_WINDOW = 3           # codes each side of the expected match
+
+
+def replica_deck(header, netlist, vdd, codes):
+    """term_sense's replica leg at each replica code, read at no current and at the sense current.
+
+    The sinks are held off and a bench source draws the current through the sense tap, which
+    carries it into the replica node and nowhere else.
+    """
+    from model import loops
+
+    lines = [
+        "* term_sense replica leg",
+        f".include {header}",
+        f".include {netlist}",
+        f"vdd vdd 0 {vdd}",
+        "vbn vbn 0 0",
+        "* register bits from logic outputs of about 1 kohm",
+        "vswap_src swap_src 0 0", "rswap swap_src swap 1k",
+    ]
+    for index in range(REPLICA_BITS):
+        lines += [f"vrterm{index}_src rterm{index}_src 0 0", f"rrterm{index} rterm{index}_src rterm{index} 1k"]
+    lines += [
+        f"rprec vdd rprec {loops.R_PREC:g}",
+        "isense sp 0 dc 0",
+        "xts " + " ".join(f"rterm{index}" for index in reversed(range(REPLICA_BITS)))
+        + " swap rprec sp sn vbn vdd 0 term_sense",
+        ".control",
+    ]
+    for code in codes:
+        for index in range(REPLICA_BITS):
+            lines.append(f"alter vrterm{index}_src dc={vdd if (code >> index) & 1 else 0}")
+        for name, current in (("idle", 0.0), ("sense", loops.SENSE_CURRENT)):
+            lines += [f"alter isense dc={current:g}", "op", f"let {name}_{code} = v(xts.replica)",
+                      f"print {name}_{code}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def replica_figures(codes, replica_ohm, legs, r_prec=None):
+    """Ratio of the replica leg to the driver's leg at the given driver codes, and at the code
+    where the replica meets the precision resistor, which is where the loop settles.
+
+    replica_ohm[i] is the replica at driver code codes[i] (replica code codes[i] + REPLICA_SHIFT),
+    legs the driver's leg at every code.
+    """
+    from model import loops
+
+    r_prec = loops.R_PREC if r_prec is None else r_prec
+    codes = np.asarray(codes)
+    replica = np.asarray(replica_ohm, dtype=float)
+    legs = np.asarray(legs, dtype=float)
+    if replica.ndim != 1 or replica.shape != codes.shape or replica.size < 2 or legs.ndim != 1:
+        raise BlockError("the replica needs one value at each of two or more codes")
+    if codes.dtype.kind not in "iu" or np.any(np.diff(codes) <= 0) or codes[0] < 0 or codes[-1] >= legs.size:
+        raise BlockError("the replica's codes must rise inside the leg table")
+    if not (np.all(np.isfinite(replica)) and np.all(np.isfinite(legs)) and np.all(replica > 0)
+            and np.all(legs > 0)):
+        raise BlockError("replica and leg tables must hold positive numbers")
+    if not np.all(np.diff(replica) < 0):
+        raise BlockError("the replica leg does not fall with every code")
+    ratio = replica / legs[codes]
+    # the replica falls with code, so both are read in rising order
+    match = float(np.clip(np.interp(r_prec, replica[::-1], codes[::-1]), codes[0], codes[-1]))
+    return {"replica_ratio": float(np.interp(match, codes, ratio)), "replica_match_code": match,
+            "replica_ratio_low": float(ratio.min()), "replica_ratio_high": float(ratio.max())}
+
+
+def replica_ratio(header, netlist, vdd, legs, rundir, window=REPLICA_WINDOW):
+    """term_sense's replica against the driver's legs (term_sweep's, ohm) at the same driver code,
+    at the codes around the one where the loop will settle."""
+    from model import loops
+
+    legs = np.asarray(legs, dtype=float)
+    guess = int(round(loops.Termination(legs).match_code()))
+    codes = list(range(max(guess - window, 0), min(guess + window, legs.size - 1) + 1))
+    replica_codes = [code + loops.REPLICA_SHIFT for code in codes]
+    log = spice.run(replica_deck(header, netlist, vdd, replica_codes), rundir, name="replica")
+    values = read_values(log, [f"{name}_{code}" for code in replica_codes for name in ("idle", "sense")])
+    # the difference of the two runs takes out what the idle sinks leak
+    replica = [(values[f"idle_{code}"] - values[f"sense_{code}"]) / loops.SENSE_CURRENT for code in replica_codes]
+    return replica_figures(codes, replica, legs)

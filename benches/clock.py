@@ -19,19 +19,20 @@ from model import measure  # noqa: E402
 
 PERIOD = 1e-9
 CLK125_EDGE = 2e-9          # first clk125 rising edge; clk250 rises with it
-RESET_END = 20e-9           # three clk125 edges in reset
+RESET_END = 12e-9           # two clk125 edges in reset
 SLOT = 16e-9                # two clk125 cycles a decision, the register's reset value
-ACQUISITION = 16            # eight successive-approximation decisions for each tracker
+ACQUISITION = 13            # eight successive-approximation decisions for A, then B's 5-bit search around A
 TRACKING = 4                # single-step updates after acquisition, two for each tracker
-FIRST_SLOT = 34e-9          # IDLE at 26 ns, the first DCC slot at the next edge
+FIRST_SLOT = 26e-9          # IDLE at 18 ns, the first DCC slot at the next edge
 UPDATE_DELAY = 8e-9         # a tracker takes its decision one clk125 cycle after the decision is read
 STOP = FIRST_SLOT + (ACQUISITION + TRACKING) * SLOT + UPDATE_DELAY + 6e-9
 MAX_STEP = 20e-12          # a 5 ps run at ff, -40 C took the same decisions and read the duty within 0.011%
+RELTOL = 2e-3               # against 1e-3: the same decisions, slot duties within 0.011%, a fifth fewer iterations
 FULL_SCALE = 128            # tracker code as a share of full scale
 LOGIC_DELAY = 100e-12       # clock to output of the logic
 EDGE = 50e-12               # logic output edges
 LOGIC_OHM = 1000            # logic output impedance
-CELLS = ["bias", "replica_bias", "clk_dcc", "clk_buf", "clk_last", "clk_cmos", "sel_mcml",
+CELLS = ["bias", "replica_bias", "clk_dcc", "clk_buf", "clk_sharp", "clk_last", "sel_mcml",
          "dcc_sense", "det_mux", "strongarm"]
 RTL = ["kld_seq.sv", "kld_det.sv", "kld_cal_loop.sv"]
 WRAPPER = ROOT / "benches" / "clock" / "dcc_loop.sv"
@@ -133,6 +134,7 @@ def clock_deck(header, netlist, image, vdd, duty, max_step=MAX_STEP):
         "xcw_qb qb 0 cparasitic c=2f",
         "xlq q_load q vddb 0 sg13g2_inv_1",
         *logic_part(image, vdd),
+        f".option reltol={RELTOL:g}",
         ".control",
         "save v(ckp) v(ckn) v(sp) v(sn) v(inp) v(inn) v(q) v(cmp_clk)",
         f"tran 2p {STOP:.4e} 0 {max_step:.3g}",
@@ -141,7 +143,7 @@ def clock_deck(header, netlist, image, vdd, duty, max_step=MAX_STEP):
         "option numdgt=8",
         "let clock = v(ckp) - v(ckn)",
         "wrdata clock.txt clock v(sp) v(sn) v(inp) v(inn) v(q) v(cmp_clk)",
-        "rusage time",
+        "rusage all",
         ".endc",
         ".end",
     ]

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """Benches of the drawn blocks: the selector's clock-to-output delay and clk_last's edge.
 
-Both run the clock path from a 1 GHz bench clock through clk_dcc, clk_buf and clk_last, the
-45 fF route and three selectors, each loaded by its predriver. The drawn block comes from
+Both run the clock path from a 1 GHz bench clock through clk_dcc, clk_buf, clk_sharp and
+clk_last, the 45 fF route and three selectors, each loaded by its predriver. The bench clock
+starts from its mean level, and the edge is read over the last four periods of a 34 ns run. The
+drawn block comes from
 signoff's netlist (extracted), the others from their schematics in analog/.
 """
 
@@ -17,23 +19,31 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import spice  # noqa: E402
-from benches.blocks import predriver_params, register_sources  # noqa: E402
+from benches.blocks import clock_from_mean, clock_tails, predriver_params, register_sources  # noqa: E402
 from model import measure  # noqa: E402
 
 DRAWN = {"delay": "sel_mcml", "edge": "clk_last"}
-CELLS = ["bias", "replica_bias", "clk_dcc", "clk_buf", "clk_last", "clk_cmos", "sel_mcml",
+CELLS = ["bias", "replica_bias", "clk_dcc", "clk_buf", "clk_sharp", "clk_last", "sel_mcml",
          "gate_ref", "predriver", "dcc_sense"]
 
 PERIOD = 1e-9
 CLOCK_EDGE = 100e-12        # bench clock, as in the lane
-STOP = 9e-9
-READ_FROM = 5e-9            # clk_dcc and the bias have settled
+STOP = 34e-9
+READ_FROM = 30e-9           # the last four periods
 MAX_STEP = 2e-12
 DATA_SOURCE_OHM = 680       # cmos2cml output, 0.4 V at 0.6 mA
 DATA_SWING = 0.4
 
 # the switch-gate load that each predriver drives in the driver
 GATE_LOAD = {"pre": "100f", "main": "400f", "post": "200f"}
+TAILS = clock_tails("xclk")
+
+
+def tail_vectors():
+    vectors = []
+    for path, node_p, node_n in TAILS.values():
+        vectors += [f"@n.{path}.nsg13_lv_nmos[vsat]", f"v({node_p})", f"v({node_n})"]
+    return vectors
 
 
 class BenchError(RuntimeError):
@@ -50,8 +60,6 @@ def cells(netlist, drawn):
 
 
 def deck(header, cell_file, vdd):
-    low = vdd - 0.4
-    high_time = PERIOD / 2 - CLOCK_EDGE
     lines = [
         "drawn block bench: clock path, route and three selectors",
         f".include {header}",
@@ -68,9 +76,8 @@ def deck(header, cell_file, vdd):
         "xrep_data vbn vbp_data vdd 0 replica_bias",
         "xgate_ref vbn vgp vgh vdd 0 gate_ref",
         "",
-        "* 1 GHz CML bench clock, 50 ohm a side",
-        f"vck_p ck_src_p 0 pulse({low} {vdd} 0.25n {CLOCK_EDGE:g} {CLOCK_EDGE:g} {high_time:g} {PERIOD:g})",
-        f"vck_n ck_src_n 0 pulse({vdd} {low} 0.25n {CLOCK_EDGE:g} {CLOCK_EDGE:g} {high_time:g} {PERIOD:g})",
+        "* 1 GHz CML bench clock from its mean level, 50 ohm a side",
+        *clock_from_mean(vdd, 0.5, 0.25e-9, PERIOD, CLOCK_EDGE),
         "rck_p ck_src_p ckinp 50",
         "rck_n ck_src_n ckinn 50",
         *register_sources({"dcc": 0}, vdd),
@@ -108,8 +115,9 @@ def deck(header, cell_file, vdd):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+        f"save v(ckp) v(ckn) v(smain_p) v(smain_n) {' '.join(tail_vectors())}",
         f"tran 1p {STOP:g} 0 {MAX_STEP:g}",
-        "wrdata waves.txt v(ckp) v(ckn) v(smain_p) v(smain_n)",
+        f"wrdata waves.txt v(ckp) v(ckn) v(smain_p) v(smain_n) {' '.join(tail_vectors())}",
         "rusage cputime",
         ".endc",
         ".end",
@@ -142,8 +150,17 @@ def figures(bench, waves):
     t = t[keep]
     clock = waves["v(ckp)"][keep] - waves["v(ckn)"][keep]
     if bench == "edge":
-        return {"edge_ps": 1e12 * measure.slowest_edge(t, clock),
-                "clock_swing_mv": 1e3 * (clock.max() - clock.min()) / 2}
+        results = {"edge_ps": 1e12 * measure.slowest_edge(t, clock),
+                   "clock_swing_mv": 1e3 * (clock.max() - clock.min()) / 2}
+        for name, (path, node_p, node_n) in TAILS.items():
+            margin = waves.get(f"@n.{path}.nsg13_lv_nmos[vsat]")
+            if margin is None:
+                continue
+            settled, crossing = measure.tail_margins(
+                t, margin[keep], waves[f"v({node_p})"][keep] - waves[f"v({node_n})"][keep])
+            results[f"{name}_settled_vds_margin_v"] = settled
+            results[f"{name}_crossing_vds_margin_v"] = crossing
+        return results
     output = waves["v(smain_p)"][keep] - waves["v(smain_n)"][keep]
     delays = clock_to_output(t, clock, output)
     return {
@@ -172,6 +189,7 @@ def main(argv):
     parser.add_argument("--corner", choices=sorted(spice.CORNERS), help="development run outside signoff")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float)
+    parser.add_argument("--passives", choices=("typ", "wcs", "bcs"), help="development: crossed corners")
     parser.add_argument("--out", help="development: run folder")
     args = parser.parse_args(argv)
     started = time.process_time()
@@ -179,7 +197,7 @@ def main(argv):
     if args.corner:
         rundir = pathlib.Path(args.out or f"build/drawn/{args.bench}_{args.corner}").resolve()
         rundir.mkdir(parents=True, exist_ok=True)
-        text, corner = spice.header(args.corner, args.temp, args.vdd)
+        text, corner = spice.header(args.corner, args.temp, args.vdd, args.passives)
         header = rundir / "header.spice"
         header.write_text(text)
         netlist = rundir / "drawn.spice"

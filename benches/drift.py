@@ -82,13 +82,14 @@ def conditions(temp, vdd):
 # block figures
 
 def clock_case(header, netlist, vdd, rundir, duty, code):
-    """Duty at the selector pins for one bench clock and DCC code."""
+    """Duty and single-ended swing (V) at the selector pins for one bench clock and DCC code,
+    read as blocks.clock_duty reads each of its cases."""
     spice.run(blocks.clock_deck(header, netlist, vdd, duty, code), rundir, name="clock")
     data = np.loadtxt(rundir / "clock.txt")
-    if data.ndim != 2 or data.shape[1] != 2 or data[-1, 0] < 0.99 * blocks.CLOCK_STOP:
+    if data.ndim != 2 or data.shape[1] != 3 or data[-1, 0] < 0.99 * blocks.CLOCK_STOP:
         raise DriftError(f"the clock run in {rundir} is short or garbled")
     keep = data[:, 0] >= blocks.CLOCK_STOP - blocks.CLOCK_READ
-    return measure.duty_cycle(data[keep, 0], data[keep, 1])
+    return measure.duty_cycle(data[keep, 0], data[keep, 1]), float(np.ptp(data[keep, 2]))
 
 
 def measure_condition(header, netlist, vdd, rundir, own, gain=None):
@@ -97,8 +98,11 @@ def measure_condition(header, netlist, vdd, rundir, own, gain=None):
     The DCC gain is measured at the corner's own condition only and passed in for the
     extremes, because it moves by a few percent and the loop takes it out.
     """
+    from benches.train import loop_inputs
+
     legs = blocks.term_sweep(header, netlist, vdd, rundir / "term")
-    code = int(np.clip(round(loops.Termination(legs).match_code()), 0, 63))
+    inputs = loop_inputs(header, netlist, vdd, legs, rundir)
+    code = int(np.clip(round(loops.Termination(legs, replica_ratio=inputs["replica_ratio"]).match_code()), 0, 63))
     drive = blocks.drive(header, netlist, code, vdd, rundir / "drive")
     sel = selector.measure(header, netlist, vdd, rundir / "selector")
     pre = blocks.predriver(header, netlist, vdd, rundir / "predriver")
@@ -109,18 +113,23 @@ def measure_condition(header, netlist, vdd, rundir, own, gain=None):
         figures.update(clock)
         at_code0 = clock[f"duty_code0_{round(100 * BENCH_DUTY)}_pct"] / 100
         gain = clock["dcc_gain_pct_per_code"] / 100
+        swing = clock["clock_swing_v"]
     else:
         if gain is None:
             raise DriftError("the extremes need the DCC gain of the corner's own condition")
-        at_code0 = clock_case(header, netlist, vdd, rundir / "clock", BENCH_DUTY, 0)
+        at_code0, swing = clock_case(header, netlist, vdd, rundir / "clock", BENCH_DUTY, 0)
         figures[f"duty_code0_{round(100 * BENCH_DUTY)}_pct"] = 100 * at_code0
+        figures["clock_swing_v"] = swing
     params = lane_params(drive, legs[code], sel, pre, pad)
     values = {"i_tail": params.i_tail, "term_ohm": np.asarray(legs, dtype=float), "c_pad": params.c_pad,
               "tau_o": params.tau_o, "tau_a": params.tau_a, "tau_pre": params.tau_pre,
-              "duty_at_code0": float(at_code0), "duty_gain": float(gain)}
+              "duty_at_code0": float(at_code0), "duty_gain": float(gain), "clock_swing_v": float(swing),
+              "replica_ratio": inputs["replica_ratio"], "comparator_noise_v": inputs["comparator_noise_v"]}
     figures.update({"tail_ma": 1e3 * params.i_tail, "pad_capacitance_ff": 1e15 * params.c_pad,
                     "tau_o_ps": 1e12 * params.tau_o, "tau_a_ps": 1e12 * params.tau_a,
-                    "predriver_tau_ps": 1e12 * params.tau_pre, "term_ohm": float(legs[code])})
+                    "predriver_tau_ps": 1e12 * params.tau_pre, "term_ohm": float(legs[code]),
+                    "replica_ratio": inputs["replica_ratio"],
+                    "comparator_noise_uv_rms": 1e6 * inputs["comparator_noise_v"]})
     return values, figures
 
 
@@ -180,10 +189,11 @@ def interpolate(points, temp, vdd):
     return result
 
 
-def plant_params(values):
-    return {"term_ohm": [float(x) for x in values["term_ohm"]], "r_prec_ohm": loops.R_PREC,
-            "comparator_offset_v": 0.0,
-            "duty": {"at_code0": values["duty_at_code0"], "gain_per_code": values["duty_gain"]}}
+def plant_params(values, seed=1):
+    from benches.train import loop_params
+
+    return loop_params(values["term_ohm"], values["replica_ratio"], values["duty_at_code0"], values["duty_gain"],
+                       values["clock_swing_v"], values["comparator_noise_v"], seed)
 
 
 # PRBS31
@@ -471,7 +481,8 @@ def main(argv):
     print(f"blocks_cpu_s = {spice.cpu_seconds(started):.1f}")
 
     # training at the corner's own condition, as the lane bench does
-    code = int(np.clip(round(loops.Termination(own["term_ohm"]).match_code()), 0, 63))
+    code = int(np.clip(round(loops.Termination(own["term_ohm"], replica_ratio=own["replica_ratio"]).match_code()),
+                       0, 63))
     params = plant_params(own)
     params["lane"] = lane_at(own, code).to_dict()
     codes = find_codes(params, rundir / "logic")
@@ -485,7 +496,8 @@ def main(argv):
     # loops along the sweep
     temps, supplies = sweep(temp, vdd)
     bits_per_segment = BITS_PER_CYCLE * int(np.ceil(TOTAL_BITS / (BITS_PER_CYCLE * len(temps))))
-    segments = [plant_params(interpolate(points, t, v)) for t, v in zip(temps, supplies)]
+    # each segment's comparator draws its own noise
+    segments = [plant_params(interpolate(points, t, v), seed=2 + k) for k, (t, v) in enumerate(zip(temps, supplies))]
     # Icarus takes about 90 us a clk125 cycle, so the logic runs LOOP_CYCLES a segment rather than the
     # segment's whole traffic time; the plant moves by a code or two a segment
     tracked = run_loops(params, segments, LOOP_CYCLES, rundir / "tracking")

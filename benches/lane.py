@@ -45,10 +45,11 @@ TAIL_PROBES = {
     "driver_dac": "xtx.xdrv.xmain_fixed",
     "driver_switch_p": "xtx.xdrv.xmain_fixed_p",
     "driver_switch_n": "xtx.xdrv.xmain_fixed_n",
-    "clk_dcc_tail": "xtx.xclk.xdcc.xmt",
     "predriver_tail": "xtx.xpd_main.xtail2",
     "predriver_first_tail": "xtx.xpd_main.xtail1",
 }
+# every clock tail, read 400 ps after each crossing of its stage's input clock and over the crossings
+CLOCK_TAILS = blocks.clock_tails("xtx.xclk")
 BIAS_NODES = ["xtx.vbp_data", "xtx.vbp_clock", "xtx.vbn", "xtx.vgh"]
 
 # supply groups for power by block; every instance of tx_lane on vdd must be in one
@@ -72,7 +73,9 @@ def device(path, kind):
 
 def probe_vectors():
     vectors = [f"{device(path, 'nmos')}[vsat]" for path in TAIL_PROBES.values()]
-    return vectors + [f"v({node})" for node in BIAS_NODES]
+    for path, node_p, node_n in CLOCK_TAILS.values():
+        vectors += [f"{device(path, 'nmos')}[vsat]", f"v({node_p})", f"v({node_n})"]
+    return list(dict.fromkeys(vectors)) + [f"v({node})" for node in BIAS_NODES]
 
 
 def detector_sources(term, vdd):
@@ -103,13 +106,10 @@ def word_sources(sent, vdd):
 
 
 def clock_sources(vdd, duty=BENCH_DUTY):
-    low = vdd - 0.4
-    edge = 100e-12
-    high_time = duty * 1e-9 - edge
+    # the clock starts from its mean level, so no stage starts from a static clock
     return "\n".join([
-        f"* 1 GHz CML clock at {100 * duty:g}% duty, 50 ohm a side",
-        f"vck_p ck_src_p 0 PULSE({low} {vdd} {CK1G_DELAY} {edge} {edge} {high_time:.4e} 1n)",
-        f"vck_n ck_src_n 0 PULSE({vdd} {low} {CK1G_DELAY} {edge} {edge} {high_time:.4e} 1n)",
+        f"* 1 GHz CML clock at {100 * duty:g}% duty from its mean level, 50 ohm a side",
+        *blocks.clock_from_mean(vdd, duty, CK1G_DELAY),
         "rck_p ck_src_p ckinp 50",
         "rck_n ck_src_n ckinn 50",
         "* CK250 and CK500 through kit buffers",
@@ -292,6 +292,12 @@ def measure_lane(columns, sent, vdd, probes=True):
     figures["switch_edge_ps"] = 1e12 * measure.slowest_edge(t[keep], gate[keep])
     for name, path in TAIL_PROBES.items() if probes else ():
         figures[f"{name}_vds_margin_v"] = float(columns[f"{device(path, 'nmos')}[vsat]"][keep].min())
+    for name, (path, node_p, node_n) in CLOCK_TAILS.items() if probes else ():
+        settled, crossing = measure.tail_margins(
+            t[keep], columns[f"{device(path, 'nmos')}[vsat]"][keep],
+            columns[f"v({node_p})"][keep] - columns[f"v({node_n})"][keep])
+        figures[f"{name}_settled_vds_margin_v"] = settled
+        figures[f"{name}_crossing_vds_margin_v"] = crossing
     for node in BIAS_NODES if probes else ():
         figures[f"{node.split('.')[-1]}_v"] = float(np.mean(columns[f"v({node})"][keep]))
     pads = columns["v(padp)"] - columns["v(padn)"]
@@ -306,10 +312,13 @@ def block_part(header, netlist, vdd, rundir, full):
 
     full adds the row that only the blocks bench holds (boost).
     """
-    from benches.train import find_codes
+    from benches.train import find_codes, loop_inputs, loop_params
 
     figures = {}
     legs = blocks.term_sweep(header, netlist, vdd, rundir / "term")
+    inputs = loop_inputs(header, netlist, vdd, legs, rundir)
+    figures.update({"replica_ratio": inputs["replica_ratio"],
+                    "comparator_noise_uv_rms": 1e6 * inputs["comparator_noise_v"]})
     sel = selector.measure(header, netlist, vdd, rundir / "selector")
     for name in ("transistor_ps", "schematic_ps", "predicted_ps", "sel_delay_error_pct", "tau_o_ps",
                  "tau_a_ps", "tail_vds_margin_v", "clock_off_share_pct"):
@@ -319,19 +328,14 @@ def block_part(header, netlist, vdd, rundir, full):
     pre = blocks.predriver(header, netlist, vdd, rundir / "predriver")
     figures.update(pre)
 
-    termination = loops.Termination(legs)
+    termination = loops.Termination(legs, replica_ratio=inputs["replica_ratio"])
     expected = min(max(int(round(termination.match_code())), 0), 63)
     drive = blocks.drive(header, netlist, expected, vdd, rundir / "drive")
     pad = blocks.return_loss(header, netlist, expected, {"pre": 0, "post": 0, "main": 63}, vdd,
                              rundir / "pad")
-    params = {
-        "term_ohm": [float(leg) for leg in legs],
-        "r_prec_ohm": loops.R_PREC,
-        "comparator_offset_v": 0.0,
-        "duty": {"at_code0": clock[f"duty_code0_{round(100 * BENCH_DUTY)}_pct"] / 100,
-                 "gain_per_code": clock["dcc_gain_pct_per_code"] / 100},
-        "lane": lane_params(drive, legs[expected], sel, pre, pad).to_dict(),
-    }
+    params = loop_params(legs, inputs["replica_ratio"], clock[f"duty_code0_{round(100 * BENCH_DUTY)}_pct"] / 100,
+                         clock["dcc_gain_pct_per_code"] / 100, clock["clock_swing_v"], inputs["comparator_noise_v"])
+    params["lane"] = lane_params(drive, legs[expected], sel, pre, pad).to_dict()
     codes = find_codes(params, rundir / "logic")
     for flag in ("term_converged", "dcc_converged"):
         if not codes[flag]:
@@ -437,8 +441,9 @@ def main(argv):
             figures["model_log10_error_rate"] = rate["log10_ber"]
 
             # the AMI model at the transistors' own taps-off pad swing, on the model's channel
-            tx = ami.eye(model, pre=codes["pre"], main=codes["main"], post=codes["post"],
-                         swing=block_figures["swing_mvppd"])
+            tx = ami.eye(model, pre=codes["pre"], post=codes["post"], swing=block_figures["swing_mvppd"])
+            if tx["main"] != codes["main"]:
+                raise RuntimeError(f"the AMI model set main {tx['main']}, the logic {codes['main']}")
             figures["ami_swing_mvppd"] = tx["swing"]
             figures["ami_eye_height_mvppd"] = 1e3 * tx["height"]
             figures["ami_eye_width_ui"] = tx["width"]

@@ -15,8 +15,9 @@ from benches import spice  # noqa: E402
 
 CASES = ["reset", "nominal", "corner_low", "corner_high", "corner_low_slow_gain", "corner_high_fast_gain",
          "offset_plus", "offset_minus", "corner_low_offset", "corner_high_offset",
-         "unmatched_high", "unmatched_low", "never_converges", "comparator_timing", "tap_write", "training",
-         "prbs7", "prbs31", "gearbox_order"]
+         "unmatched_high", "unmatched_low", "never_converges", "comparator_timing", "enabled_in_traffic",
+         "timeout_short", "restart_in_acquisition", "tap_write", "read_only_write", "training",
+         "prbs7", "prbs31", "count_across_ff", "clear_during_errors", "gearbox_order"]
 
 
 def sources():

@@ -31,8 +31,8 @@ EXTRACTED = ROOT / "build" / "extracted"
 # leaf blocks, in the order a netlist lists them
 LEAVES = [
     "bias", "replica_bias", "latch_mux2", "tap_align", "cmos2cml", "clk_dcc", "clk_buf",
-    "clk_last", "clk_cmos", "sel_mcml", "gate_ref", "predriver", "driver", "term", "pad_esd",
-    "dcc_sense", "term_sense", "det_mux", "strongarm",
+    "clk_sharp", "clk_last", "sel_mcml", "gate_ref", "predriver", "driver", "term",
+    "pad_esd", "dcc_sense", "term_sense", "det_mux", "strongarm",
 ]
 
 

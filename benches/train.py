@@ -19,6 +19,26 @@ class TrainError(RuntimeError):
     pass
 
 
+def loop_inputs(header, netlist, vdd, legs, rundir):
+    """The loop model's measured inputs at one condition: term_sense's replica ratio against these
+    legs and the comparator's input noise. The clock swing comes with the clock run."""
+    from benches import blocks, detector
+
+    rundir = Path(rundir)
+    replica = blocks.replica_ratio(header, netlist, vdd, legs, rundir / "replica")
+    noise = detector.comparator_noise(header, netlist, vdd, rundir / "comparator_noise")
+    return {**replica, "comparator_noise_v": float(noise)}
+
+
+def loop_params(term_ohm, replica_ratio, at_code0, gain_per_code, clock_swing_v, comparator_noise_v, seed=1):
+    """find_codes' plant parameters from measured figures; the comparator's offset is left to the logic bench."""
+    return {"term_ohm": [float(leg) for leg in term_ohm], "r_prec_ohm": loops.R_PREC,
+            "replica_ratio": float(replica_ratio), "comparator_offset_v": 0.0,
+            "comparator_noise_v": float(comparator_noise_v), "comparator_seed": int(seed),
+            "duty": {"at_code0": float(at_code0), "gain_per_code": float(gain_per_code),
+                     "clock_swing_v": float(clock_swing_v)}}
+
+
 def find_codes(params, rundir):
     """Runs kld_top from reset with both loops closed around the plant, then trains the taps."""
     loops.Plant.from_params(params)
@@ -51,13 +71,10 @@ def find_codes(params, rundir):
 
 
 if __name__ == "__main__":
-    design = {
-        "term_ohm": list(loops.design_term_table()),
-        "r_prec_ohm": loops.R_PREC,
-        "comparator_offset_v": 0.0,
-        "duty": {"at_code0": loops.DUTY_AT_CODE0, "gain_per_code": loops.DUTY_GAIN},
-        "lane": LaneParams().to_dict(),
-    }
+    # the drawn values, for a run of the logic alone
+    design = loop_params(loops.design_term_table(), loops.REPLICA_RATIO, loops.DUTY_AT_CODE0, loops.DUTY_GAIN,
+                         loops.CLOCK_SWING, 0.0)
+    design["lane"] = LaneParams().to_dict()
     codes = find_codes(design, ROOT / "build" / "logic" / "train")
     for key in KEYS[:-1]:
         print(f"{key} = {int(codes[key])}")

@@ -339,10 +339,97 @@ the item stands in ``signoff/pending``.
        at ss is 114.7 mVppd at 125 °C and 111.5 mVppd at -40 °C, against 112.8 and 123.4 before,
        so the -40 °C point is 9.6% down (pending).
 
+   * - D2
+     - The drawn clk_last's edge at the selector pins was 88.6 to 112.0 ps against 60 ps, and the
+       design's note called the row out of reach with CML stages.
+     - high
+     - clk_sharp, a CML-to-CMOS stage between clk_buf and the unchanged drawn clk_last, drives
+       clk_last's input at CMOS levels. clk_cmos is removed.
+     - clk_last: ``edge.edge_ps`` at its six points; lane: ``clock_edge_ps`` at every point.
+     - Development runs of the edge bench on the extracted clk_last: 36.9 to 59.4 ps, worst at ss
+       (59.4 ps at 125 °C and 59.1 ps at -40 °C with the final aligner drivers).
+   * - D3
+     - clk_buf's stage 3 tail reached -0.056 V of Vds − Vdsat over the transient at ss and
+       125 °C, and no signoff bench probed it.
+     - medium
+     - clk_buf is 0.2, 0.3 and 0.6 mA (1.16 mA at tt) with rppd loads; every reachable clock tail
+       (clk_dcc, clk_buf's three, clk_sharp's two) is probed in the lane 400 ps after each
+       crossing of its input clock, with the least value over the crossings beside it.
+     - lane: ``<tail>_settled_vds_margin_v`` and ``<tail>_crossing_vds_margin_v``; the drawn
+       edge bench prints the same figures.
+     - Development lane at ss and 125 °C: settled 0.053 V (clk_buf stage 2) at the least; at the
+       crossings clk_buf stage 3 reaches -0.045 V. clk_last's tail is probed on its schematic in
+       ``benches/dev/clock_chain.sp``.
+   * - D4
+     - The StrongARM's latch held the first stage's outputs, so its gain at release was 0.22 at
+       ff and 125 °C, and it decided wrong at 1.00 V of common mode with a 1.14 V supply.
+     - high
+     - The latch is released through PMOS devices gated by the first stage's outputs, with a set-
+       reset latch behind inverters. The new detector bench runs at every corner, both
+       temperature ends and both supply ends.
+     - detector: ``comparator_cm_margin_mv`` (the locked row), ``release_gain``,
+       ``sense_cm_high_v``; ``benches/dev/mismatch.py`` for the offset.
+     - Development runs of the detector bench at its 12 points: margin 127.0 to 145.6 mV, gain at
+       release 2.14 to 4.57, right decisions at ±1 mV from 0.6 V to the top of the sweep. Offset
+       sigma 1.39 mV at tt (20 samples) and at most 1.36 mV at the other corners (5 samples).
+       Note that the earlier block also decides right over this sweep on nominal devices, so
+       the gain at release is the figure that tells the two apart.
+   * - D5
+     - Enabling the DCC loop during traffic ran successive approximation on the live clock (the
+       code stepped through -64 to +64), and a TIMEOUT of 0 or 1 ended bring-up before the
+       acquisitions finished.
+     - high
+     - In traffic every code moves one step per update at most; a loop enabled in traffic or
+       timed out walks from its held code; TIMEOUT below 2 is stored as 2; a restart drops the
+       slot in flight.
+     - logic: cases enabled_in_traffic, timeout_short and restart_in_acquisition.
+     - Each case fails on the earlier RTL and passes on the present one (logic manual).
+   * - D6
+     - The error counter's two bytes were live, so a read gave 511 between 252 and 260, and a
+       clear in the cycle of an error lost it.
+     - medium
+     - The high byte is latched when the low byte is read, and a clear restarts the count at the
+       errors of its own cycle. A write to a read-only or unused address sets the error flag.
+     - logic: cases count_across_ff, clear_during_errors and read_only_write.
+     - Each case fails on the earlier RTL and passes on the present one (logic manual).
+   * - D7
+     - The AMI and IBIS views did not load as delivered: main was an input, the swing parameter
+       offered settings the IP lacks, the three files sat in three folders, and the IBIS version
+       did not match the AMI keywords.
+     - high
+     - ``make ibis`` writes the .ibs, the .ami and the library into one folder; both declare
+       IBIS 5.1; main is returned by the model from pre and post; swing is information only,
+       the measured taps-off swing at typ, min and max.
+     - pytest: ``tests/test_ibis.py`` loads the written folder through pyibis-ami and runs the
+       library it names; ``tests/test_ami.py`` sweeps post alone.
+     - Both pass. No IBIS syntax checker or channel simulator was run.
+   * - F1
+     - With ck1 taken from clk_sharp, ck1 would lead the selector clock and the launch margin
+       would fall to 6 to 35 ps.
+     - high
+     - Each cmos2cml starves its input inverters with 125 µA ramps from the tail bias, which
+       places the data in the selector window; ck1's drivers are half of clk_last's, so ck1
+       follows the selector clock. A chain of replica-biased CML stages gave the delay but 95 to
+       162 ps edges at the selector pins (cmos2cml failure note).
+     - lane: ``window_margin_ps`` and its six inputs at every point.
+     - Development lane runs: 132.2 ps at ss and 125 °C, 134.4 ps at ff and -40 °C and 185.5 ps
+       at tt and 27 °C, each with 0 errors; the other points were run on the converter bench
+       only (cmos2cml failure note).
+   * - F5
+     - A clock-bench run of 360 ns cost 0.49 to 0.71 CPU s a simulated ns, so 150 CPU s was out
+       of reach without fewer decision slots.
+     - medium
+     - Tracker B is acquired by a 5-bit search around A's code (17 decisions, 3 slots fewer),
+       reset ends a cycle earlier, and reltol is 2e-3 (same decisions as 1e-3).
+     - clock: ``cpu_s`` of each of the 30 runs.
+     - 178 to 367 CPU s a run in development runs on a shared machine against 160 (pending).
+
 Rows S1 to S8 are the repairs of the faults found in the first transistor lane, C1 to C6 the
 findings on the plan's changes that followed from them, L1 to L4 the changes that the drawn
-selector and clk_last forced, and D1, F2 and F4 the output stage's findings from the review of the
-built lane.
+selector and clk_last forced, D1, F2 and F4 the output stage's findings from the review of the
+built lane, and D2 to D7, F1 and F5 the clock chain's, the comparator's, the logic's and the views'.
+Rows D2 to D7, F1 and F5 name development runs of the present design where the clean-clone run
+of 01386e4 predates them.
 
 Swing budget
 ------------

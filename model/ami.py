@@ -2,6 +2,7 @@
 
 import functools
 import pathlib
+import re
 from ctypes import c_long
 
 import numpy as np
@@ -14,10 +15,10 @@ from model.lane import SAMPLES_PER_UI, SETTLE_BITS, LaneModel
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIBRARY = ROOT / "build" / "ami" / "kld_tx.so"
-AMI_FILE = ROOT / "ami" / "kld_tx.ami"
-NOMINAL_SWING = 600.0      # mVppd, taps-off pad swing that the analog impulse response stands for
+AMI_FILE = ROOT / "ibis" / "kld_tx.ami"
 LATENCY_UI = 1             # the pre-cursor tap acts on the stimulus one UI ahead of the main tap
-PARAMETERS = ("pre", "main", "post", "swing")
+PARAMETERS = {"pre": "In", "post": "In", "main": "Out", "swing": "Info"}
+OUT = re.compile(r"^\(\s*\w+\s+\(\s*main\s+(\d+)\s*\)\s*\)$")
 
 
 class AmiError(RuntimeError):
@@ -40,10 +41,15 @@ def definitions(ami_file=AMI_FILE):
     for name in ("Init_Returns_Impulse", "GetWave_Exists"):
         if name not in reserved or reserved[name].pvalue is not True:
             raise AmiError(f"{path}: {name} must be True")
-    if sorted(configurator.model_specific_dict) != sorted(PARAMETERS):
-        raise AmiError(f"{path}: model parameters {sorted(configurator.model_specific_dict)}, "
-                       f"expected {sorted(PARAMETERS)}")
+    usage = {name: param.pusage for name, param in configurator.model_specific_dict.items()}
+    if usage != PARAMETERS:
+        raise AmiError(f"{path}: model parameters {usage}, expected {PARAMETERS}")
     return configurator
+
+
+def swings(ami_file=AMI_FILE):
+    """The measured taps-off swing (mVppd) the parameter file holds for typ, min and max."""
+    return dict(definitions(pathlib.Path(ami_file)).model_specific_dict["swing"].pcorners)
 
 
 class _Model(AMIModel):
@@ -72,9 +78,8 @@ def load(library=LIBRARY):
         raise AmiError(f"{path} is not a loadable AMI library: {error}") from error
 
 
-def initialise(row, sample_interval, bit_time, pre, main, post, swing, aggressors=0,
-               library=LIBRARY, ami_file=AMI_FILE):
-    """AMI_Init on an impulse matrix through pyibis-ami: (model, output matrix as a flat array).
+def initialise(row, sample_interval, bit_time, pre, post, aggressors=0, library=LIBRARY, ami_file=AMI_FILE):
+    """AMI_Init on an impulse matrix through pyibis-ami: (model, output matrix as a flat array, main code).
 
     row holds the victim's impulse response (V/s) followed by one row of the same size
     for each aggressor. A setting the library refuses raises AmiError with its message.
@@ -86,7 +91,7 @@ def initialise(row, sample_interval, bit_time, pre, main, post, swing, aggressor
         raise AmiError("the impulse matrix must be finite rows of equal size")
     configurator = definitions(pathlib.Path(ami_file))
     model = load(library)
-    values = {"root_name": configurator.root_name, "pre": pre, "main": main, "post": post, "swing": swing}
+    values = {"root_name": configurator.root_name, "pre": pre, "post": post}
     initializer = AMIModelInitializer(values, info_params=configurator.info_ami_params)
     initializer.sample_interval = sample_interval
     initializer.bit_time = bit_time
@@ -97,7 +102,16 @@ def initialise(row, sample_interval, bit_time, pre, main, post, swing, aggressor
     message = (model.msg or b"").decode(errors="replace")
     if model.status[0] != 1:
         raise AmiError(message or "AMI_Init failed without a message")
-    return model, np.array(model.initOut)
+    return model, np.array(model.initOut), main_code(model.ami_params_out)
+
+
+def main_code(parameters_out):
+    """The main code from AMI_Init's output parameters, e.g. b'(kld_tx (main 43))'."""
+    text = parameters_out.decode(errors="replace") if isinstance(parameters_out, bytes) else str(parameters_out)
+    found = OUT.match(text.strip())
+    if not found:
+        raise AmiError(f"AMI_Init returned no main code: {text!r}")
+    return int(found.group(1))
 
 
 def pad_swing(params, channel=board.BOARD):
@@ -108,29 +122,37 @@ def pad_swing(params, channel=board.BOARD):
     return 2 * params.i_tail / (1 / params.r_term + 1 / line)
 
 
-def impulse_response(lane, n_ui):
+def impulse_response(lane, n_ui, swing):
     """Far-end impulse response (V/s) of the analog channel, n_ui long, for the AMI stimulus.
 
-    A stimulus step of 1 V (from -0.5 to +0.5) is taken as a step of 2*I in the driver's
-    differential current, with I the tail current that gives NOMINAL_SWING at the pads
-    with the taps off on this lane's terminations and channel.
+    This is the part a channel simulator takes from the IBIS model. A stimulus step of 1 V
+    (from -0.5 to +0.5) is taken as a step of 2*I in the driver's differential current, with I
+    the tail current that gives swing (mVppd) at the pads with the taps off on this lane's
+    terminations and channel.
     """
     if not isinstance(lane, LaneModel):
         raise AmiError("lane must be a model.lane.LaneModel")
+    try:
+        swing = float(swing)
+    except (TypeError, ValueError):
+        raise AmiError(f"swing = {swing!r} is not a number of mVppd") from None
+    if not 0 < swing < 2000:
+        raise AmiError(f"swing = {swing!r} mVppd is not a pad swing")
     count = n_ui * SAMPLES_PER_UI
     if count > lane.step.size:
         raise AmiError(f"{n_ui} UI do not fit the lane model's window")
-    current = 2 * lane.params.i_tail * NOMINAL_SWING / (1e3 * pad_swing(lane.params, lane.channel))
+    current = 2 * lane.params.i_tail * swing / (1e3 * pad_swing(lane.params, lane.channel))
     return np.diff(current * lane.step[:count], prepend=0.0) / lane.dt
 
 
-def eye(lane, *, pre, main, post, swing=None, library=LIBRARY, ami_file=AMI_FILE):
+def eye(lane, *, pre, post, swing=None, library=LIBRARY, ami_file=AMI_FILE):
     """AMI eye on the lane model's pattern: height (V), width (UI), errors and bits as LaneModel.eye.
 
     The Init output is convolved with the stimulus of the pattern, whose last bit is held
     like the lane model's, and the eye is taken one UI later than the lane model's to
-    cover the same bits. swing (mVppd) defaults to the lane's own taps-off pad swing, at
-    which the AMI eye should equal the lane model's eye with no duty error.
+    cover the same bits. swing (mVppd) is the taps-off pad swing of the analog channel and
+    defaults to the lane's own, at which the AMI eye should equal the lane model's eye with
+    no duty error.
     """
     if not isinstance(lane, LaneModel):
         raise AmiError("lane must be a model.lane.LaneModel")
@@ -138,8 +160,8 @@ def eye(lane, *, pre, main, post, swing=None, library=LIBRARY, ami_file=AMI_FILE
         swing = 1e3 * pad_swing(lane.params, lane.channel)
     bits = lane.pattern()
     n_ui = bits.size + 1 + LATENCY_UI
-    _, output = initialise(impulse_response(lane, n_ui), lane.dt, lane.params.ui, pre, main, post, swing,
-                           library=library, ami_file=ami_file)
+    _, output, main = initialise(impulse_response(lane, n_ui, swing), lane.dt, lane.params.ui, pre, post,
+                                 library=library, ami_file=ami_file)
 
     held = np.concatenate([bits, np.full(n_ui - bits.size, bits[-1])])
     stimulus = np.repeat(held - 0.5, SAMPLES_PER_UI)
@@ -152,4 +174,5 @@ def eye(lane, *, pre, main, post, swing=None, library=LIBRARY, ami_file=AMI_FILE
     result = measure.eye(t, wave, ui, (SETTLE_BITS + LATENCY_UI) * ui, bits.size - SETTLE_BITS, bits,
                          SETTLE_BITS)
     result["swing"] = float(swing)
+    result["main"] = main
     return result

@@ -13,12 +13,12 @@ import numpy as np
 
 VDD = 1.2
 SENSE_CURRENT = 500e-6  # A into each term_sense leg
-REPLICA_RATIO = 8
+REPLICA_RATIO = 8       # drawn ratio; the benches pass the measured one
 REPLICA_SHIFT = 32      # replica code = driver code + 32
 DRIVER_CODES = 64
 REPLICA_CODES = 128
 R_PREC = 400.0          # ohm, off chip
-CLOCK_SWING = 0.5       # V single-ended at the selector clock pins
+CLOCK_SWING = 0.5       # V single-ended at the selector clock pins, drawn; the benches pass the measured one
 DCC_CODES = (-128, 127)
 DUTY_AT_CODE0 = 0.5
 DUTY_GAIN = 0.0015      # share of the period per code
@@ -54,9 +54,10 @@ def _code(code, low, high, name):
 
 
 class Termination:
-    """1:8 replica of a termination leg against the precision resistor, both fed from mirrors."""
+    """Replica of a termination leg (1:8 drawn) against the precision resistor, both fed from mirrors."""
 
-    def __init__(self, term_ohm, r_prec_ohm=R_PREC, current=SENSE_CURRENT, mismatch=0.0):
+    def __init__(self, term_ohm, r_prec_ohm=R_PREC, current=SENSE_CURRENT, mismatch=0.0,
+                 replica_ratio=REPLICA_RATIO):
         table = np.asarray(term_ohm, dtype=float)
         if table.shape != (DRIVER_CODES,):
             raise LoopError(f"term_ohm needs {DRIVER_CODES} values, got shape {table.shape}")
@@ -71,6 +72,9 @@ class Termination:
             raise LoopError("r_prec_ohm must be positive")
         self.current = _finite(current, "current")
         self.mismatch = _finite(mismatch, "mismatch")
+        self.replica_ratio = _finite(replica_ratio, "replica ratio")
+        if not 1 < self.replica_ratio < 64:
+            raise LoopError(f"replica ratio {self.replica_ratio} is not a ratio of a replica to its leg")
 
         # codes past the table follow the conductance slope of its ends
         n = SLOPE_CODES
@@ -92,7 +96,7 @@ class Termination:
 
     def replica_ohm(self, replica_code):
         replica_code = _code(replica_code, 0, REPLICA_CODES - 1, "replica code")
-        return REPLICA_RATIO * self.leg_ohm(replica_code - REPLICA_SHIFT)
+        return self.replica_ratio * self.leg_ohm(replica_code - REPLICA_SHIFT)
 
     def sense(self, replica_code, swap):
         """Comparator input (positive minus negative) in volts."""
@@ -104,8 +108,8 @@ class Termination:
         return -v if swap else v
 
     def match_code(self):
-        """Driver code (fractional) at which a leg is exactly r_prec / 8."""
-        target = REPLICA_RATIO / self.r_prec
+        """Driver code (fractional) at which a leg is exactly r_prec over the replica ratio."""
+        target = self.replica_ratio / self.r_prec
         codes = np.arange(-REPLICA_SHIFT, REPLICA_CODES - REPLICA_SHIFT)
         g = np.array([1 / self.leg_ohm(int(k)) for k in codes])
         return float(np.interp(target, g, codes, left=np.nan, right=np.nan))
@@ -120,6 +124,8 @@ class Duty:
         self.swing = _finite(swing, "clock swing")
         if not 0 < self.at_code0 < 1:
             raise LoopError("duty at code 0 must lie between 0 and 1")
+        if not 0 < self.swing < VDD:
+            raise LoopError(f"clock swing {self.swing} V is not a swing below the supply")
 
     def duty(self, code):
         code = _code(code, *DCC_CODES, "dcc code")
@@ -139,6 +145,8 @@ class Comparator:
     def __init__(self, offset_v=0.0, noise_rms=0.0, seed=1):
         self.offset = _finite(offset_v, "comparator offset")
         self.noise_rms = _finite(noise_rms, "comparator noise")
+        if self.noise_rms < 0:
+            raise LoopError("comparator noise must not be negative")
         self.rng = np.random.default_rng(seed)
 
     def decide(self, v):
@@ -156,13 +164,18 @@ class Plant:
 
     @classmethod
     def from_params(cls, params):
-        """Builds the plant from find_codes' parameters; a missing or garbled entry raises."""
+        """Builds the plant from find_codes' parameters; a missing or garbled entry raises.
+
+        The replica ratio, the clock swing and the comparator's noise are measured by the
+        bench that builds the parameters, so none of them has a default here.
+        """
         try:
             duty = params["duty"]
             return cls(
-                Termination(params["term_ohm"], params["r_prec_ohm"]),
-                Duty(duty["at_code0"], duty["gain_per_code"]),
-                Comparator(params["comparator_offset_v"]),
+                Termination(params["term_ohm"], params["r_prec_ohm"], replica_ratio=params["replica_ratio"]),
+                Duty(duty["at_code0"], duty["gain_per_code"], duty["clock_swing_v"]),
+                Comparator(params["comparator_offset_v"], params["comparator_noise_v"],
+                           params.get("comparator_seed", 1)),
             )
         except (KeyError, TypeError) as err:
             raise LoopError(f"loop parameters incomplete: {err!r}") from None

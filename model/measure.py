@@ -269,3 +269,20 @@ def energy_per_bit(t, supply_current, vdd, bit_rate, t_from, t_to):
     keep = (t >= t_from) & (t <= t_to)
     mean = np.trapezoid(current[keep], t[keep]) / (t[keep][-1] - t[keep][0])
     return abs(mean) * vdd / bit_rate
+
+
+def tail_margins(t, margin, clock, delay=400e-12):
+    """A tail's saturation margin (Vds - Vdsat) against its stage's input clock: (settled, crossing).
+
+    settled is the least margin at delay after each crossing of the clock, where the stage
+    has switched and its tail should be back in saturation; crossing is the least over the
+    whole waveform, the crossings included. Crossings too late for delay to fit are left out.
+    """
+    t, margin = _check_waveform(t, margin)
+    _, clock = _check_waveform(t, clock)
+    edges = crossings(t, clock, 0.0)
+    edges = edges[edges + delay <= t[-1]]
+    if edges.size == 0:
+        raise MeasurementError("no input clock crossing to read the tail margin after")
+    settled = np.interp(edges + delay, t, margin)
+    return float(settled.min()), float(margin.min())

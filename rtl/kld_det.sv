@@ -4,9 +4,12 @@ module kld_det (
     input  logic       clk,
     input  logic       clk250,
     input  logic       rst,
+    input  logic       flush,
     input  logic [7:0] interval,
     input  logic       term_request,
     input  logic       dcc_request,
+    input  logic [1:0] term_want,
+    input  logic [1:0] dcc_want,
     input  logic       decision,
 
     output logic       det_sel,
@@ -27,21 +30,26 @@ module kld_det (
     // det_sel is 0 for term_sense and 1 for dcc_sense; a slot is one decision at one swap
     logic       busy, armed;
     logic [7:0] count, period;
-    logic       wanted;
+    logic       wanted, paired, term_b_only, dcc_b_only;
 
+    // A slot in flight when the sequencer passes through IDLE is dropped, so that no decision
+    // taken before a restart reaches a loop or the time-out count.
     assign period = interval < 8'd2 ? 8'd2 : interval;
-    assign done = busy && count == '0;
+    assign done = busy && count == '0 && !flush;
     assign wanted = det_sel ? dcc_request : term_request;
+    assign paired = det_sel ? &dcc_want : &term_want;
+    assign term_b_only = !term_want[1];
+    assign dcc_b_only = !dcc_want[1];
 
-    // both swaps of one loop, then the other loop when both are running
+    // a loop asks for tracker A alone, B alone, or both in pairs ({A, B} in *_want)
     always_comb begin
-        if (busy && !det_swap && wanted) begin
+        if (busy && !det_swap && wanted && paired) begin
             next_sel = det_sel;
             next_swap = 1'b1;
         end else begin
             if (term_request && dcc_request) next_sel = busy ? ~det_sel : 1'b0;
             else next_sel = dcc_request;
-            next_swap = 1'b0;
+            next_swap = next_sel ? dcc_b_only : term_b_only;
         end
     end
 
@@ -53,6 +61,10 @@ module kld_det (
             count <= '0;
             det_sel <= 1'b0;
             det_swap <= 1'b0;
+            armed <= 1'b0;
+        end else if (flush) begin
+            busy <= 1'b0;
+            count <= '0;
             armed <= 1'b0;
         end else begin
             armed <= busy && count == 8'd1;

@@ -7,9 +7,11 @@ module kld_prbs (
     input  logic [1:0]  check_mode,
     input  logic [15:0] rx,
     input  logic        count_clear,
+    input  logic        count_read,
     output logic [15:0] tx,
     output logic        locked,
-    output logic [15:0] errors
+    output logic [15:0] errors,
+    output logic [7:0]  errors_high
 );
 
     // modes: 1 is PRBS7 (x^7 + x^6 + 1), 2 is PRBS31 (x^31 + x^28 + 1); bit 0 goes first
@@ -80,13 +82,22 @@ module kld_prbs (
         end
     end
 
-    // error count, saturating
+    // error count, saturating; a clear keeps the errors of its own cycle
     logic [16:0] sum;
+    logic        counting;
     assign sum = {1'b0, errors} + {12'd0, mismatches};
+    assign counting = checking && locked;
 
     always_ff @(posedge clk) begin
-        if (rst || count_clear) errors <= '0;
-        else if (checking && locked) errors <= sum[16] ? 16'hffff : sum[15:0];
+        if (rst) errors <= '0;
+        else if (count_clear) errors <= counting ? {11'd0, mismatches} : '0;
+        else if (counting) errors <= sum[16] ? 16'hffff : sum[15:0];
+    end
+
+    // the high byte is taken at the edge that reads the low byte, so a read of both is one count
+    always_ff @(posedge clk) begin
+        if (rst) errors_high <= '0;
+        else if (count_read) errors_high <= errors[15:8];
     end
 
 endmodule

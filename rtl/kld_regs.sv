@@ -19,6 +19,7 @@ module kld_regs (
     output logic [1:0]  prbs_generate,
     output logic [1:0]  prbs_check,
     output logic        count_clear,
+    output logic        count_read,
     output logic        tap_error,
 
     input  logic [7:0]  status,
@@ -29,7 +30,8 @@ module kld_regs (
     input  logic [7:0]  dcc,
     input  logic [7:0]  dcc_a,
     input  logic [7:0]  dcc_b,
-    input  logic [15:0] errors
+    input  logic [7:0]  errors_low,
+    input  logic [7:0]  errors_high
 );
 
     localparam logic [4:0] CTRL     = 5'h00;
@@ -53,12 +55,16 @@ module kld_regs (
 
     localparam int SUM_MAX = 28;
 
+    // eight decisions a unit: two units hold A's approximation and B's search of either loop
+    localparam logic [7:0] TIMEOUT_MIN = 8'd2;
+
     // a tap write is checked against the other tap's present value
     logic pre_ok, post_ok;
     assign pre_ok  = wdata <= 8'd15 && ({4'd0, wdata} + {7'd0, post}) <= 12'(SUM_MAX);
     assign post_ok = wdata <= 8'd31 && ({4'd0, wdata} + {8'd0, pre}) <= 12'(SUM_MAX);
 
     assign main = 6'd63 - 6'(pre) - 6'(post);
+    assign count_read = addr == COUNT_LO;
 
     always_ff @(posedge clk) begin
         if (rst) begin
@@ -87,10 +93,11 @@ module kld_regs (
                         else tap_error <= 1'b1;
                     end
                     INTERVAL: interval <= wdata;
-                    TIMEOUT: timeout <= wdata;
+                    TIMEOUT: timeout <= wdata < TIMEOUT_MIN ? TIMEOUT_MIN : wdata;
                     PRBS: {prbs_check, prbs_generate} <= wdata[3:0];
                     ERROR: if (wdata[0]) tap_error <= 1'b0;
-                    default: ;
+                    COUNT_LO: ;
+                    default: tap_error <= 1'b1;
                 endcase
             end
         end
@@ -117,8 +124,8 @@ module kld_regs (
                 DCC:      rdata <= dcc;
                 DCC_A:    rdata <= dcc_a;
                 DCC_B:    rdata <= dcc_b;
-                COUNT_LO: rdata <= errors[7:0];
-                COUNT_HI: rdata <= errors[15:8];
+                COUNT_LO: rdata <= errors_low;
+                COUNT_HI: rdata <= errors_high;
                 default:  rdata <= '0;
             endcase
         end

@@ -20,6 +20,7 @@ module kld_seq (
     output logic       term_request,
     output logic       dcc_request,
     output logic       traffic,
+    output logic       flush,
     output logic [7:0] status
 );
 
@@ -52,6 +53,7 @@ module kld_seq (
 
     assign status = {dcc_result, term_result, 1'b0, state};
     assign traffic = state == TRAFFIC;
+    assign flush = state == IDLE;
     assign term_request = term_enable && (state == TERM || state == TRAFFIC);
     assign dcc_request = dcc_enable && (state == DCC || state == TRAFFIC);
 

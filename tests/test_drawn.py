@@ -32,7 +32,7 @@ def test_clock_to_output_known_delays():
 
 def test_delay_figure_takes_the_slower_edge_either_way():
     for fall, rise in ((60 * PS, 30 * PS), (30 * PS, 60 * PS)):
-        t, clock, output = clock_and_output(fall, rise, periods=9)
+        t, clock, output = clock_and_output(fall, rise, periods=round(drawn.STOP / 1e-9))
         waves = {"time": t, "v(ckp)": clock / 2, "v(ckn)": -clock / 2,
                  "v(smain_p)": output / 2, "v(smain_n)": -output / 2}
         figures = drawn.figures("delay", waves)
@@ -50,6 +50,20 @@ def test_a_dead_output_fails():
     t, clock, _ = clock_and_output(40 * PS, 40 * PS)
     with pytest.raises(drawn.BenchError):
         drawn.clock_to_output(t, clock, np.full_like(t, 0.3))
+
+
+def test_edge_figures_carry_the_clock_tails():
+    t, clock, _ = clock_and_output(0.0, 0.0, periods=round(drawn.STOP / 1e-9), step=2 * PS)
+    waves = {"time": t, "v(ckp)": clock / 2, "v(ckn)": -clock / 2}
+    for path, node_p, node_n in drawn.TAILS.values():
+        waves[f"@n.{path}.nsg13_lv_nmos[vsat]"] = np.full_like(t, 0.08)
+        waves[f"v({node_p})"] = clock / 2
+        waves[f"v({node_n})"] = -clock / 2
+    figures = drawn.figures("edge", waves)
+    assert figures["edge_ps"] == pytest.approx(24, abs=1)
+    for name in drawn.TAILS:
+        assert figures[f"{name}_settled_vds_margin_v"] == pytest.approx(0.08)
+        assert figures[f"{name}_crossing_vds_margin_v"] == pytest.approx(0.08)
 
 
 def test_a_short_run_fails():

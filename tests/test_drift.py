@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from benches import drift
-from model import measure
+from benches import blocks, drift
+from model import loops, measure
 from model.lane import LaneModel, LaneParams
 
 
@@ -219,3 +219,50 @@ def test_duty_error_clipped_for_a_reversed_gain():
     assert drift.duty_error(values, 127, 126) == pytest.approx(-0.25)
     assert drift.duty_error(values, 0, 0) == pytest.approx(-0.06)
     assert drift.duty_error({"duty_at_code0": 0.44, "duty_gain": 0.0017}, 40, 30) == pytest.approx(-0.009)
+
+
+# loop inputs
+
+def synthetic_clock(path, duty, low, high, columns=3):
+    """Three rows a picosecond over the clock run: time, differential clock and ckp."""
+    t = np.arange(0, blocks.CLOCK_STOP, 2e-12)
+    phase = (t % 1e-9) / 1e-9
+    ckp = np.where(phase < duty, high, low)
+    data = np.column_stack([t, 2 * ckp - (high + low), ckp])[:, :columns]
+    np.savetxt(path / "clock.txt", data)
+
+
+@pytest.mark.parametrize("duty, swing", [(0.45, 0.5), (0.55, 0.25)])
+def test_clock_case_reads_duty_and_swing(tmp_path, monkeypatch, duty, swing):
+    monkeypatch.setattr(drift.spice, "run", lambda deck, rundir, name: synthetic_clock(rundir, duty, 1.2 - swing, 1.2))
+    found, width = drift.clock_case("header", "cells", 1.2, tmp_path, 0.45, 0)
+    assert found == pytest.approx(duty, abs=0.003)
+    assert width == pytest.approx(swing, rel=1e-9)
+
+
+def test_clock_case_refuses_a_garbled_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(drift.spice, "run", lambda deck, rundir, name: synthetic_clock(rundir, 0.5, 0.7, 1.2, 2))
+    with pytest.raises(drift.DriftError):
+        drift.clock_case("header", "cells", 1.2, tmp_path, 0.45, 0)
+
+
+def test_plant_params_carry_the_measured_inputs():
+    values = {"term_ohm": table(1.0), "replica_ratio": 7.95, "duty_at_code0": 0.47, "duty_gain": 0.0016,
+              "clock_swing_v": 0.48, "comparator_noise_v": 1e-4}
+    params = drift.plant_params(values, seed=7)
+    plant = loops.Plant.from_params(params)
+    assert plant.termination.replica_ratio == 7.95
+    assert plant.duty.swing == 0.48
+    assert plant.comparator.noise_rms == 1e-4
+    assert params["comparator_seed"] == 7
+    for key in ("replica_ratio", "clock_swing_v", "comparator_noise_v"):
+        with pytest.raises(KeyError):
+            drift.plant_params({k: v for k, v in values.items() if k != key})
+
+
+def test_loop_inputs_interpolate_between_conditions():
+    points = {key: {**value, "replica_ratio": 8.0 + 0.01 * key[0] / 125, "clock_swing_v": 0.5 - 0.0002 * key[0]}
+              for key, value in POINTS.items()}
+    middle = drift.interpolate(points, 42.5, 1.2)
+    assert middle["clock_swing_v"] == pytest.approx(0.5 - 0.0002 * 42.5)
+    assert middle["replica_ratio"] == pytest.approx(8.0 + 0.01 * 42.5 / 125)

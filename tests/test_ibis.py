@@ -1,4 +1,7 @@
+import os
 import re
+import shutil
+import subprocess
 
 import numpy as np
 import pytest
@@ -29,6 +32,112 @@ def rerun(tmp_path_factory):
     tables, capacitance = ibis.pad_runs(header, netlist, vdd, code, rundir / "pad", step=10 * ibis.GRID_STEP,
                                         points=10)
     return {"code": code, "tables": tables, "ccomp": float(np.mean(list(capacitance.values())))}
+
+
+@pytest.fixture(scope="module")
+def folder(tmp_path_factory):
+    """The committed .ibs and .ami with the library built beside them, as make ibis leaves its folder."""
+    for tool in ("make", "g++"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is missing, so the AMI library cannot be built")
+    folder = tmp_path_factory.mktemp("kirlinedriver")
+    for name in (ibis.IBS_NAME, ibis.AMI_NAME):
+        shutil.copy(ibis.FOLDER / name, folder / name)
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    run = subprocess.run(["make", "-s", "-C", str(ibis.ROOT), "ami", f"AMI_DIR={folder}"],
+                         capture_output=True, text=True, env=environment)
+    assert run.returncode == 0, run.stderr
+    return folder
+
+
+# the folder a channel simulator loads
+
+def test_folder_loads_and_runs_the_library_it_names(folder):
+    from pyibisami.ami.configurator import AMIParamConfigurator
+    from pyibisami.ami.model import AMIModel, AMIModelInitializer
+    from pyibisami.ibis.file import IBISModel
+
+    view = IBISModel(str(folder / ibis.IBS_NAME))
+    assert view.ibis_parsing_errors == "Success!"
+    assert view.ibis_ver == 5.1
+    assert (view.dll_path, view.ami_path) == (folder / "kld_tx.so", folder / "kld_tx.ami")
+    configurator = AMIParamConfigurator(view.ami_path.read_text())
+    assert configurator.ami_parsing_errors == []
+
+    samples, ui = 16, 500e-12
+    impulse = np.zeros(8 * samples)
+    impulse[3] = samples / ui
+    model = AMIModel(str(view.dll_path))
+    results = {}
+    for post in (0, 12):
+        configurator.set_param_val(["Model_Specific", "post"], post)
+        initializer = AMIModelInitializer(configurator.input_ami_params, info_params=configurator.info_ami_params)
+        initializer.sample_interval = ui / samples
+        initializer.bit_time = ui
+        initializer.channel_response = impulse
+        model.initialize(initializer)
+        results[post] = (np.array(model.initOut) * ui / samples, model.ami_params_out)
+
+    # taps off: the impulse one UI late at unit gain, because the IBIS tables carry the swing
+    out, parameters = results[0]
+    assert parameters == "(kld_tx (main 63))"
+    assert out[3 + samples] == pytest.approx(1.0, rel=1e-12)
+    assert np.count_nonzero(out) == 1
+    # post alone moves, main follows
+    out, parameters = results[12]
+    assert parameters == "(kld_tx (main 51))"
+    assert out[[3 + samples, 3 + 2 * samples]] == pytest.approx([52 / 64, -12 / 64], rel=1e-12)
+    assert np.count_nonzero(out) == 2
+
+
+def test_read_folder_checks_the_set(folder, tmp_path):
+    found = ibis.read_folder(folder)
+    assert found["ami"].root_name == "kld_tx"
+    ibis.read_folder(ibis.FOLDER, library=False)
+    with pytest.raises(ibis.IbisError, match="holds no kld_tx.so"):
+        ibis.read_folder(ibis.FOLDER)
+
+
+def test_ibis_and_ami_versions_agree(text, folder):
+    version = re.search(r"^\[IBIS Ver\]\s+(\S+)", text, re.MULTILINE).group(1)
+    definitions = ibis.read_ami(folder / ibis.AMI_NAME)
+    assert version == definitions.info_ami_params["AMI_Version"].pvalue == ibis.IBIS_VERSION == "5.1"
+
+
+def test_ami_swing_is_the_run_in_the_notes(text, folder):
+    swing = ibis.read_ami(folder / ibis.AMI_NAME).model_specific_dict["swing"].pcorners
+    noted = re.search(r"^  typ ([\d.]+) mVppd, min ([\d.]+) mVppd, max ([\d.]+) mVppd$", text, re.MULTILINE)
+    assert [float(value) for value in noted.groups()] == [swing["typ"], swing["min"], swing["max"]]
+    assert all(552 <= value <= 648 for value in swing.values())
+
+
+def test_make_ibis_keeps_the_library_out_of_the_committed_folder():
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    run = subprocess.run(["make", "-s", "-C", str(ibis.ROOT), "-o", "build/.setup", "ibis", "IBIS_DIR=ibis"],
+                         capture_output=True, text=True, env=environment)
+    assert run.returncode != 0
+    assert "outside the committed ibis/" in run.stdout
+    assert not (ibis.FOLDER / ibis.LIBRARY_NAME).exists()
+
+
+@pytest.mark.parametrize("name, change, message", [
+    ("kirlinedriver.ibs", ("[IBIS Ver]       5.1", "[IBIS Ver]       5.0"), "IBIS Ver"),
+    ("kirlinedriver.ibs", ("kld_tx.so kld_tx.ami", "kld_tx.dll kld_tx.ami"), "Algorithmic Model"),
+    ("kld_tx.ami", ('(Format Value "5.1")', '(Format Value "7.0")'), "AMI_Version 5.1"),
+    ("kld_tx.ami", ("(swing (Usage Info)", "(swing (Usage In)"), "model parameters"),
+    ("kld_tx.ami", ("(main (Usage Out)", "(main (Usage In)"), "model parameters"),
+    ("kld_tx.ami", ("(Format Corner", "(Format Range"), "swing must hold"),
+])
+def test_garbled_folder_fails(folder, tmp_path, name, change, message):
+    for file in (ibis.IBS_NAME, ibis.AMI_NAME, ibis.LIBRARY_NAME):
+        shutil.copy(folder / file, tmp_path / file)
+    text = (tmp_path / name).read_text()
+    assert change[0] in text
+    (tmp_path / name).write_text(text.replace(change[0], change[1], 1))
+    with pytest.raises(ibis.IbisError, match=message):
+        ibis.read_folder(tmp_path)
 
 
 # structure

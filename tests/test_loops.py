@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from benches import blocks, spice
 from model import loops
 
 
@@ -100,17 +101,167 @@ def test_out_of_range_codes_raise(call):
         call(nominal())
 
 
+GOOD = {"term_ohm": list(loops.design_term_table()), "r_prec_ohm": 400.0, "replica_ratio": 8.0,
+        "comparator_offset_v": 0.0, "comparator_noise_v": 0.0,
+        "duty": {"at_code0": 0.5, "gain_per_code": 0.0015, "clock_swing_v": 0.5}}
+
+
 def test_garbled_parameters_raise():
-    good = {"term_ohm": list(loops.design_term_table()), "r_prec_ohm": 400.0,
-            "comparator_offset_v": 0.0, "duty": {"at_code0": 0.5, "gain_per_code": 0.0015}}
-    loops.Plant.from_params(good)
-    for key in good:
-        broken = {k: v for k, v in good.items() if k != key}
+    loops.Plant.from_params(GOOD)
+    for key in GOOD:
+        broken = {k: v for k, v in GOOD.items() if k != key}
         with pytest.raises(loops.LoopError):
             loops.Plant.from_params(broken)
+    for key in GOOD["duty"]:
+        with pytest.raises(loops.LoopError):
+            loops.Plant.from_params({**GOOD, "duty": {k: v for k, v in GOOD["duty"].items() if k != key}})
     with pytest.raises(loops.LoopError):
-        loops.Plant.from_params({**good, "comparator_offset_v": "7.5 mV"})
+        loops.Plant.from_params({**GOOD, "comparator_offset_v": "7.5 mV"})
     with pytest.raises(loops.LoopError):
-        loops.Plant.from_params({**good, "duty": {"at_code0": 0.5}})
+        loops.Plant.from_params({**GOOD, "r_prec_ohm": -400.0})
+
+
+# measured inputs
+
+def test_plant_takes_the_measured_inputs():
+    plant = loops.Plant.from_params({**GOOD, "replica_ratio": 7.9, "comparator_noise_v": 2e-3,
+                                     "duty": {**GOOD["duty"], "clock_swing_v": 0.42}})
+    assert plant.termination.replica_ohm(64) == pytest.approx(7.9 * plant.termination.leg_ohm(32))
+    assert plant.duty.sense(10, 0) == pytest.approx(0.015 * 2 * 0.42)
+    assert plant.comparator.noise_rms == 2e-3
+
+
+def test_replica_ratio_known_answer_and_factor_two():
+    table = loops.design_term_table()
+    eight = loops.Termination(table)
+    sixteen = loops.Termination(table, replica_ratio=16)
+    assert sixteen.replica_ohm(70) == pytest.approx(2 * eight.replica_ohm(70))
+    # 1/50 = 1/59 + k/10324 at ratio 8; at ratio 7.9 the leg to match is 400/7.9 ohm
+    low = loops.Termination(table, replica_ratio=7.9)
+    assert low.match_code() == pytest.approx(10324 * (7.9 / 400 - 1 / 59), abs=0.01)
+    # a smaller ratio needs a larger leg, so a lower code
+    assert low.match_code() < eight.match_code()
+
+
+def test_replica_ratio_sets_the_sign():
+    table = loops.design_term_table()
+    k = int(round(loops.Termination(table).match_code())) + 32
+    assert loops.Termination(table, replica_ratio=8.4).sense(k, 0) < 0
+    assert loops.Termination(table, replica_ratio=7.6).sense(k, 0) > 0
+
+
+@pytest.mark.parametrize("ratio", [0, -8, 1.0, 64, float("nan"), "eight", None])
+def test_garbled_replica_ratio_raises(ratio):
     with pytest.raises(loops.LoopError):
-        loops.Plant.from_params({**good, "r_prec_ohm": -400.0})
+        loops.Termination(loops.design_term_table(), replica_ratio=ratio)
+
+
+def test_clock_swing_scales_the_duty_sense():
+    narrow, wide = loops.Duty(0.48, 0.0015, 0.25), loops.Duty(0.48, 0.0015, 0.5)
+    assert wide.sense(0, 0) == pytest.approx(2 * narrow.sense(0, 0))
+    assert narrow.sense(0, 0) == pytest.approx(-0.02 * 2 * 0.25)
+    assert narrow.sense(0, 1) > 0
+    assert narrow.match_code() == wide.match_code()
+
+
+@pytest.mark.parametrize("swing", [0, -0.5, 1.2, float("inf"), "0.5 V"])
+def test_garbled_clock_swing_raises(swing):
+    with pytest.raises(loops.LoopError):
+        loops.Duty(0.5, 0.0015, swing)
+
+
+def test_comparator_noise_known_answer():
+    # one sigma above the threshold: about 84% ones
+    comparator = loops.Comparator(0.0, 1e-3, seed=5)
+    share = np.mean([comparator.decide(1e-3) for _ in range(20000)])
+    assert share == pytest.approx(0.8413, abs=0.01)
+    # twice the noise: about 69%
+    comparator = loops.Comparator(0.0, 2e-3, seed=5)
+    share = np.mean([comparator.decide(1e-3) for _ in range(20000)])
+    assert share == pytest.approx(0.6915, abs=0.01)
+    # fixed seeds repeat
+    first = [loops.Comparator(0.0, 1e-3, seed=9).decide(0.0) for _ in range(1)]
+    assert first == [loops.Comparator(0.0, 1e-3, seed=9).decide(0.0)]
+
+
+def test_noiseless_comparator_is_exact():
+    comparator = loops.Comparator(1e-3)
+    assert comparator.decide(-0.99e-3) == 1
+    assert comparator.decide(-1.01e-3) == 0
+
+
+@pytest.mark.parametrize("noise", [-1e-3, float("nan"), "1 mV"])
+def test_garbled_comparator_noise_raises(noise):
+    with pytest.raises(loops.LoopError):
+        loops.Comparator(0.0, noise)
+
+
+# replica ratio from the replica and leg tables
+
+def replica_table(ratio, codes, legs):
+    return ratio * np.asarray(legs)[codes]
+
+
+def test_replica_figures_known_answer():
+    legs = loops.design_term_table()
+    codes = np.arange(25, 36)
+    found = blocks.replica_figures(codes, replica_table(8.0, codes, legs), legs)
+    assert found["replica_ratio"] == pytest.approx(8.0)
+    # 8 legs meet 400 ohm where the leg is 50 ohm
+    assert found["replica_match_code"] == pytest.approx(10324 * (1 / 50 - 1 / 59), abs=0.05)
+    assert found["replica_ratio_low"] == pytest.approx(8.0) and found["replica_ratio_high"] == pytest.approx(8.0)
+
+
+def test_replica_figures_factor_two():
+    legs = loops.design_term_table()
+    codes = np.arange(0, 64)
+    found = blocks.replica_figures(codes, replica_table(16.0, codes, legs), legs, r_prec=800.0)
+    assert found["replica_ratio"] == pytest.approx(16.0)
+    assert found["replica_match_code"] == pytest.approx(10324 * (1 / 50 - 1 / 59), abs=0.05)
+
+
+def test_replica_figures_reads_the_ratio_at_the_match():
+    legs = loops.design_term_table()
+    codes = np.arange(20, 41)
+    # a ratio that drifts with code: the loop settles where the replica meets the resistor
+    ratio = 8.0 + 0.01 * (codes - 30)
+    found = blocks.replica_figures(codes, ratio * legs[codes], legs)
+    match = found["replica_match_code"]
+    assert found["replica_ratio"] * np.interp(match, codes, legs[codes]) == pytest.approx(400.0, rel=1e-3)
+    assert (found["replica_ratio_low"], found["replica_ratio_high"]) == pytest.approx((7.9, 8.1))
+
+
+@pytest.mark.parametrize("codes, replica", [
+    (np.arange(25, 36), None),                       # rising replica
+    (np.arange(25, 36), "nan"),
+    (np.arange(25, 35), "short"),
+    (np.arange(25, 36) * 1.0, "float codes"),
+    (np.arange(58, 69), "past the table"),
+    (np.arange(25, 26), "one code"),
+])
+def test_replica_figures_refuse_garbled_input(codes, replica):
+    legs = loops.design_term_table()
+    inside = np.clip(codes.astype(int), 0, 63)
+    table = 8.0 * legs[inside]
+    if replica is None:
+        table = table[::-1]
+    elif replica == "nan":
+        table[3] = np.nan
+    elif replica == "short":
+        codes = np.arange(25, 36)
+    with pytest.raises(blocks.BlockError):
+        blocks.replica_figures(codes, table, legs)
+
+
+def test_replica_ratio_of_the_transistors_at_tt(tmp_path):
+    header = tmp_path / "header.spice"
+    text, corner = spice.header("tt")
+    header.write_text(text)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(spice.leaf_netlist(["term", "term_sense"]))
+    legs = blocks.term_sweep(header, netlist, corner["vdd"], tmp_path / "term")
+    found = blocks.replica_ratio(header, netlist, corner["vdd"], legs, tmp_path / "replica")
+    # drawn 1:8, each replica unit eight driver units in series
+    assert found["replica_ratio"] == pytest.approx(8.0, rel=0.01)
+    assert abs(found["replica_match_code"] - loops.Termination(legs).match_code()) < 1
+    assert found["replica_ratio_high"] - found["replica_ratio_low"] < 0.01

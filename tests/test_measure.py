@@ -254,3 +254,54 @@ def test_duty_cycle_fails_without_a_period():
         measure.duty_cycle(t, np.sin(2 * np.pi * t / 4e-9))
     with pytest.raises(measure.MeasurementError):
         measure.duty_cycle(t, np.full_like(t, float("nan")))
+
+
+def tail_case(after_rise, after_fall, base=-0.02):
+    """A clock crossing up at 0.3 ns and down at 0.8 ns of every period, and a tail margin that
+    starts at base at each crossing and climbs at the given slope (V/ns) until the next one."""
+    t = np.arange(0, 8e-9, 1e-12)
+    phase = (t - 0.3e-9) % 1e-9
+    clock = np.where(phase < 0.5e-9, 0.2, -0.2)
+    clock = np.convolve(clock, np.ones(41) / 41, mode="same")
+    since = np.where(phase < 0.5e-9, phase, phase - 0.5e-9)
+    slope = np.where(phase < 0.5e-9, after_rise, after_fall)
+    margin = base + slope * since * 1e9
+    keep = (t > 0.1e-9) & (t < 7.9e-9)
+    return t[keep], margin[keep], clock[keep]
+
+
+def test_tail_margins_known_answer():
+    t, margin, clock = tail_case(0.2, 0.2)
+    settled, crossing = measure.tail_margins(t, margin, clock)
+    assert settled == pytest.approx(-0.02 + 0.2 * 0.4, abs=1e-3)
+    assert crossing == pytest.approx(-0.02, abs=1e-3)
+
+
+def test_tail_margins_reads_400_ps_not_half_or_double():
+    t, margin, clock = tail_case(0.2, 0.2)
+    assert measure.tail_margins(t, margin, clock)[0] != pytest.approx(-0.02 + 0.2 * 0.2, abs=5e-3)
+    assert measure.tail_margins(t, 2 * margin, clock)[0] == pytest.approx(2 * 0.06, abs=2e-3)
+    assert measure.tail_margins(t, margin, clock, delay=200e-12)[0] == pytest.approx(0.02, abs=1e-3)
+
+
+@pytest.mark.parametrize("after_rise, after_fall", [(0.2, 0.3), (0.3, 0.2)])
+def test_tail_margins_take_the_worse_edge_either_way(after_rise, after_fall):
+    t, margin, clock = tail_case(after_rise, after_fall)
+    settled, _ = measure.tail_margins(t, margin, clock)
+    assert settled == pytest.approx(0.06, abs=1e-3)
+    settled_inverted, _ = measure.tail_margins(t, margin, -clock)
+    assert settled_inverted == pytest.approx(0.06, abs=1e-3)
+
+
+def test_tail_margins_fail_on_missing_or_garbled_input():
+    t, margin, clock = tail_case(0.2, 0.2)
+    with pytest.raises(measure.MeasurementError):
+        measure.tail_margins(t, margin, np.full_like(t, 0.2))
+    with pytest.raises(measure.MeasurementError):
+        measure.tail_margins(t, margin[:-5], clock)
+    with pytest.raises(measure.MeasurementError):
+        measure.tail_margins(t, np.where(t > 4e-9, np.nan, margin), clock)
+    with pytest.raises(measure.MeasurementError):
+        measure.tail_margins([], [], [])
+    with pytest.raises(measure.MeasurementError):
+        measure.tail_margins(t[:300], margin[:300], clock[:300])

@@ -17,11 +17,24 @@ LANE_POINTS = [
 ]
 BLOCK_POINTS = LANE_POINTS[1:]
 DRIFT_POINTS = [("tt", "tt"), ("ss", "ss"), ("ff", "ff")]
+DETECTOR_POINTS = [(f"{corner}_temp_{temp}_vdd_{vdd}", f"{corner} {temp:.0f} °C {vdd} V")
+                   for corner in ("tt", "ss", "ff") for temp in (-40.0, 125.0) for vdd in ("1.14", "1.26")]
+DETECTOR_TABLE = [
+    ("comparator_cm_margin_mv", "common-mode margin (mV)", "{:.1f}"),
+    (("comparator_cm_low_v", "comparator_cm_high_v"), "right decisions at 1 mV, lowest / highest common mode tried (V)",
+     "{:.2f} / {:.2f}"),
+    ("sense_cm_high_v", "sense nodes' highest common mode (V)", "{:.3f}"),
+    ("release_gain", "first-stage gain at latch release", "{:.2f}"),
+    ("clock_to_q_ps", "clock to decision (ps)", "{:.0f}"),
+    ("comparator_noise_uv_rms", "input noise, estimate (uV rms)", "{:.0f}"),
+    ("cpu_s", "CPU s", "{:.0f}"),
+]
 CLOCK_GROUPS = [(f"{corner}_duty_{duty}", f"{corner} {int(100 * float(duty))}%")
                 for corner in ("tt", "ss", "ff") for duty in ("0.45", "0.55")]
 
 TRANSISTORS = "transistors, extracted sel_mcml and clk_last, other blocks schematic"
 SOURCES = {
+    "detector": "transistors, schematic",
     "lane": TRANSISTORS,
     "blocks": TRANSISTORS,
     "clock": TRANSISTORS + ", with mismatch",
@@ -60,7 +73,14 @@ LANE_TABLE = [
     (("driver_switch_p_vds_margin_v", "driver_switch_n_vds_margin_v"),
      "main switches Vds - Vdsat, least in traffic, p / n (V)", "{:.3f} / {:.3f}"),
     ("driver_dac_vds_margin_v", "driver DAC Vds - Vdsat, least in traffic (V)", "{:.2f}"),
-    ("clk_dcc_tail_vds_margin_v", "clk_dcc tail Vds - Vdsat (V)", "{:.2f}"),
+    (("clk_dcc_tail_settled_vds_margin_v", "clk_dcc_tail_crossing_vds_margin_v"),
+     "clk_dcc tail Vds - Vdsat, 400 ps after each crossing / least (V)", "{:.3f} / {:.3f}"),
+    (("clk_buf_tail1_settled_vds_margin_v", "clk_buf_tail1_crossing_vds_margin_v"),
+     "clk_buf stage 1 tail Vds - Vdsat, 400 ps after each crossing / least (V)", "{:.3f} / {:.3f}"),
+    (("clk_buf_tail2_settled_vds_margin_v", "clk_buf_tail2_crossing_vds_margin_v"),
+     "clk_buf stage 2 tail Vds - Vdsat, 400 ps after each crossing / least (V)", "{:.3f} / {:.3f}"),
+    (("clk_buf_tail3_settled_vds_margin_v", "clk_buf_tail3_crossing_vds_margin_v"),
+     "clk_buf stage 3 tail Vds - Vdsat, 400 ps after each crossing / least (V)", "{:.3f} / {:.3f}"),
     ("predriver_tail_vds_margin_v", "predriver tail Vds - Vdsat (V)", "{:.2f}"),
     ("predriver_first_tail_vds_margin_v", "predriver first-stage tail Vds - Vdsat (V)", "{:.2f}"),
     ("vbp_data_v", "data-family vbp (V)", "{:.2f}"),
@@ -72,7 +92,7 @@ LANE_TABLE = [
 POWER_GROUPS = [
     ("bias", "bias and replica biases"),
     ("serializer", "serializer (tree, aligner, converters)"),
-    ("clock_path", "clock path (clk_dcc, clk_buf, clk_last, clk_cmos)"),
+    ("clock_path", "clock path (clk_dcc, clk_buf, clk_sharp, clk_last)"),
     ("selectors", "three selectors"),
     ("predrivers", "three predrivers"),
     ("gate_ref", "gate_ref (replica and amplifier)"),
@@ -353,6 +373,15 @@ def clock_block(runs, run, pending):
         ["figure"] + [label for _, label in CLOCK_GROUPS], rows)
 
 
+def detector_block(runs, run, pending):
+    figures = bench_figures(runs / "lane" / "spec", "detector", DETECTOR_POINTS)
+    body = [[label] + [cell(figures[point], keys, form) for point, _ in DETECTOR_POINTS]
+            for keys, label, form in DETECTOR_TABLE]
+    rotated = [["point"] + [row[0] for row in body]]
+    rotated += [[label] + [row[index + 1] for row in body] for index, (_, label) in enumerate(DETECTOR_POINTS)]
+    return caption(run, SOURCES["detector"]) + "\n\n" + markdown(rotated[0], rotated[1:])
+
+
 def flow_block(runs, run, pending):
     figures = bench_figures(runs / "lane" / "spec", "flow", [("tt", "")])["tt"]
     body = [[label, cell(figures, keys, form)] for keys, label, form in FLOW_TABLE]
@@ -376,7 +405,7 @@ def cpu_block(runs, run, pending):
 BLOCKS = {
     "rows": rows_block, "readme": readme_block, "lane": lane_block, "power": power_block,
     "blocks": blocks_block, "drawn": drawn_block, "drift": drift_block, "clock": clock_block,
-    "flow": flow_block, "cpu": cpu_block,
+    "detector": detector_block, "flow": flow_block, "cpu": cpu_block,
 }
 MARKER = re.compile(r"(<!-- generated: (\w+) -->\n)(.*?)(<!-- end generated -->)", re.S)
 

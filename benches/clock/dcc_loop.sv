@@ -14,7 +14,8 @@ module dcc_loop (
     output logic cmp_clk
 );
 
-    logic term_start, dcc_start, term_request, dcc_request, traffic;
+    logic term_start, dcc_start, term_request, dcc_request, traffic, flush;
+    logic [1:0] dcc_want;
     logic term_converged, term_exhausted, dcc_converged, dcc_exhausted;
     logic load, next_sel, next_swap, done, acquired;
     logic update, update_sel, update_swap, update_decision;
@@ -27,19 +28,21 @@ module dcc_loop (
         .clk(clk125), .rst, .run(1'b1), .term_enable(1'b0), .dcc_enable(1'b1), .timeout(8'd32),
         .done, .done_sel(det_sel),
         .term_converged, .term_exhausted, .dcc_converged, .dcc_exhausted,
-        .term_start, .dcc_start, .term_request, .dcc_request, .traffic, .status
+        .term_start, .dcc_start, .term_request, .dcc_request, .traffic, .flush, .status
     );
 
     kld_det det (
-        .clk(clk125), .clk250, .rst, .interval(8'd2), .term_request, .dcc_request, .decision,
+        .clk(clk125), .clk250, .rst, .flush, .interval(8'd2), .term_request, .dcc_request,
+        .term_want(2'b11), .dcc_want, .decision,
         .det_sel, .det_swap, .cmp_clk,
         .load, .next_sel, .next_swap, .done, .update, .update_sel, .update_swap, .update_decision
     );
 
-    kld_cal_loop #(.WIDTH(8), .SELECT(1'b1), .LOW_END(8'd0), .HIGH_END(8'd255)) dcc_loop (
-        .clk(clk125), .rst, .start(dcc_start),
-        .load, .next_sel, .next_swap, .done(update), .done_sel(update_sel), .done_swap(update_swap),
-        .decision(update_decision),
+    kld_cal_loop #(.WIDTH(8), .SEARCH(5), .SELECT(1'b1), .LOW_END(8'd0), .HIGH_END(8'd255)) dcc_loop (
+        .clk(clk125), .rst, .start(dcc_start), .live(traffic),
+        .load, .next_sel, .next_swap, .slot_swap(det_swap), .done(update), .done_sel(update_sel),
+        .done_swap(update_swap),
+        .decision(update_decision), .want_a(dcc_want[1]), .want_b(dcc_want[0]),
         .code, .code_a, .code_b, .mean,
         .acquired, .converged(dcc_converged), .exhausted(dcc_exhausted)
     );

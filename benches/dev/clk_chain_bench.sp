@@ -1,6 +1,6 @@
 * clock path bench netlist shared by the chain and dcc range decks
 
-.param duty=0.5 code=0 acmode=0 ckflip=0
+.param duty=0.5 code=0 acmode=0 ckflip=0 fromstatic=0 sharpstep=0
 .param ucode={code < 0 ? code + 256 : code}
 .param bit0={floor(ucode/1) - 2*floor(ucode/2)}
 .param bit1={floor(ucode/2) - 2*floor(ucode/4)}
@@ -20,7 +20,7 @@ vdd vdd 0 {vdd}
 vdd_dcc vdd_dcc 0 {vdd}
 vdd_buf vdd_buf 0 {vdd}
 vdd_last vdd_last 0 {vdd}
-vdd_cmos vdd_cmos 0 {vdd}
+vdd_sharp vdd_sharp 0 {vdd + sharpstep}
 vdd_sel vdd_sel 0 {vdd}
 
 * reference current and bias blocks
@@ -32,8 +32,13 @@ xrep_clock vbn vbp_clock vdd 0 replica_bias
 xrep_data vbn vbp_data vdd 0 replica_bias
 
 * 1 GHz clock, 50 ohm per side, 100 ps edges
-vckp ckpsrc 0 dc {ckstart} ac 0.5 pulse({ckstart} {ckstop} 0.2n 100p 100p {duty*1n - 100p} 1n)
-vckn cknsrc 0 dc {ckstop} ac 0.5 180 pulse({ckstop} {ckstart} 0.2n 100p 100p {duty*1n - 100p} 1n)
+* The clock starts from its mean level, so clk_sharp's coupling capacitors start charged
+* as they run. fromstatic=1 starts it from the static levels instead.
+.param ckmean={fromstatic ? cklow : cklow + 0.4*duty} ckmeanb={fromstatic ? ckhigh : ckhigh - 0.4*duty} ckmid={(cklow + ckhigh)/2}
+vckp ckpsrc 0 dc {ckstart} ac 0.5 pwl(0 {ckmean} 0.2n {ckmean} 0.25n {ckmid} 0.3n {ckhigh}
++ {0.2n + duty*1n} {ckhigh} {0.3n + duty*1n} {cklow} 1.2n {cklow} 1.25n {ckmid}) r=0.25n
+vckn cknsrc 0 dc {ckstop} ac 0.5 180 pwl(0 {ckmeanb} 0.2n {ckmeanb} 0.25n {ckmid} 0.3n {cklow}
++ {0.2n + duty*1n} {cklow} {0.3n + duty*1n} {ckhigh} 1.2n {ckhigh} 1.25n {ckmid}) r=0.25n
 rckp ckpsrc ckp 50
 rckn cknsrc ckn 50
 ccp ckp 0 20f
@@ -60,12 +65,14 @@ xbd7 dcc7 b7 vdd 0 sg13g2_buf_1
 * clock path as in clock_path, one supply per block
 xdcc ckp ckn dcc7 dcc6 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 dccp dccn vbp_clock vbn vdd_dcc 0 clk_dcc
 xbuf dccp dccn bufp bufn vbp_clock vbn vdd_buf 0 clk_buf
-xlast bufp bufn lastp lastn vbp_clock vbn vdd_last 0 clk_last
-xcmos bufp bufn ck1 ck1b vbn vdd_cmos 0 clk_cmos
+xsharp bufp bufn ck1 ck1b sharpp sharpn vdd_sharp 0 clk_sharp
+xlast sharpp sharpn lastp lastn vbp_clock vbn vdd_last 0 clk_last
 xcw_dccp dccp 0 cparasitic c=3f
 xcw_dccn dccn 0 cparasitic c=3f
 xcw_bufp bufp 0 cparasitic c=3f
 xcw_bufn bufn 0 cparasitic c=3f
+xcw_sharpp sharpp 0 cparasitic c=3f
+xcw_sharpn sharpn 0 cparasitic c=3f
 
 * aligner clock load
 xcw_ck1 ck1 0 cparasitic c=10f

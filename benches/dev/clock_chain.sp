@@ -50,32 +50,32 @@ foreach duty_in 45 50 55
   alterparam duty=0.$duty_in
   reset
   save all @n.xdcc.xmt.nsg13_lv_nmos[vsat] @n.xbuf.xmt1.nsg13_lv_nmos[vsat] @n.xbuf.xmt2.nsg13_lv_nmos[vsat] @n.xbuf.xmt3.nsg13_lv_nmos[vsat] @n.xlast.xmt.nsg13_lv_nmos[vsat] @n.xsel1.xm0.nsg13_lv_nmos[vsat] @n.xsel1.xm0.nsg13_lv_nmos[ids] @n.xsel1.xm1.nsg13_lv_nmos[ids] @n.xsel1.xm2.nsg13_lv_nmos[ids]
-  tran 0.5p 8n 0 2p
+  tran 0.5p 24n 0 2p
   rusage time
 
   let vd_ck = v(ckp) - v(ckn)
-  meas tran ck_r1 when vd_ck=0 rise=1 td=4n
+  meas tran ck_r1 when vd_ck=0 rise=1 td=20n
   meas tran ck_f1 when vd_ck=0 fall=1 td=$&ck_r1
   meas tran ck_r2 when vd_ck=0 rise=1 td=$&ck_f1
   meas tran ck_f2 when vd_ck=0 fall=1 td=$&ck_r2
   meas tran ck_r3 when vd_ck=0 rise=1 td=$&ck_f2
   let duty_ck = (ck_f1 - ck_r1 + ck_f2 - ck_r2) / (ck_r3 - ck_r1)
   let vd_dcc = v(dccp) - v(dccn)
-  meas tran dcc_r1 when vd_dcc=0 rise=1 td=4n
+  meas tran dcc_r1 when vd_dcc=0 rise=1 td=20n
   meas tran dcc_f1 when vd_dcc=0 fall=1 td=$&dcc_r1
   meas tran dcc_r2 when vd_dcc=0 rise=1 td=$&dcc_f1
   meas tran dcc_f2 when vd_dcc=0 fall=1 td=$&dcc_r2
   meas tran dcc_r3 when vd_dcc=0 rise=1 td=$&dcc_f2
   let duty_dcc = (dcc_f1 - dcc_r1 + dcc_f2 - dcc_r2) / (dcc_r3 - dcc_r1)
   let vd_buf = v(bufp) - v(bufn)
-  meas tran buf_r1 when vd_buf=0 rise=1 td=4n
+  meas tran buf_r1 when vd_buf=0 rise=1 td=20n
   meas tran buf_f1 when vd_buf=0 fall=1 td=$&buf_r1
   meas tran buf_r2 when vd_buf=0 rise=1 td=$&buf_f1
   meas tran buf_f2 when vd_buf=0 fall=1 td=$&buf_r2
   meas tran buf_r3 when vd_buf=0 rise=1 td=$&buf_f2
   let duty_buf = (buf_f1 - buf_r1 + buf_f2 - buf_r2) / (buf_r3 - buf_r1)
   let vd_last = v(lastp) - v(lastn)
-  meas tran last_r1 when vd_last=0 rise=1 td=4n
+  meas tran last_r1 when vd_last=0 rise=1 td=20n
   meas tran last_f1 when vd_last=0 fall=1 td=$&last_r1
   meas tran last_r2 when vd_last=0 rise=1 td=$&last_f1
   meas tran last_f2 when vd_last=0 fall=1 td=$&last_r2
@@ -88,21 +88,21 @@ foreach duty_in 45 50 55
 
   if $duty_in = 50
     * edges and levels at the selector clock pins
-    meas tran sel_hi max v(lastp) from=4n to=7n
-    meas tran sel_lo min v(lastp) from=4n to=7n
+    meas tran sel_hi max v(lastp) from=20n to=23n
+    meas tran sel_lo min v(lastp) from=20n to=23n
     let sel_l20 = sel_lo + 0.2 * (sel_hi - sel_lo)
     let sel_l80 = sel_lo + 0.8 * (sel_hi - sel_lo)
-    meas tran selp_r20 when v(lastp)=$&sel_l20 rise=1 td=4n
+    meas tran selp_r20 when v(lastp)=$&sel_l20 rise=1 td=20n
     meas tran selp_r80 when v(lastp)=$&sel_l80 rise=1 td=$&selp_r20
-    meas tran selp_f80 when v(lastp)=$&sel_l80 fall=1 td=4n
+    meas tran selp_f80 when v(lastp)=$&sel_l80 fall=1 td=20n
     meas tran selp_f20 when v(lastp)=$&sel_l20 fall=1 td=$&selp_f80
-    meas tran seln_hi max v(lastn) from=4n to=7n
-    meas tran seln_lo min v(lastn) from=4n to=7n
+    meas tran seln_hi max v(lastn) from=20n to=23n
+    meas tran seln_lo min v(lastn) from=20n to=23n
     let seln_l20 = seln_lo + 0.2 * (seln_hi - seln_lo)
     let seln_l80 = seln_lo + 0.8 * (seln_hi - seln_lo)
-    meas tran seln_r20 when v(lastn)=$&seln_l20 rise=1 td=4n
+    meas tran seln_r20 when v(lastn)=$&seln_l20 rise=1 td=20n
     meas tran seln_r80 when v(lastn)=$&seln_l80 rise=1 td=$&seln_r20
-    meas tran seln_f80 when v(lastn)=$&seln_l80 fall=1 td=4n
+    meas tran seln_f80 when v(lastn)=$&seln_l80 fall=1 td=20n
     meas tran seln_f20 when v(lastn)=$&seln_l20 fall=1 td=$&seln_f80
     let sel_rise_ps = 1e12 * max(selp_r80 - selp_r20, seln_r80 - seln_r20)
     let sel_fall_ps = 1e12 * max(selp_f20 - selp_f80, seln_f20 - seln_f80)
@@ -116,13 +116,13 @@ foreach duty_in 45 50 55
     echo "sel_high_below_vdd = $&sel_high_below_vdd"
 
     * edge into clk_last
-    meas tran buf_hi max v(bufp) from=4n to=7n
-    meas tran buf_lo min v(bufp) from=4n to=7n
+    meas tran buf_hi max v(bufp) from=20n to=23n
+    meas tran buf_lo min v(bufp) from=20n to=23n
     let buf_l20 = buf_lo + 0.2 * (buf_hi - buf_lo)
     let buf_l80 = buf_lo + 0.8 * (buf_hi - buf_lo)
-    meas tran buf_r20 when v(bufp)=$&buf_l20 rise=1 td=4n
+    meas tran buf_r20 when v(bufp)=$&buf_l20 rise=1 td=20n
     meas tran buf_r80 when v(bufp)=$&buf_l80 rise=1 td=$&buf_r20
-    meas tran buf_f80 when v(bufp)=$&buf_l80 fall=1 td=4n
+    meas tran buf_f80 when v(bufp)=$&buf_l80 fall=1 td=20n
     meas tran buf_f20 when v(bufp)=$&buf_l20 fall=1 td=$&buf_f80
     let buf_rise_ps = 1e12 * (buf_r80 - buf_r20)
     let buf_fall_ps = 1e12 * (buf_f20 - buf_f80)
@@ -130,8 +130,8 @@ foreach duty_in 45 50 55
     echo "buf_rise_ps = $&buf_rise_ps"
     echo "buf_fall_ps = $&buf_fall_ps"
     echo "buf_swing = $&buf_swing"
-    meas tran dcc_hi max v(dccp) from=4n to=7n
-    meas tran dcc_lo min v(dccp) from=4n to=7n
+    meas tran dcc_hi max v(dccp) from=20n to=23n
+    meas tran dcc_lo min v(dccp) from=20n to=23n
     let dcc_swing = dcc_hi - dcc_lo
     echo "dcc_swing = $&dcc_swing"
 
@@ -144,10 +144,10 @@ foreach duty_in 45 50 55
     let vs_sel = @n.xsel1.xm0.nsg13_lv_nmos[vsat]
     let vd_s1 = v(xbuf.s1p) - v(xbuf.s1n)
     let vd_s2 = v(xbuf.s2p) - v(xbuf.s2n)
-    meas tran s1_r1 when vd_s1=0 rise=1 td=4n
-    meas tran s1_f1 when vd_s1=0 fall=1 td=4n
-    meas tran s2_r1 when vd_s2=0 rise=1 td=4n
-    meas tran s2_f1 when vd_s2=0 fall=1 td=4n
+    meas tran s1_r1 when vd_s1=0 rise=1 td=20n
+    meas tran s1_f1 when vd_s1=0 fall=1 td=20n
+    meas tran s2_r1 when vd_s2=0 rise=1 td=20n
+    meas tran s2_f1 when vd_s2=0 fall=1 td=20n
     let t_a = ck_r1 + 400p
     let t_b = ck_f1 + 400p
     meas tran m_dcc_a find vs_dcc at=$&t_a
@@ -164,8 +164,11 @@ foreach duty_in 45 50 55
     let t_b = s2_f1 + 400p
     meas tran m_buf3_a find vs_buf3 at=$&t_a
     meas tran m_buf3_b find vs_buf3 at=$&t_b
-    let t_a = buf_r1 + 400p
-    let t_b = buf_f1 + 400p
+    let vd_sharp = v(sharpp) - v(sharpn)
+    meas tran sharp_r1 when vd_sharp=0 rise=1 td=20n
+    meas tran sharp_f1 when vd_sharp=0 fall=1 td=20n
+    let t_a = sharp_r1 + 400p
+    let t_b = sharp_f1 + 400p
     meas tran m_last_a find vs_last at=$&t_a
     meas tran m_last_b find vs_last at=$&t_b
     let t_a = last_r1 + 400p
@@ -183,8 +186,10 @@ foreach duty_in 45 50 55
     echo "buf_tail_margin = $&buf_tail_margin"
     echo "last_tail_margin = $&last_tail_margin"
     echo "sel_tail_margin = $&sel_tail_margin"
-    meas tran last_tail_low min vs_last from=4n to=7n
-    meas tran dcc_tail_low min vs_dcc from=4n to=7n
+    meas tran last_tail_low min vs_last from=20n to=23n
+    meas tran buf3_tail_low min vs_buf3 from=20n to=23n
+    echo "buf3_tail_margin_at_crossing = $&buf3_tail_low"
+    meas tran dcc_tail_low min vs_dcc from=20n to=23n
     echo "last_tail_margin_at_crossing = $&last_tail_low"
     echo "dcc_tail_margin_at_crossing = $&dcc_tail_low"
 
@@ -200,20 +205,20 @@ foreach duty_in 45 50 55
     echo "sel_off_share = $&sel_off_share"
 
     * block currents
-    meas tran i_dcc avg i(vdd_dcc) from=4n to=7n
-    meas tran i_buf avg i(vdd_buf) from=4n to=7n
-    meas tran i_last avg i(vdd_last) from=4n to=7n
-    meas tran i_cmos avg i(vdd_cmos) from=4n to=7n
+    meas tran i_dcc avg i(vdd_dcc) from=20n to=23n
+    meas tran i_buf avg i(vdd_buf) from=20n to=23n
+    meas tran i_last avg i(vdd_last) from=20n to=23n
+    meas tran i_sharp avg i(vdd_sharp) from=20n to=23n
     let dcc_ma = -1e3 * i_dcc
     let buf_ma = -1e3 * i_buf
     let last_ma = -1e3 * i_last
-    let cmos_ma = -1e3 * i_cmos
+    let sharp_ma = -1e3 * i_sharp
     echo "dcc_ma = $&dcc_ma"
     echo "buf_ma = $&buf_ma"
     echo "last_ma = $&last_ma"
-    echo "cmos_ma = $&cmos_ma"
-    meas tran vbp_avg avg v(vbp_clock) from=4n to=7n
-    meas tran vbn_avg avg v(vbn) from=4n to=7n
+    echo "sharp_ma = $&sharp_ma"
+    meas tran vbp_avg avg v(vbp_clock) from=20n to=23n
+    meas tran vbn_avg avg v(vbn) from=20n to=23n
     echo "vbp_clock = $&vbp_avg"
     echo "vbn = $&vbn_avg"
   end

@@ -1,104 +1,96 @@
 cmos2cml development bench
 .include header.spice
 .include stdcells.spice
+.include $ROOT/analog/bias.sp
+.include $ROOT/analog/replica_bias.sp
+.include $ROOT/analog/tap_align.sp
 .include $ROOT/analog/cmos2cml.sp
+.include $ROOT/analog/clk_sharp.sp
+.include $ROOT/analog/clk_last.sp
 .include $ROOT/analog/sel_mcml.sp
 
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 vsupdut vdddut 0 {vdd}
+vsupb vddb 0 {vdd}
 
-* tail bias from one diode-connected unit
-ibias vdd vbn dc 50u
-rbias vdd vbn 1meg
-xmbias vbn vbn vss vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* bias and the data and clock families
+iref vddb iref dc 100u
+rref vddb iref 1meg
+xbias iref vbn vdd vss bias
+xrep_data vbn vbp_data vdd vss replica_bias
+xrep_clock vbn vbp_clock vdd vss replica_bias
+xcw_vbn vbn vss cparasitic c=200f ; bias trunk across the lane
+xcw_vbp_data vbp_data vss cparasitic c=50f ; family trunk
+xcw_vbp_clock vbp_clock vss cparasitic c=50f ; family trunk
 
-* load gate bias
-vvbp vbpsrc 0 0.3
-rvbp vbpsrc vbp 10k
+* 1 GHz CML clock behind the clk_buf output impedance, both sides starting at the mean level
+* so that clk_sharp's coupling needs no settling time; ckp - ckn rises at 0.25 ns and 1.25 ns
+vckp ckin_p_src 0 pwl(0 {vdd-0.2} 0.2n {vdd-0.2} 0.3n {vdd} 0.7n {vdd} 0.8n {vdd-0.4} 1.2n {vdd-0.4}
++ 1.3n {vdd}) r=0.3n
+vckn ckin_n_src 0 pwl(0 {vdd-0.2} 0.2n {vdd-0.2} 0.3n {vdd-0.4} 0.7n {vdd-0.4} 0.8n {vdd} 1.2n {vdd}
++ 1.3n {vdd-0.4}) r=0.3n
+rckp ckin_p_src ckin_p 400
+rckn ckin_n_src ckin_n 400
+xcw_ckin_p ckin_p vss cparasitic c=3f ; stage to stage
+xcw_ckin_n ckin_n vss cparasitic c=3f ; stage to stage
 
-* 1 Gb/s data and its complement through kit buffers, pattern 0110100011101
-vdata data 0 pwl(0 0 1.97n 0 2.03n {vdd} 3.97n {vdd} 4.03n 0 4.97n 0 5.03n {vdd} 5.97n {vdd} 6.03n 0
-+ 8.97n 0 9.03n {vdd} 11.97n {vdd} 12.03n 0 12.97n 0 13.03n {vdd})
-vdatab datab 0 pwl(0 {vdd} 1.97n {vdd} 2.03n 0 3.97n 0 4.03n {vdd} 4.97n {vdd} 5.03n 0 5.97n 0 6.03n {vdd}
-+ 8.97n {vdd} 9.03n 0 11.97n 0 12.03n {vdd} 12.97n {vdd} 13.03n 0)
-xdrv in data vdd vss sg13g2_buf_2
-xdrvb inb datab vdd vss sg13g2_buf_2
-xcw_in in vss cparasitic c=15f ; 100 um of metal2 from the aligner
-xcw_inb inb vss cparasitic c=15f ; 100 um of metal2 from the aligner
+* aligner clock and clk_last input from one clk_sharp node
+xsharp ckin_p ckin_n ck1 ck1b lastp lastn vdd vss clk_sharp
+xcw_ck1 ck1 vss cparasitic c=10f ; route to the aligner
+xcw_ck1b ck1b vss cparasitic c=10f ; route to the aligner
+cck1_flops ck1 vss 85f
+cck1b_flops ck1b vss 115f
+xcw_lastp lastp vss cparasitic c=3f ; stage to stage
+xcw_lastn lastn vss cparasitic c=3f ; stage to stage
 
-xdut in inb outp outn vbp vbn vdddut vss cmos2cml
+* selector clock
+xlast lastp lastn ckp ckn vbp_clock vbn vdd vss clk_last
+xcw_ckp ckp vss cparasitic c=45f ; selector clock route
+xcw_ckn ckn vss cparasitic c=45f ; selector clock route
 
-* selector clock at CML levels through the clk_last load, falling 0.1 ns before in switches
-vckp ckpsrc 0 pwl(0 {vdd} 0.935n {vdd} 0.965n {vdd-0.4} 1.435n {vdd-0.4} 1.465n {vdd} 1.935n {vdd}) r=0.935n
-vckn cknsrc 0 pwl(0 {vdd-0.4} 0.935n {vdd-0.4} 0.965n {vdd} 1.435n {vdd} 1.465n {vdd-0.4} 1.935n {vdd-0.4}) r=0.935n
-rckp ckpsrc ckp 200
-rckn cknsrc ckn 200
+* 1 Gb/s data changing mid-way between ck1 rising edges, pattern 0110100011101 from 1.8 ns
+vd d_src 0 pwl(0 0 2.78n 0 2.83n {vdd} 4.78n {vdd} 4.83n 0 5.78n 0 5.83n {vdd} 6.78n {vdd} 6.83n 0
++ 9.78n 0 9.83n {vdd} 12.78n {vdd} 12.83n 0 13.78n 0 13.83n {vdd})
+vdn dn_src 0 pwl(0 {vdd} 2.78n {vdd} 2.83n 0 4.78n 0 4.83n {vdd} 5.78n {vdd} 5.83n 0 6.78n 0 6.83n {vdd}
++ 9.78n {vdd} 9.83n 0 12.78n 0 12.83n {vdd} 13.78n {vdd} 13.83n 0)
+xbd d d_src vddb vss sg13g2_buf_2
+xbdn dn dn_src vddb vss sg13g2_buf_2
 
-* idle b input behind the cmos2cml load
-vbhigh bhigh 0 {vdd}
-vblow blow 0 {vdd-0.4}
-rbp bhigh bp 1.4k
-rbn blow bn 1.4k
+* flop and converter under test
+xflop d dn ck1 q qn vdd vss tap_align_flop
+xcw_q q vss cparasitic c=15f ; 100 um of metal2 to the converter
+xcw_qn qn vss cparasitic c=15f ; 100 um of metal2 to the converter
+xdut q qn outp outn vbp_data vbn vdddut vss cmos2cml
+xcw_outp outp vss cparasitic c=15f ; 100 um across the aligner
+xcw_outn outn vss cparasitic c=15f ; 100 um across the aligner
 
-* selector a input is the load
-xsel ckp ckn outp outn bp bn selp seln vbp vbn vdd vss sel_mcml
-xcw_outp outp vss cparasitic c=20f ; wire to the selector
-xcw_outn outn vss cparasitic c=20f ; wire to the selector
+* idle a inputs behind the converter's load
+vahigh ahigh 0 {vdd}
+valow alow 0 {vdd-0.4}
+rap ahigh ap 930
+ran alow an 930
+
+* selectors: the b input under test and two more clock loads
+xsel ckp ckn ap an outp outn selp seln vbp_data vbn vdd vss sel_mcml
+xsel2 ckp ckn ap an ap an sel2p sel2n vbp_data vbn vdd vss sel_mcml
+xsel3 ckp ckn ap an ap an sel3p sel3n vbp_data vbn vdd vss sel_mcml
+rsel2p vdd sel2p 10k
+rsel2n vdd sel2n 10k
+rsel3p vdd sel3p 10k
+rsel3n vdd sel3n 10k
 xcw_selp selp vss cparasitic c=30f ; route to the predriver
 xcw_seln seln vss cparasitic c=30f ; route to the predriver
 
 .control
-* set vbp for 0.4 V swing with in low, by bisection in 14 steps
-let lo = 0
-let hi = 0.8
-let step = 0
-while step < 14
-  let mid = (lo + hi) / 2
-  alter vvbp dc = $&mid
-  op
-  let settled = v(outn) - v(outp)
-  if settled > 0.4
-    let hi = mid
-  else
-    let lo = mid
-  end
-  let step = step + 1
-end
-let vbp_used = mid
-let tail_level = v(xdut.tail)
-print vbp_used tail_level
-
-tran 2p 14n
-let half = v(vdd)[0] / 2
-let diff = v(outp) - v(outn)
-meas tran tin_rise when v(in)=$&half rise=3
-meas tran tout_rise when diff=0 rise=3
-meas tran tin_fall when v(in)=$&half fall=3
-meas tran tout_fall when diff=0 fall=3
-let delay_rise = tout_rise - tin_rise
-let delay_fall = tout_fall - tin_fall
-print delay_rise delay_fall
-meas tran tail_min min v(xdut.tail) from=2n to=14n
-print tail_min
-meas tran outp_high avg v(outp) from=11.5n to=11.9n
-meas tran outp_low avg v(outp) from=8.5n to=8.9n
-meas tran outn_high avg v(outn) from=8.5n to=8.9n
-meas tran outn_low avg v(outn) from=11.5n to=11.9n
-let swing_p = outp_high - outp_low
-let swing_n = outn_high - outn_low
-print swing_p swing_n
-let lo20 = -0.6 * swing_p
-let hi80 = 0.6 * swing_p
-meas tran t20_rise when diff=$&lo20 rise=3
-meas tran t80_rise when diff=$&hi80 rise=3
-meas tran t80_fall when diff=$&hi80 fall=3
-meas tran t20_fall when diff=$&lo20 fall=3
-let edge_rise = t80_rise - t20_rise
-let edge_fall = t20_fall - t80_fall
-print edge_rise edge_fall
-meas tran dut_supply avg i(vsupdut) from=2n to=14n
-let dut_current = -dut_supply
-print dut_current
+save v(ckp) v(ckn) v(lastp) v(lastn) v(ck1) v(q) v(qn) v(xdut.gin) v(xdut.ginb)
++ v(outp) v(outn) v(xdut.tail) v(vbp_data) v(vbn) i(vsupdut)
+tran 2p 15n 0 5p
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata cmos2cml.txt v(ckp) v(ckn) v(lastp) v(lastn) v(ck1) v(q) v(qn) v(xdut.gin)
++ v(xdut.ginb) v(outp) v(outn) v(xdut.tail) v(vbp_data) v(vbn) i(vsupdut)
+rusage totiter cputime
 .endc
 .end

@@ -4,7 +4,7 @@ selector launch window testbench
 .include $ROOT/analog/bias.sp
 .include $ROOT/analog/replica_bias.sp
 .include $ROOT/analog/clk_last.sp
-.include $ROOT/analog/clk_cmos.sp
+.include $ROOT/analog/clk_sharp.sp
 .include $ROOT/analog/tap_align.sp
 .include $ROOT/analog/cmos2cml.sp
 .include $ROOT/analog/sel_mcml.sp
@@ -26,18 +26,23 @@ xcw_vbp_data vbp_data vss cparasitic c=50f ; family trunk
 xcw_vbp_clock vbp_clock vss cparasitic c=50f ; family trunk
 
 * 1 GHz CML clock behind the clk_buf output impedance
-* ckp - ckn rises at 0.3 ns and falls at 0.8 ns in every period
-vckp ckin_p_src 0 pulse({vdd-0.4} {vdd} 0.25n 100p 100p 0.4n 1n)
-vckn ckin_n_src 0 pulse({vdd} {vdd-0.4} 0.25n 100p 100p 0.4n 1n)
+* Both sides start at the mean level so that clk_sharp's coupling needs no settling time.
+* ckp - ckn rises at 0.25 ns and 1.25 ns and then every period, and falls half a period later.
+vckp ckin_p_src 0 pwl(0 {vdd-0.2} 0.2n {vdd-0.2} 0.3n {vdd} 0.7n {vdd} 0.8n {vdd-0.4} 1.2n {vdd-0.4}
++ 1.3n {vdd}) r=0.3n
+vckn ckin_n_src 0 pwl(0 {vdd-0.2} 0.2n {vdd-0.2} 0.3n {vdd-0.4} 0.7n {vdd-0.4} 0.8n {vdd} 1.2n {vdd}
++ 1.3n {vdd-0.4}) r=0.3n
 rckp ckin_p_src ckin_p 400
 rckn ckin_n_src ckin_n 400
 xcw_ckin_p ckin_p vss cparasitic c=3f ; stage to stage
 xcw_ckin_n ckin_n vss cparasitic c=3f ; stage to stage
 
 * clock tree
-* clk_cmos shares the clk_buf output with clk_last, as in the clock path
-xlast ckin_p ckin_n ckp ckn vbp_clock vbn vdd vss clk_last
-xcmos ckin_p ckin_n ck1 ck1b vbn vdd vss clk_cmos
+* ck1 and clk_last's input leave clk_sharp from one node, as in the clock path
+xsharp ckin_p ckin_n ck1 ck1b lastp lastn vdd vss clk_sharp
+xlast lastp lastn ckp ckn vbp_clock vbn vdd vss clk_last
+xcw_lastp lastp vss cparasitic c=3f ; stage to stage
+xcw_lastn lastn vss cparasitic c=3f ; stage to stage
 xcw_ckp ckp vss cparasitic c=45f ; selector clock route
 xcw_ckn ckn vss cparasitic c=45f ; selector clock route
 xcw_ck1 ck1 vss cparasitic c=10f ; route to the aligner

@@ -80,14 +80,16 @@ cp outp 0 50f
 cn outn 0 50f
 .ends clk_last
 
-.subckt clk_cmos inp inn ck1 ck1b vbn vdd vss
+.subckt clk_sharp inp inn ck1 ck1b lastp lastn vdd vss
 bp xp 0 v=0.6+0.6*tanh(20*(v(inp)-v(inn)))
 bn xn 0 v=0.6-0.6*tanh(20*(v(inp)-v(inn)))
 rp xp ck1 100
 rn xn ck1b 100
 cp ck1 0 100f
 cn ck1b 0 100f
-.ends clk_cmos
+vlastp ck1 lastp 0
+vlastn ck1b lastn 0
+.ends clk_sharp
 
 .subckt sel_mcml ckp ckn ap an bp bn outp outn vbp vbn vdd vss
 bs s 0 v=0.5+0.5*tanh(15*(v(ckp)-v(ckn)))

@@ -5,7 +5,7 @@ strongarm offset, common-mode range and decision time through the mux
 .include $ROOT/analog/det_mux.sp
 .include $ROOT/analog/strongarm.sp
 
-.param cm=0.95 vin=0
+.param cm={vdd - 0.2} vin=0
 
 vsup vdd 0 {vdd}
 vgnd vss 0 0
@@ -28,7 +28,7 @@ xbsel sel selsrc vdd vss sg13g2_buf_1
 xbswap swap swapsrc vdd vss sg13g2_buf_1
 xmux sel swap sp sn tsp tsn inp inn vdd vss det_mux
 
-* comparator clock from a kit buffer, evaluation from 2 ns
+* comparator clock from a kit buffer, evaluation from 2 ns, decisions read just before it falls at 6 ns
 vclksrc clksrc vss pulse(0 {vdd} 2n 50p 50p 3.95n 8n)
 xbclk clk clksrc vdd vss sg13g2_buf_2
 xdut inp inn clk q qb vdd vss strongarm
@@ -42,9 +42,10 @@ xlqb qbload qb vdd vss sg13g2_inv_1
 set noaskquit
 setplot const
 let half = supply/2
+let level = supply - 0.2
 let qsave = vector(2)
 
-* offset by bisection at cm 0.95 V, one fresh decision a step, for both swap settings
+* offset by bisection 0.2 V below vdd, where the termination sense nodes sit, one fresh decision a step, for both swap settings
 * With swap high a decision of q high means sn above sp, so the bisection flips its sense.
 let offset = vector(2)
 let polarity = 0
@@ -55,9 +56,9 @@ while polarity < 2
   let step = 0
   while step < 14
     let mid = (low + high)/2
-    alter vckp dc = 0.95 + mid/2
-    alter vckn dc = 0.95 - mid/2
-    tran 10p 4.5n
+    alter vckp dc = level + mid/2
+    alter vckn dc = level - mid/2
+    tran 10p 5.9n
     let qsave[0] = v(q)[length(v(q)) - 1]
     destroy
     let above = 0
@@ -95,8 +96,8 @@ end
 let cm_wrong = 0
 let cm_low_ok = 0
 let cm_high_ok = 0
-let cmv = 0.80
-while cmv < 1.1501
+let cmv = 0.70
+while cmv < supply - 0.0499
   let sign = -1
   let right = 1
   while sign < 2
@@ -104,7 +105,7 @@ while cmv < 1.1501
     alter vckn dc = cmv - sign*0.0005
     alter vtsp dc = cmv
     alter vtsn dc = cmv
-    tran 10p 4.5n
+    tran 10p 5.9n
     let qsave[0] = v(q)[length(v(q)) - 1]
     let qsave[1] = v(qb)[length(v(qb)) - 1]
     destroy
@@ -133,8 +134,8 @@ while cmv < 1.1501
     end
     let cm_high_ok = cmv
   end
-  if cmv > 0.8499
-    if cmv < 1.1001
+  if cmv > 0.7499
+    if cmv < supply - 0.0999
       if right < 1
         let cm_wrong = cm_wrong + 1
       end
@@ -146,22 +147,22 @@ echo "cm_low_right = $&cm_low_ok"
 echo "cm_high_right = $&cm_high_ok"
 echo "cm_wrong_in_range = $&cm_wrong"
 
-* decision time at 1 mV, cm 0.95 V, from the clock's half level to the latch output's
+* decision time at 1 mV, 0.2 V below vdd, from the clock's half level to the latch output's
 * The set-reset latch may rest in either state after the operating point, so the latch outputs are timed instead of q.
-alter vckp dc = 0.95 + 0.0005
-alter vckn dc = 0.95 - 0.0005
-alter vtsp dc = 0.95
-alter vtsn dc = 0.95
+alter vckp dc = level + 0.0005
+alter vckn dc = level - 0.0005
+alter vtsp dc = level
+alter vtsn dc = level
 tran 2p 5n
 let decided = v(xdut.outa) + v(xdut.outb)
 meas tran t_q when decided=$&half rise=1
 meas tran t_clk when v(clk)=$&half rise=1
 let decision_ps = 1e12*(t_q - t_clk)
 echo "decision_ps = $&decision_ps"
-meas tran inp_min min v(inp) from=2n to=4.5n
-meas tran sp_min min v(sp) from=2n to=4.5n
-let kick_input_mv = 1000*(0.95 - inp_min)
-let kick_sense_mv = 1000*(0.95 - sp_min)
+meas tran inp_min min v(inp) from=2n to=5.9n
+meas tran sp_min min v(sp) from=2n to=5.9n
+let kick_input_mv = 1000*(level - inp_min)
+let kick_sense_mv = 1000*(level - sp_min)
 echo "kick_input_mv = $&kick_input_mv"
 echo "kick_sense_mv = $&kick_sense_mv"
 rusage time

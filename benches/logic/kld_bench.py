@@ -1,8 +1,10 @@
 import re
 from pathlib import Path
+from typing import NamedTuple
 
 import cocotb
 from cocotb.triggers import ClockCycles, ReadOnly, RisingEdge
+from cocotb.utils import get_sim_time
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -36,14 +38,26 @@ def signed8(value):
     return value - 256 if value > 127 else value
 
 
+class Slot(NamedTuple):
+    """One decision as the comparator saw it: the code under test and the answer."""
+    time: float
+    sel: int
+    swap: int
+    code: int
+    answer: int
+    traffic: int
+
+
 class Bench:
     """Drives kld_top in tb_kld: register port, word input and the comparator closed around a plant."""
 
-    def __init__(self, dut, plant=None, stuck=1):
+    def __init__(self, dut, plant=None, stuck=1, record=False):
         self.dut = dut
         self.plant = plant
         self.stuck = stuck
         self.decisions = 0
+        self.record = record
+        self.slots = []
         self._comparator = None
 
     async def start(self, cycles=4):
@@ -62,13 +76,17 @@ class Bench:
         dut = self.dut
         while True:
             await RisingEdge(dut.cmp_clk)
+            sel, swap, rterm, dcc = (int(dut.det_sel.value), int(dut.det_swap.value), int(dut.rterm.value),
+                                     int(dut.dcc.value))
             if self.plant is None:
                 q = self.stuck
             else:
-                q = self.plant.decision(int(dut.det_sel.value), int(dut.det_swap.value),
-                                        int(dut.rterm.value), int(dut.dcc.value))
+                q = self.plant.decision(sel, swap, rterm, dcc)
             dut.decision.value = q
             self.decisions += 1
+            if self.record:
+                self.slots.append(Slot(get_sim_time("ns"), sel, swap, rterm if sel == 0 else signed8(dcc), q,
+                                       int(dut.traffic.value)))
 
     async def write(self, addr, data):
         dut = self.dut
@@ -88,6 +106,21 @@ class Bench:
         value = int(dut.reg_rdata.value)
         await RisingEdge(dut.clk125)
         return value
+
+    async def read_count(self):
+        """Reads COUNT_LO and then COUNT_HI in the next cycle, as one count."""
+        dut = self.dut
+        await RisingEdge(dut.clk125)
+        dut.reg_addr.value = COUNT_LO
+        await RisingEdge(dut.clk125)
+        dut.reg_addr.value = COUNT_HI
+        await ReadOnly()
+        low = int(dut.reg_rdata.value)
+        await RisingEdge(dut.clk125)
+        await ReadOnly()
+        high = int(dut.reg_rdata.value)
+        await RisingEdge(dut.clk125)
+        return high << 8 | low
 
     async def tap_error(self):
         return bool(await self.read(ERROR) & 1)

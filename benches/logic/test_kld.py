@@ -7,8 +7,8 @@ import numpy as np
 from cocotb.triggers import ClockCycles, Edge, ReadOnly, RisingEdge
 from cocotb.utils import get_sim_time
 
-from kld_bench import (COUNT_HI, COUNT_LO, CTRL, ERROR, INTERVAL, MAIN, POST, PRBS, PRE, TIMEOUT, TRAFFIC,
-                       Bench, top_outputs)
+from kld_bench import (COUNT_HI, COUNT_LO, CTRL, DCC_B, ERROR, FLAGS, INTERVAL, MAIN, POST, PRBS, PRE, STATUS,
+                       TERM, TIMEOUT, TRAFFIC, Bench, top_outputs)
 from model import loops
 from model.lane import LaneModel, LaneParams
 from model.training import SignSignLms
@@ -188,7 +188,7 @@ async def unmatched_low(dut):
 
 @cocotb.test()
 async def never_converges(dut):
-    """A comparator stuck at 1 walks the trackers apart: both loops time out and traffic still starts."""
+    """A comparator stuck at 1 walks the trackers apart: neither loop converges and traffic still starts."""
     bench = Bench(dut, None, stuck=1)
     await bench.start()
     await bench.write(TIMEOUT, 4)
@@ -203,19 +203,22 @@ async def never_converges(dut):
     codes = await bench.codes()
     dut._log.info("%s", codes)
     problems = []
-    if codes["term_result"] != "timed out" or codes["dcc_result"] != "timed out":
+    # B's search around A cannot lift the termination's mean off the end, so it is exhausted once acquired
+    if codes["term_result"] != "exhausted" or codes["dcc_result"] != "timed out":
         problems.append(f"results {codes['term_result']}, {codes['dcc_result']}")
     if codes["term_converged"] or codes["dcc_converged"]:
         problems.append("a converged flag is raised")
     if not codes["traffic"]:
         problems.append("no traffic")
-    # 32 decisions of 2 cycles in each loop's state
-    for state in (1, 2):
+    # 12 termination decisions, then 32 DCC decisions, 2 cycles each
+    for state, low, high in ((1, 22, 30), (2, 62, 70)):
         cycles = states.count(state)
-        if not 62 <= cycles <= 70:
+        if not low <= cycles <= high:
             problems.append(f"{cycles} cycles in state {state}")
-    if (codes["rterm_a"], codes["rterm_b"]) != (0, 127):
+    if codes["rterm_a"] != 0 or codes["rterm_b"] < 15:
         problems.append(f"term trackers {codes['rterm_a']}, {codes['rterm_b']}")
+    if codes["dcc_a"] != -128 or codes["dcc_b"] < -128 + 15 + 8:
+        problems.append(f"dcc trackers {codes['dcc_a']}, {codes['dcc_b']}")
     assert not problems, "; ".join(problems)
 
 
@@ -239,6 +242,126 @@ async def comparator_timing(dut):
         period = {round(b - a, 3) for a, b in zip(swaps, swaps[1:])}
         if settle != {8 * interval - 4} or period != {8 * interval}:
             problems.append(f"interval {interval}: settle {settle} ns, period {period} ns")
+    assert not problems, "; ".join(problems)
+
+
+# the traffic rule
+
+def traffic_steps(bench, since=0.0):
+    """Steps larger than one code of either tracker of either loop between its slots in traffic."""
+    last, problems = {}, []
+    for slot in bench.slots:
+        if slot.time < since:
+            continue
+        key = (slot.sel, slot.swap)
+        if slot.traffic and key in last and abs(slot.code - last[key]) > 1:
+            problems.append(f"{'dcc' if slot.sel else 'rterm'} {'AB'[slot.swap]} {last[key]} to {slot.code}"
+                            f" at {slot.time:.0f} ns")
+        last[key] = slot.code
+    return problems
+
+
+async def watch_term(dut, jumps):
+    """Records every change of the driver's termination code by more than one step in traffic."""
+    await ReadOnly()
+    last = int(dut.term.value)
+    while True:
+        await RisingEdge(dut.clk125)
+        await ReadOnly()
+        now = int(dut.term.value)
+        if int(dut.traffic.value) and abs(now - last) > 1:
+            jumps.append(f"term {last} to {now} at {get_sim_time('ns'):.0f} ns")
+        last = now
+
+
+async def restart(bench, ctrl=7):
+    await bench.write(CTRL, 0)
+    await bench.write(CTRL, ctrl)
+
+
+@cocotb.test()
+async def enabled_in_traffic(dut):
+    """The DCC loop, skipped at bring-up and enabled in traffic, walks to its match one code at a time."""
+    bench = Bench(dut, plant(at_code0=0.47), record=True)
+    await bench.start()
+    jumps = []
+    cocotb.start_soon(watch_term(dut, jumps))
+    await restart(bench, ctrl=3)
+    await bench.bring_up()
+    await ClockCycles(dut.clk125, 40)
+    await bench.write(CTRL, 7)
+    await ClockCycles(dut.clk125, 800)
+    codes = await bench.codes()
+    dut._log.info("%s", codes)
+    problems = traffic_steps(bench)[:4] + jumps[:4]
+    if abs(codes["dcc"] - bench.plant.duty.match_code()) > TOLERANCE or not codes["dcc_converged"]:
+        problems.append(f"dcc {codes['dcc']} against {bench.plant.duty.match_code():.1f}, "
+                        f"converged {codes['dcc_converged']}")
+    assert not problems, "; ".join(problems)
+
+
+@cocotb.test()
+async def timeout_short(dut):
+    """TIMEOUT 0 and 1 still leave room for both acquisitions, so no search runs in traffic."""
+    bench = Bench(dut, plant(scale=0.88, at_code0=0.47), record=True)
+    await bench.start()
+    jumps = []
+    cocotb.start_soon(watch_term(dut, jumps))
+    problems = []
+    for timeout in (0, 1):
+        await bench.write(TIMEOUT, timeout)
+        held = await bench.read(TIMEOUT)
+        since = get_sim_time("ns")
+        await restart(bench)
+        await bench.bring_up()
+        await ClockCycles(dut.clk125, 600)
+        codes = await bench.codes()
+        dut._log.info("TIMEOUT %d (reads %d): %s", timeout, held, codes)
+        problems += [f"TIMEOUT {timeout}: {text}" for text in traffic_steps(bench, since)[:4]]
+        for name, match in (("term", bench.plant.termination.match_code()), ("dcc", bench.plant.duty.match_code())):
+            if abs(codes[name] - match) > TOLERANCE:
+                problems.append(f"TIMEOUT {timeout}: {name} {codes[name]} against {match:.1f}")
+    problems += jumps[:4]
+    assert not problems, "; ".join(problems)
+
+
+def approximation_problems(slots, width):
+    """Tracker A's first decisions after a start must run a clean successive approximation from mid-code."""
+    a = [slot for slot in slots if slot.swap == 0][:width]
+    if len(a) < width:
+        return [f"only {len(a)} decisions of tracker A"]
+    expected, bit = 1 << (width - 1), 1 << (width - 1)
+    for k, slot in enumerate(a):
+        if slot.code != expected:
+            return [f"decision {k} of A at code {slot.code}, not {expected}"]
+        expected += (-bit if slot.answer else 0) + bit // 2
+        bit //= 2
+    return []
+
+
+@cocotb.test()
+async def restart_in_acquisition(dut):
+    """A restart in the middle of the termination's acquisition starts it again from mid-code."""
+    bench = Bench(dut, plant(), record=True)
+    await bench.start()
+    # slots of four cycles outlast the restart's two, and four phases put it at every point of a slot
+    await bench.write(INTERVAL, 4)
+    await restart(bench)
+    problems = []
+    for phase in range(4):
+        bench.slots = []
+        while sum(slot.sel == 0 for slot in bench.slots) < 5:
+            await RisingEdge(dut.clk125)
+        await ClockCycles(dut.clk125, phase)
+        await restart(bench)
+        since = get_sim_time("ns")
+        await bench.bring_up()
+        after = [slot for slot in bench.slots if slot.time > since and slot.sel == 0]
+        problems += [f"restart {phase}: {text}" for text in approximation_problems(after, 7)]
+        await restart(bench)
+    await bench.bring_up()
+    codes = await bench.codes()
+    problems += check_loops(bench, codes)
     assert not problems, "; ".join(problems)
 
 
@@ -296,6 +419,31 @@ async def tap_write(dut):
     await expect(15, 13, False)
     await bench.write(POST, 14)
     await expect(15, 13, True)
+    assert not problems, "; ".join(problems)
+
+
+@cocotb.test()
+async def read_only_write(dut):
+    """A write to a register that cannot be written sets the error flag and changes nothing."""
+    bench = Bench(dut, None)
+    await bench.start()
+    await bench.write(CTRL, 0)
+    problems = []
+    for addr in (MAIN, STATUS, FLAGS, TERM, DCC_B, COUNT_HI, 0x1F):
+        before = await bench.read(addr)
+        await bench.write(ERROR, 1)
+        await bench.write(addr, 0x5A)
+        if not await bench.tap_error():
+            problems.append(f"no error after a write to 0x{addr:02x}")
+        if await bench.read(addr) != before:
+            problems.append(f"0x{addr:02x} changed")
+        if await bench.read(MAIN) != 63:
+            problems.append(f"main changed by a write to 0x{addr:02x}")
+    await bench.write(ERROR, 1)
+    for addr, value in ((INTERVAL, 2), (TIMEOUT, 32), (PRBS, 0), (CTRL, 0), (COUNT_LO, 0)):
+        await bench.write(addr, value)
+    if await bench.tap_error():
+        problems.append("a write to a writable register set the error flag")
     assert not problems, "; ".join(problems)
 
 
@@ -400,6 +548,71 @@ async def prbs7(dut):
 @cocotb.test()
 async def prbs31(dut):
     await checker(dut, 31)
+
+
+async def error_stream(dut, order=7, flips=0x0001, first=80, count=None, words=400):
+    """PRBS words with the flips applied from word first on, for count words or to the end."""
+    bits = prbs_bits(order, 16 * words)
+    words = [sum(b << i for i, b in enumerate(bits[16 * n:16 * n + 16])) for n in range(words)]
+    for n, w in enumerate(words):
+        await RisingEdge(dut.clk125)
+        hit = n >= first and (count is None or n < first + count)
+        dut.word.value = w ^ (flips if hit else 0)
+
+
+@cocotb.test()
+async def count_across_ff(dut):
+    """A read of both count bytes while the count passes 0x00FF gives one count, not a torn one."""
+    bench = Bench(dut, None)
+    await traffic_only(bench)
+    await bench.write(PRBS, 1 << 2)
+    stream = cocotb.start_soon(error_stream(dut, words=5000))
+    problems = []
+    # one error a word, so one of these starts reads the low byte at exactly 0xFF
+    for target in range(0xF6, 0x100):
+        await bench.write(COUNT_LO, 0)
+        await ClockCycles(dut.clk125, 2)
+        while int(dut.top.errors.value) < target:
+            await RisingEdge(dut.clk125)
+        low_from = int(dut.top.errors.value)
+        value = await bench.read_count()
+        high_to = int(dut.top.errors.value)
+        if not low_from <= value <= high_to:
+            problems.append(f"read {value} between {low_from} and {high_to}")
+    stream.cancel()
+    assert not problems, "; ".join(problems)
+
+
+@cocotb.test()
+async def clear_during_errors(dut):
+    """A clear while errors arrive keeps the errors of the cycle in which it takes effect."""
+    bench = Bench(dut, None)
+    await traffic_only(bench)
+    await bench.write(PRBS, 1 << 2)
+    cocotb.start_soon(error_stream(dut, flips=0x0101, first=80, count=60))
+    prbs = dut.top.prbs
+    expected, counting = [0], [False]
+
+    async def reference():
+        while True:
+            await RisingEdge(dut.clk125)
+            await ReadOnly()
+            added = int(prbs.mismatches.value) if int(prbs.locked.value) else 0
+            if int(prbs.count_clear.value):
+                counting[0] = True
+                expected[0] = 0
+            # the sum that the next edge stores
+            if counting[0]:
+                expected[0] += added
+
+    await ClockCycles(dut.clk125, 60)
+    cocotb.start_soon(reference())
+    await ClockCycles(dut.clk125, 50)
+    await bench.write(COUNT_LO, 0)
+    await ClockCycles(dut.clk125, 80)
+    count = await bench.read_count()
+    dut._log.info("counted %d after the clear, %d arrived from its cycle on", count, expected[0])
+    assert count == expected[0] and count > 0, f"counted {count}, {expected[0]} arrived from the clear's cycle on"
 
 
 @cocotb.test()

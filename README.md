@@ -13,15 +13,15 @@ pads.
         │                   ▼
         │   d[7:0] ─► latch_mux2 ×4 (CK250) ─► latch_mux2 ×2 (CK500) ─► even, odd @1 Gb/s
         │                                                                 │
-        │   CK1G ─► clk_dcc ─► clk_buf ─► clk_last ─┬─► clk_cmos ─► tap_align ─► cmos2cml ×6
-        │           (DCC DAC)    │                  │                               │
-        │                        │                  └─────► sel_mcml ×3 ◄───────────┘
-        │                        │                               │
-        │           dcc_sense ◄──┘(selector clock)         predriver ×3 (1, 4, 2 units) ◄─ vgh ─ gate_ref
-        │               │                                        │
-        └─ strongarm ◄─ det_mux ◄─ term_sense ◄─ RPREC     driver (64 units, 3 tap DACs)
-                                                                 │
-             IREF ─► bias (vbn)                     term (6-bit trim) ─► pad_esd ─► channel ─► receiver
+        │   CK1G ─► clk_dcc ─► clk_buf ─► clk_sharp ─┬─► ck1 ─► tap_align ─► cmos2cml ×6 (delay)
+        │           (DCC DAC)               (CMOS)   │                              │
+        │                                            └─► clk_last ─► sel_mcml ×3 ◄──┘
+        │                                                    │           │
+        │           dcc_sense ◄──────────────────────────────┘   predriver ×3 (1, 4, 2 units) ◄─ vgh ─ gate_ref
+        │               │                                             │
+        └─ strongarm ◄─ det_mux ◄─ term_sense ◄─ RPREC              driver (64 units, 3 tap DACs)
+                                                                     │
+             IREF ─► bias (vbn)                        term (6-bit trim) ─► pad_esd ─► channel ─► receiver
              replica_bias ×2 (vbp: data, clock)
 ```
 
@@ -127,7 +127,7 @@ pytest 9.2.0, cocotb 2.1.0 and pyibis-ami 10.0.0.
 | `make layout`, `make extract` | draws the selector and clk_last with KLayout into `build/layout/`, then extracts them with `signoff extract` and merges their fingers into `build/extracted/` (`make lane` and `make test` do both first) |
 | `make layout-plots` | redraws the two layout pictures in `doc/img/` |
 | `make ami` | builds the transmitter's AMI library `build/ami/kld_tx.so` with g++ (`make lane` and `make test` do it first) |
-| `make ibis` | runs the output stage at tt, ss and ff and writes the IBIS file `ibis/kirlinedriver.ibs` (`IBIS_OUT=` writes elsewhere) |
+| `make ibis` | runs the output stage at tt, ss and ff and writes the IBIS file, the AMI parameter file and the AMI library into one folder, `build/ibis/kirlinedriver/` (`IBIS_DIR=` writes elsewhere), which a channel simulator loads as it is |
 | `make flow`, `make flow-plot` | runs the logic through the stock OpenROAD flow and times it at the slow and fast corners; draws `doc/img/flow_kld_top.png` from the last run |
 | `make plots` | redraws the channel-loss and training plots, and the eye and bathtub plots from the last `make lane` |
 | `make datasheet` | fills the generated tables of `doc/datasheet.md` and of this file from the signoff runs in `build/signoff` (`DATASHEET_OUT=` writes copies elsewhere, `DATASHEET_RUN=` names the run) |
@@ -166,8 +166,8 @@ development option only, never by a signoff bench. `python3 benches/spice.py DEC
 | `layout/` | one KLayout script a drawn block (`sel_mcml.py`, `clk_last.py`), which places the kit's PCells and draws the block's wiring |
 | `rtl/` | the logic in SystemVerilog (`kld_top` and its modules) |
 | `flow/` | the logic's OpenROAD flow: configuration, SDC with the port budgets, and its small Tcl hooks |
-| `ami/` | the transmitter's AMI library source and its `.ami` parameter file |
-| `ibis/` | the lane's IBIS file, written by `make ibis` (`tools/ibis.py`) |
+| `ami/` | the transmitter's AMI library source |
+| `ibis/` | the lane's IBIS file and AMI parameter file, written by `python3 tools/ibis.py --out ibis` (the library is built beside them by `make ibis`) |
 | `benches/` | `lane.py` (the lane and blocks benches), `blocks.py` and `selector.py` (block decks), `drawn.py` (the drawn blocks' benches), `drift.py`, `logic.py` with `logic/` (cocotb), `train.py` (the logic's codes on the model), `flow.py` (the flow bench), `spice.py` (ngspice runs); `dev/` holds a development deck for each block |
 | `tools/` | `merge_fingers.py`, `ibis.py` (the IBIS generator), `datasheet.py` (the generated tables), plots |
 | `model/` | the board channel, the FFE codes, the bit-by-bit lane model and its training, the loop plants, the MCML delay model, the AMI model's wrapper and the waveform measurements |

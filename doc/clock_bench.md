@@ -10,8 +10,8 @@ The clock bench closes the duty-cycle correction (DCC) loop with every analog bl
 |---|---|
 | bench clock | 1 GHz differential, each side VDD to VDD - 0.4 V, 100 ps edges, 50 Ω a side, duty 45% or 55% |
 | bias | bias from 100 µA through 1 MΩ and 1 pF, replica_bias for the clock and data families |
-| clock path | clock_path (clk_dcc, clk_buf, clk_last, clk_cmos) |
-| selector clock load | 45 fF a side of route, the clock pairs of three sel_mcml with idle data and 1 kΩ loads, clk_cmos outputs with 10 fF each |
+| clock path | clock_path (clk_dcc, clk_buf, clk_sharp, clk_last) |
+| selector clock load | 45 fF a side of route, the clock pairs of three sel_mcml with idle data and 1 kΩ loads, clk_sharp's aligner outputs (ck1, ck1b) with 10 fF each |
 | detector | dcc_sense on ckp and ckn, det_mux, strongarm, with the lane's wire loads (10 fF sense nodes, 3 fF comparator inputs, 2 fF on qb) |
 | termination inputs of det_mux | DC at VDD - 0.2 V, because det_sel stays high |
 | decision load | one sg13g2_inv_1, the logic's input gate |
@@ -36,15 +36,16 @@ The INTERVAL register keeps its reset value of 2, so a slot lasts 16 ns. This is
 
 | time | event |
 |---|---|
-| 0 to 20 ns | reset, DCC code 0 |
-| 26 ns | first clk125 edge out of reset, sequencer in IDLE starts the DCC loop |
-| 34 ns | first slot, tracker A at mid-code |
-| 34 to 290 ns | acquisition, 16 slots alternating A and B (8 successive-approximation decisions each) |
-| 290 to 354 ns | 4 tracking slots (2 for each tracker), one code step each |
-| 362 ns | the last decision reaches its tracker, one clk125 cycle after it is read |
-| 368 ns | end of the transient |
+| 0 to 12 ns | reset (clk125 edges at 2 and 10 ns), DCC code 0 |
+| 18 ns | first clk125 edge out of reset, sequencer in IDLE starts the DCC loop |
+| 26 ns | first slot, tracker A at mid-code |
+| 26 to 154 ns | acquisition of tracker A, 8 successive-approximation slots |
+| 154 to 234 ns | acquisition of tracker B, 5 slots of its search around A's code |
+| 234 to 298 ns | 4 tracking slots (A, B, A, B), one code step each |
+| 306 ns | the last decision reaches its tracker, one clk125 cycle after it is read |
+| 312 ns | end of the transient |
 
-The run stops 6 ns after the last tracker update, so the trackers' final codes are recorded at the following clk125 falling edge.
+The first decision is taken at 42 ns, after the 30 ns that clk_sharp's AC coupling needs from the operating point. The run stops 6 ns after the last tracker update, so the trackers' final codes are recorded at the following clk125 falling edge.
 
 ## Figures
 
@@ -62,7 +63,7 @@ The run stops 6 ns after the last tracker update, so the trackers' final codes a
 | bench_duty_pct | the bench clock's duty |
 | cpu_s | CPU time of the script and its children (iverilog, ngspice) |
 
-The duty is measured on v(ckp) − v(ckn). Each of the last 4 decided slots runs from the clk125 edge that starts it to the edge where its decision is taken. Within the slot, the duty is the mean over every whole period between two rising zero crossings, including the one or two periods in which the new code settles. The slot duties are averaged for each tracker, and the two tracker means are averaged with equal weight. duty_error_pct is the distance of that mean from 50%. The equal weight is correct because the clock path applies the two trackers' codes in turn for equal times, so the selectors see this mean. The comparator offset moves the trackers in opposite directions and cancels in the mean, while the per-tracker figure shows how far each code alone is from 50%. A bench error is raised if the last 4 slots do not contain two slots of each tracker, if the logic took fewer than 20 decisions, or if the run or the logic's record ends early.
+The duty is measured on v(ckp) − v(ckn). Each of the last 4 decided slots runs from the clk125 edge that starts it to the edge where its decision is taken. Within the slot, the duty is the mean over every whole period between two rising zero crossings, including the one or two periods in which the new code settles. The slot duties are averaged for each tracker, and the two tracker means are averaged with equal weight. duty_error_pct is the distance of that mean from 50%. The equal weight is correct because the clock path applies the two trackers' codes in turn for equal times, so the selectors see this mean. The comparator offset moves the trackers in opposite directions and cancels in the mean, while the per-tracker figure shows how far each code alone is from 50%. A bench error is raised if the last 4 slots do not contain two slots of each tracker, if the logic took fewer than 17 decisions, or if the run or the logic's record ends early.
 
 ## Corners and mismatch
 
@@ -77,7 +78,21 @@ python3 benches/clock.py --corner ss --duty 0.55 --seed 3 --out build/clock/ss55
 
 ## Results
 
-Development runs with `benches/clock.py --corner C --duty D --seed N`, each corner at its own temperature and supply. The runs with seed 1 were made at 10 ps and repeated in part at 5 ps and 20 ps. The others were made at 20 ps, the bench default. The last row ran through the signoff path, with the environment and header that signoff gives a command bench.
+Development runs of the present bench (`benches/clock.py --corner C --duty D --seed N`, 17 decisions, 312 ns, 20 ps, reltol 2e-3) on the first cut of clk_sharp. clk_sharp was still being sized while these ran, so the table names the development version of its netlist (1 to 3, in order). The load column is the host's load average on 8 cores during the run. The version 3 run at ff was made twice, with the same iterations and figures.
+
+| corner | duty | seed | clk_sharp | duty_error_pct | duty A, B (%) | tracker A, B | converged | iterations | cpu_s | load |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff, -40 °C | 55% | 1 | 2 | 0.61 | 49.39, 49.38 | -40, -41 | 1 | 114,336 | 289 | 8.5 |
+| tt | 45% | 1 | 2 | 0.43 | 49.65, 49.49 | 21, 22 | 0 | 100,419 | 268 | 8.3 |
+| ff, -40 °C | 55% | 1 | 3 | 0.77 | 49.23, 49.23 | -40, -41 | 1 | 115,136 | 335, 321 | 8.5, 7 |
+| ff, -40 °C, 5 ps | 55% | 1 | 3 | 0.73 | 49.33, 49.20 | -40, -40 | 1 | 201,249 | 549 | 8.5 |
+| ss, 125 °C | 55% | 1 | 3 | 0.29 | 49.78, 49.64 | -30, -30 | 1 | 88,887 | 178 | 6.5 |
+
+The 5 ps run (`--max-step 5e-12`) took the same 8 decisions of tracker A as the 20 ps run, with slot duties within 0.02% and comparator inputs within 0.16 mV. B's first decision then went the other way, because its input sat within about 0.3 mV of the comparator's threshold at swap 1 in both runs (4.67 and 4.77 mV), so B's search took another path. Both ended with the trackers within a code of each other and the duty errors 0.04% apart. The tt run's trackers were still stepping one way after their two tracking updates, so converged is 0 there, as in some earlier runs (dcc_sense settling). In a run of version 1 at ff, -40 °C, 55%, seed 1 tracker B's search ended 10 codes below A (A -45, B -55, duty error 1.23%), and the comparator's threshold at its pins differed by about 4.5 mV between the two swaps. The later versions put B within one code of A at the same point, so that split came from the circuit of that version, not from the search.
+
+### Earlier runs
+
+These development runs used the earlier logic (tracker B acquired by a full successive approximation interleaved with A, 20 decisions, 368 ns) and the earlier clock path with clk_cmos, each corner at its own temperature and supply. The runs with seed 1 were made at 10 ps and repeated in part at 5 ps and 20 ps. The others were made at 20 ps, the bench default. The last row ran through the signoff path, with the environment and header that signoff gives a command bench.
 
 | corner | duty | seed | step | duty_error_pct | duty A, B (%) | tracker A, B | converged | cpu_s |
 |---|---|---|---|---|---|---|---|---|
@@ -101,8 +116,14 @@ Every run acquired in 16 decisions. All but one converged in the 4 tracking upda
 
 ## CPU time
 
-A run simulates 368 ns, and the development runs above 360 ns, because they predate the trackers' update one cycle after the decision. The transient step sits at its maximum for most of the run, so the maximum step sets much of the cost. At 10 ps the runs took 0.52 to 0.73 CPU s per simulated ns (189 to 262 s a run). A 5 ps run at ff, −40 °C, 45% (seed 1) took the same 20 decisions as the 10 ps and 20 ps runs, with comparator inputs within 0.2 mV at every decision and the duty within 0.011% of the period, so the bench uses 20 ps. At 20 ps a run takes 176 to 221 CPU s at tt and ss and 213 to 255 s at ff, −40 °C, that is 0.49 to 0.71 CPU s per simulated ns. The budget is 240 s a run, which these ff runs exceeded on a busy host. In the clean-clone run of commit 91233ac every run took 172 to 232 CPU s, and in that of 01386e4, on a slower machine and beside two development runs for part of its time, 234 to 359 CPU s (datasheet, Clock bench table). The deck of tt, 45%, sample 1 took 272 CPU s on that machine alone. The same number of time points (37,280) took 213 s in one ff run and 252 s in another, with a load average of 9 on the 8 cores, so the spread is the host's and the ff runs sit at the budget. Compiling and running the logic adds well under a second.
+A run is budgeted at 160 CPU s. The deck ends with `rusage all`, which splits ngspice's time. In the runs above about 84% of it is device evaluation (matrix load), 6% factoring and solving, and 3% truncation error, so the cost follows the Newton iterations, about 3.4 for each time point. The time points follow the clock's edges through the chain, not the maximum step: 52% of the accepted points are 2 to 10 ps steps around the input edges and their propagation, and only 19% sit at the 20 ps maximum. A 50 ps maximum step (version 1, ff, -40 °C, 55%, seed 1) took the same decisions and read the duty within 0.006%, at no lower cost, and neither did clocking the logic from breakpoint-free sources, KLU, a larger trtol or itl4, while Gear integration was slower. The bench therefore keeps 20 ps.
+
+Three changes cut the work of a run. Tracker B's 5-bit search saves 3 of the 20 slots (48 ns), and the reset ends after two clk125 edges (12 ns) instead of three, which moves the first slot 8 ns earlier and still leaves 42 ns before the first decision. A relative tolerance of 2e-3 instead of 1e-3 cuts the iterations by a fifth. On one frozen netlist (version 2, ff, -40 °C, 55%, seed 1) the run at 2e-3 and 312 ns took 114,336 iterations against 144,696 at 1e-3 and 320 ns, with the same 17 decisions, every slot's duty within 0.011% and every comparator input within 0.12 mV at its decision. 3e-3 saved another 9% but moved the slot duties by up to 0.020% and the comparator inputs by 0.34 mV, so it was not taken.
+
+The host was shared during all of these runs (load average 7 to 10 on 8 cores), and the cost of an iteration varied with the load from 1.44 ms (load about 5) to 3.6 ms. At 1.44 ms an iteration the ff runs above would take about 165 CPU s, the tt run about 145 s and the ss run about 128 s. No run on a quiet host has been made, so the 160 s budget is not shown yet. Compiling and running the logic adds well under a second.
 
 ## Failures
 
 CPU over budget at ff. The first bench used a 10 ps maximum step and took 262 CPU s at ff, −40 °C against a budget of 240 s, with most time points at the maximum step. The step was raised to 20 ps after a comparison with a 5 ps run. This cut the ss run from 240 s to 180 s and the ff run to 213 s, but later ff development runs on a loaded host took 252 and 255 s, about 6% over. The ff runs of the clean-clone run of 91233ac took 212 to 232 CPU s.
+
+CPU over the 160 s budget. On clk_sharp's first cut, with B's search alone (320 ns, 1e-3), the ff run took 145,000 Newton iterations. The shorter reset and a relative tolerance of 2e-3 bring it to 114,000, which is about 165 CPU s at the lowest cost an iteration reached on the shared host. A quiet-host timing is still to be made.

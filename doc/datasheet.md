@@ -60,11 +60,11 @@ the predrivers themselves on the gates, over taps off, the trained taps and the 
 |---|---|---|
 | `latch_mux2` | CMOS 2:1 latch mux, four at CK250 and two at CK500 | dynamic only |
 | `tap_align` | rising-edge flip-flops on ck1 and ck1b forming the six selector inputs | dynamic only |
-| `cmos2cml` | CML pair switched by a flip-flop's true and complement outputs, six instances | 0.6 mA each |
+| `cmos2cml` | CML pair switched by a flip-flop's true and complement outputs through inverters starved by 125 µA ramps from the tail bias, which place the data in the selector window, six instances | 0.6 mA each plus 50 µA of bias |
 | `clk_dcc` | first CML clock stage with the 8-bit offset-injection DAC and its local DAC mirror | 1.72 mA |
-| `clk_buf` | restoring CML clock stages of 0.2, 0.3 and 1.3 mA | 1.84 mA |
-| `clk_last` | last CML clock stage, 0.5 V swing from VDD into the three selectors and dcc_sense | 3.08 mA |
-| `clk_cmos` | two CML-to-CMOS converters on clk_buf's output making ck1 and ck1b | 1.14 mA |
+| `clk_buf` | restoring CML clock stages of 0.2, 0.3 and 0.6 mA on rppd loads | 1.16 mA |
+| `clk_sharp` | two DC-coupled CML-to-CMOS converters into a shared pair of CMOS nodes, which drive clk_last's input and the aligner's ck1 and ck1b | about 1.4 mA |
+| `clk_last` | last CML clock stage driven at CMOS levels, 0.5 V swing from VDD into the three selectors and dcc_sense | 3.08 mA |
 | `sel_mcml` | balanced MCML 2:1 selector, three instances | 1.0 mA each |
 | `predriver` | two-stage CML buffer whose output loads hang from vgh through its own PMOS header, 1, 4 and 2 units for pre, main and post | 0.85, 3.4 and 1.7 mA |
 | `gate_ref` | replica of the on switch and one DAC unit at the pad's lowest level in traffic; its loop sets the switch gates' high level vgh through the predrivers' headers | 0.29 mA |
@@ -76,37 +76,38 @@ the predrivers themselves on the gates, over taps off, the trained taps and the 
 | `dcc_sense` | two RC sections (rppd, cap_cmim) on each side of the selector clock | none |
 | `term_sense` | 1:8 termination replica with a 7-bit trim and the precision-resistor leg, 500 µA each, swapped with the comparator inputs | 1.0 mA |
 | `det_mux` | transmission-gate matrix picking the sense pair and swapping it | none |
-| `strongarm` | double-tail StrongARM comparator with a set-reset latch | dynamic only |
+| `strongarm` | StrongARM comparator whose latch is released through PMOS devices gated by the first stage's outputs, with a set-reset latch | dynamic only |
 
 ## Register map
 
 The logic's register port is synchronous to clk125: a 5-bit address, 8-bit data and a write
-strobe, with read-back of the register at the address one cycle later. Reserved addresses read 0
-and ignore writes.
+strobe, with read-back of the register at the address one cycle later. Unused addresses read 0.
 
 | addr | name | access | reset | bits |
 |---|---|---|---|---|
 | 0x00 | CTRL | rw | 0x07 | [0] run, [1] termination loop enable, [2] DCC loop enable |
 | 0x01 | PRE | rw | 0 | [3:0] pre-cursor tap, 0 to 15 |
 | 0x02 | POST | rw | 0 | [4:0] post-cursor tap, 0 to 31 |
-| 0x03 | MAIN | ro | 63 | [5:0] main = 63 - pre - post switched units |
+| 0x03 | MAIN | ro | 63 | [5:0] main = 63 - pre - post |
 | 0x04 | INTERVAL | rw | 2 | [7:0] clk125 cycles a decision, values below 2 act as 2 |
-| 0x05 | TIMEOUT | rw | 32 | [7:0] bring-up time-out of each loop in units of 8 decisions |
+| 0x05 | TIMEOUT | rw | 32 | [7:0] bring-up time-out of each loop in units of 8 decisions, a write below 2 stores 2 |
 | 0x06 | PRBS | rw | 0 | [1:0] generator, [3:2] checker: 0 off, 1 PRBS7, 2 PRBS31 |
-| 0x07 | ERROR | rw1c | 0 | [0] tap write refused (sticky), write 1 to clear |
+| 0x07 | ERROR | rw1c | 0 | [0] sticky error, write 1 to clear |
 | 0x08 | STATUS | ro | 0 | sequencer status |
 | 0x09 | FLAGS | ro | 0 | [0] term converged, [1] term exhausted, [2] DCC converged, [3] DCC exhausted, [4] traffic, [5] PRBS locked |
 | 0x0a | TERM | ro | 32 | [5:0] driver termination code |
-| 0x0b | RTERM_A | ro | 64 | [6:0] termination tracker for swap 0 |
-| 0x0c | RTERM_B | ro | 64 | [6:0] termination tracker for swap 1 |
+| 0x0b | RTERM_A | ro | 64 | [6:0] termination tracker A |
+| 0x0c | RTERM_B | ro | 64 | [6:0] termination tracker B |
 | 0x0d | DCC | ro | 0 | mean of the DCC trackers, two's complement |
-| 0x0e | DCC_A | ro | 0 | DCC tracker for swap 0, two's complement |
-| 0x0f | DCC_B | ro | 0 | DCC tracker for swap 1, two's complement |
-| 0x10 | COUNT_LO | ro, w clears | 0 | PRBS error count [7:0], any write clears the count |
-| 0x11 | COUNT_HI | ro | 0 | PRBS error count [15:8], saturates at 65535 |
+| 0x0e | DCC_A | ro | 0 | DCC tracker A, two's complement |
+| 0x0f | DCC_B | ro | 0 | DCC tracker B, two's complement |
+| 0x10 | COUNT_LO | ro, w clears | 0 | PRBS error count [7:0]; a read latches the high byte, a write clears the count |
+| 0x11 | COUNT_HI | ro | 0 | PRBS error count [15:8] as latched by the last read of COUNT_LO; the count saturates at 65535 |
 
-A write to PRE or POST is refused when the value is out of range or when it would leave pre + post
-above 28 with the other tap's present value. A refused write changes no register and sets ERROR[0].
+ERROR[0] is set by a refused tap write and by a write to any address that cannot be written (MAIN, STATUS to DCC_B, COUNT_HI and the unused addresses 0x12 to 0x1f). Such a write changes nothing else. A write to PRE or POST is refused when the value is out of range or when it would leave pre + post above 28 with the other tap's present value. A link partner that moves both taps must write the one that falls first, so that no intermediate pair exceeds the sum. The DAC decode is registered, so the enables follow an accepted write one cycle later.
+
+The high byte of the error count is copied at every edge that loads the low byte into reg_rdata, so the two bytes always come from one count when the host moves reg_addr from COUNT_LO to COUNT_HI and takes the low byte from the last cycle before the move. A clear keeps the errors of the cycle in which it takes effect: the count restarts at that word's mismatches, not at 0.
+
 The sequencer, the status codes and the loops' timing are described in the lane logic manual
 (`doc/logic.md`).
 
@@ -387,31 +388,47 @@ residual duty error in the waveform.
 | CPU s a run | 287 to 313 | 288 to 313 | 259 to 284 | 234 to 263 | 320 to 359 | 331 to 351 |
 <!-- end generated -->
 
-The clock bench closes the DCC loop on transistors: the bench clock through clk_dcc, clk_buf and
-clk_last into the three selectors' clock pairs, dcc_sense, det_mux and the StrongARM, with the
-logic's sequencer, detector timing and DCC loop from `rtl/` in ngspice's d_cosim on Icarus. The
-logic starts from reset, acquires each tracker in 8 decisions and takes 4 tracking updates at one
-decision every 16 ns, 368 ns in all, with 5 mismatch samples at each corner and bench duty. The
-duty error is the duty of ckp - ckn at the selector pins over the last four decisions against 50%.
-The residual error comes from the clock's unequal swing above and below zero, which mismatch sets:
-the loop nulls the mean of ckp - ckn while the figure is read at its crossings. A run that reports
-no convergence had a tracker still stepping after its four updates. The five such runs, all at ss
-(45%: samples 2 and 3; 55%: samples 1 to 3), stand in `signoff/pending` under the dcc_sense budget.
+The clock bench closes the DCC loop on transistors: the bench clock through clk_dcc, clk_buf,
+clk_sharp and clk_last into the three selectors' clock pairs, dcc_sense, det_mux and the
+StrongARM, with the logic's sequencer, detector timing and DCC loop from `rtl/` in ngspice's
+d_cosim on Icarus. The logic starts from reset, acquires tracker A in 8 decisions and tracker B by
+a 5-bit search around A's code, then takes 4 tracking updates at one decision every 16 ns, 17
+decisions in 312 ns, with 5 mismatch samples at each corner and bench duty. The duty error is the
+duty of ckp - ckn at the selector pins over the last four decisions against 50%. A run that
+reports no convergence had a tracker still stepping after its four updates.
 
 ### Detector
 
+<!-- generated: detector -->
+<!-- end generated -->
+
+The detector bench (`python3 benches/detector.py`) drives det_mux's termination inputs through
+400 Ω and 100 fF, and steps the common mode from 0.6 V to 40 to 60 mV below VDD. At each level the
+StrongARM is clocked at 125 MHz and after a 12 ns idle with +1, +1, -1 and -1 mV, and its q is read
+4 ns after the clock rises, where the logic reads it. The highest common mode tried is the top of
+that sweep, so the margin is a lower bound. The sense nodes' highest common mode is the larger of
+term_sense's (replica codes 0, 64 and 127, both swap states, the 400 Ω precision resistor) and
+dcc_sense's on a copy of clk_last's loads. The gain at release is the change of the first stage's
+output difference between the +1 and -1 mV decisions at the sense nodes' highest common mode,
+read when the higher latch output reaches VDD/4. The noise is an estimate from a `.noise` run of
+the first stage at its integrating operating point, weighted by the release delay; noise after
+release and flicker below 1 kHz are left out.
+
 Development decks in `benches/dev/`, schematic, one run a point; mismatch with the kit's mismatch
-models and fixed seeds (`benches/dev/mismatch.py`).
+models and fixed seeds (`benches/dev/mismatch.py`, the offset read 0.2 V below VDD).
 
 | figure | tt 27 °C | ss -40 °C | ss 125 °C | ff -40 °C | ff 125 °C |
 |---|---|---|---|---|---|
-| comparator offset sigma (mV) | 2.20 (20 samples) | 2.04 (5 samples) | | | 6.12 (5 samples) |
-| common mode with right decisions at ±1 mV (V) | 0.80 to 1.15 | 0.80 to 1.15 | 0.80 to 1.10 | 0.80 to 1.15 | 0.80 to 1.15 |
+| comparator offset sigma (mV) | 1.39 (20 samples) | 0.75 (5 samples) | 0.98 (5 samples) | 1.29 (5 samples) | 1.36 (5 samples) |
+| largest offset (mV) | 2.80 | 2.17 | 2.24 | 2.48 | 2.73 |
 | dcc_sense reading at the sampling phase, 50% duty (mV) | 1.41 | 1.57 | 1.34 | 1.09 | 1.27 |
 | dcc_sense residue 17.45 ns after a 50 mV step (mV) | 7.05 | 9.29 | 9.29 | 5.21 | 4.63 |
 | det_mux swap injection, common mode / differential (mV) | 0.11 / 0.04 | 0.46 / 0.002 | 0.51 / 0.003 | 0.21 / 0.03 | 0.17 / 0.03 |
 | replica code matching 400 Ω (spare below, above) | 62 (62, 65) | 80 (80, 47) | 86 (86, 41) | 41 (41, 86) | 45 (45, 82) |
 | comparator input step a replica code (mV) | 1.03 | 0.82 | 0.87 | 1.28 | 1.23 |
+
+The offset rows come from the released latch; the dcc_sense, det_mux and term_sense rows were
+made with the earlier comparator and clock path and were not run again at these points.
 
 ### Logic
 
@@ -451,16 +468,22 @@ comparator, and the flow's settings are in the flow note (`doc/flow.md`).
 
 ### IBIS and AMI views
 
-`make ibis` writes the lane's IBIS file (`ibis/kirlinedriver.ibs`, IBIS 5.0) from transistor runs of
-the driver, terminations and pads at typical (tt, 1.2 V, 27 °C), minimum (ss, 1.14 V, 125 °C) and
-maximum (ff, 1.26 V, -40 °C), with the taps off and the termination at its nearest-50 Ω code. It
-holds the V-I tables, the waveforms into 50 Ω to GND and to VDD, C_comp and the pad pair as a
-differential pin. Its `[Algorithmic Model]` names the AMI library that `make ami` builds with g++
-from `ami/kld_tx.cpp`, whose parameters are the pre, main and post codes and the taps-off pad swing,
-and which applies the FFE exactly as the driver's DACs set it. The lane bench runs the library
-through pyibis-ami on the model's channel at each point's codes and transistor pad swing, and the
-AMI row of the specification table compares its eye with the transistor eye. The IBIS note
-(`doc/ibis.md`) and the AMI note (`doc/ami.md`) give the tables' making and the model's limits.
+`make ibis` writes the lane's IBIS file, its AMI parameter file and the AMI library (built with
+g++ from `ami/kld_tx.cpp`) into one folder, `build/ibis/kirlinedriver/`, which a channel simulator
+loads as it is; `ibis/` holds the two text files of such a run. The IBIS file declares version 5.1,
+the version of the `AMI_Version` keyword its parameter file uses. Its tables come from transistor
+runs of the driver, terminations and pads at typical (tt, 1.2 V, 27 °C), minimum (ss, 1.14 V,
+125 °C) and maximum (ff, 1.26 V, -40 °C), with the taps off and the termination at its nearest-50 Ω
+code: the V-I tables, the waveforms into 50 Ω to GND and to VDD, C_comp and the pad pair as a
+differential pin. The AMI model takes pre and post as inputs and returns main = 63 - pre - post,
+refuses every pair the logic refuses (pre above 15, post above 31, pre + post above 28), and
+applies the FFE exactly as the driver's DACs set it. Its swing parameter is information only: the
+taps-off swing that the same run measured at each corner (595.0, 584.4 and 599.7 mVppd), because
+the driver has no swing setting yet. The lane bench runs the library through pyibis-ami on the
+model's channel at each point's codes and transistor pad swing, and the AMI row of the
+specification table compares its eye with the transistor eye. A test loads the written folder's
+IBIS file through pyibis-ami and runs the library it names. The IBIS note (`doc/ibis.md`) and the
+AMI note (`doc/ami.md`) give the tables' making and the model's limits.
 
 | figure (`make ibis` of commit 01386e4) | typ | min | max |
 |---|---|---|---|
@@ -470,7 +493,7 @@ AMI row of the specification table compares its eye with the transistor eye. The
 | swing into 50 Ω to VDD (mV) | 279 | 274 | 281 |
 
 The file has been read by pyibis-ami's parser and the project's own reader, not by a board
-simulator.
+simulator, and no IBIS syntax checker is installed.
 
 ### CPU
 

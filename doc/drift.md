@@ -17,9 +17,13 @@ The conditions are the four extremes, -40 C and 125 C each at VDD-5% and VDD+5%,
 | selector schematic | yes | yes | tau_o, tau_a |
 | predriver | yes | yes | predriver time constant |
 | return loss at the matching code | yes | yes | pad capacitance |
-| clock path | 45% and 55% at code 0, 45% at code 64 | 45% at code 0 | duty at code 0, DCC gain |
+| clock path | 45% and 55% at code 0, 45% at code 64 | 45% at code 0 | duty at code 0, DCC gain, clock swing |
+| term_sense replica against the termination legs | yes | yes | replica ratio |
+| comparator noise (detector bench's `comparator_noise`) | yes | yes | comparator input noise |
 
 The DCC gain is measured at the own condition only and used at the extremes. It moves by about 7% over temperature at tt (0.174% a code at -40 °C and 0.187% at 125 °C in the datasheet's Blocks table), which the loop absorbs, and leaving it out saves two clock transients of about 11 CPU s at each extreme.
+
+The loop model's inputs are measured at every condition with the same functions as in the lane bench (`benches/train.py`, `loop_inputs`). The replica ratio is that of term_sense's replica leg to the driver's termination leg at the same code (`blocks.replica_ratio`). The replica is read at seven codes around the expected match, at no current and at the 500 µA sense current with the sinks off, so that what the idle sinks leak drops out, and the ratio is taken at the code where the replica meets the 400 Ω resistor. The clock swing is the least single-ended swing at the selector clock pins over the clock runs, read as `blocks.clock_duty` reads it. The comparator noise is the StrongARM's input-referred rms noise over one decision at the termination sense level. The termination code that every other deck uses is the loop model's match with the measured ratio.
 
 Between the conditions every parameter, the termination table included, is interpolated bilinearly over the four extremes, with the own condition's residual added as a pyramid that is zero on the edges of the rectangle. The result is exact at all five measured points and linear along the edges and along each axis through the own condition.
 
@@ -31,7 +35,7 @@ The logic is brought up with both loops closed around the plant of the own condi
 
 The run has 120 segments of 83,344 bits, 10,001,280 bits in all. The temperature starts at the corner's own value, rises to 125 C, dwells there for 12 segments, falls to -40 C, dwells for 12 segments and returns. The supply steps through VDD-5%, VDD, VDD+5% and VDD, three segments a step, so each dwell sees all three supplies.
 
-For each segment the logic is given the plant interpolated at the segment's temperature and supply (termination table and duty transfer), and runs with a decision every 8 clk125 cycles. The segment's model then takes the termination code and the DCC codes at the end of the segment. The duty error is that of the worse of the two DCC trackers, limited to the model's range of ±25%.
+For each segment the logic is given the plant interpolated at the segment's temperature and supply (termination table, replica ratio, duty transfer, clock swing and comparator noise, each segment's noise from its own seed), and runs with a decision every 8 clk125 cycles. The segment's model then takes the termination code and the DCC codes at the end of the segment. The duty error is that of the worse of the two DCC trackers, limited to the model's range of ±25%.
 
 Note that the logic's time is compressed. A segment carries 5,209 clk125 cycles of traffic, but Icarus takes about 90 µs a cycle on this design, so the logic runs 1,024 cycles a segment (64 decisions for each loop). The plant moves by one or two codes a segment. The bench awaits one timer a segment, because `ClockCycles` wakes Python on every clock edge.
 
@@ -42,6 +46,20 @@ Receiver noise of 2 mV rms and random jitter of 2 ps rms (through the slope at t
 ## Results
 
 The figures of the clean-clone run of commit 01386e4 are the datasheet's Drift table. Most of the distance between the eye ratio and 100% is pattern, not drift. In that run the eye ratio, which takes the trained PRBS7 eye as its reference, is 82.9 (ss) to 85.1% (ff), while no segment's eye falls below 94.9% (ss) to 99.0% (ff) of the eye of its own bits at the trained condition, because 83,344 bits of PRBS31 hold longer runs than PRBS7. The eye ratio therefore clears its limit of 80% by only 3 to 5 points.
+
+## Loop inputs
+
+A development run at tt (`python3 benches/drift.py --corner tt --out build/dev/models/drift_after`, schematic netlists, working tree after commit 57c0765 with the clock chain under rework) measured these inputs. The drawn values that the loop model used before are a ratio of 8, a clock swing of 0.5 V and no comparator noise.
+
+| condition | replica ratio | clock swing | comparator noise |
+|---|---|---|---|
+| 27 °C, 1.2 V | 7.9974 | 0.567 V | 63 µV rms |
+| -40 °C, 1.14 V | 7.9973 | 0.557 V | 50 µV rms |
+| -40 °C, 1.26 V | 7.9985 | 0.584 V | 52 µV rms |
+| 125 °C, 1.14 V | 7.9970 | 0.557 V | 81 µV rms |
+| 125 °C, 1.26 V | 7.9978 | 0.582 V | 82 µV rms |
+
+In that run the termination loop walked codes 29 to 34 and the DCC trackers 15 to 35, the worst duty error was 0.09%, and the bench took 249 CPU s (189 s for the blocks). The new measurements add about 3.5 CPU s a condition (1.4 s for the replica, 2 s for the noise).
 
 ## Reversed DCC gain
 

@@ -54,6 +54,6 @@ One timing exception is set. rst reaches the clk250 registers (gearbox, cmp_clk)
 
 ## Results
 
-The figures of the clean-clone run of commit 01386e4 are the datasheet's Logic flow table. The `make flow` run that drew the picture above, of an earlier commit with the same RTL, gave the same violations, cells and area and slacks within 1 ps, and took 387 CPU s on an earlier machine against 687 in the clean-clone run. In that run the worst set-up path at the slow corner is cmp_clk's output budget (0.224 ns), then the PRBS error counter (0.727 ns) and the decision's capture register (0.814 ns). The worst hold paths are rst into the DAC decode and word into the checker's input register, 0.196 ns and more.
+The figures of the clean-clone run of commit 01386e4 are the datasheet's Logic flow table. With the present RTL (tracker B's search, the code ports driven from the trackers' next state, the slot drop and the counter latch) a development run of `benches/flow.py` gave 0 routed violations, 3,563 cells, 127,915 µm² of core at 41.4% utilisation, and slacks of 0.215 ns (set-up) and 0.199 ns (hold) at the slow corner and 0.469 ns and 0.075 ns at the fast corner. It took 1,014 CPU s on a host shared with other runs (load average about 8 on 8 cores). The worst set-up path at the slow corner is still cmp_clk's output budget (0.215 ns), then the DCC loop's exhausted flag through the trackers' mean (0.752 ns) and the DCC code ports from the trial-bit registers (0.813 ns). The worst hold path is the decision into its capture register (0.199 ns).
 
-The first runs missed set-up at the slow corner by 0.68 ns on two paths that the RTL set. The comparator's answer drove the trackers' successive approximation and step logic in the cycle it arrived (1.74 ns of logic against 1.06 ns left), and the PRBS checker compared, counted and added the mismatches of the word in the cycle it arrived from the host (5.02 ns against 4.40 ns). Synthesis against the slow Liberty, placement at 30% to 50% utilisation and the flow's repair left both 0.63 to 0.71 ns short. The logic now captures the decision and updates the trackers one cycle later, and registers the word ahead of the checker (Lane logic, Comparator timing and Data path), which removes both paths.
+The first runs missed set-up at the slow corner by 0.68 ns on two paths that the RTL set. The comparator's answer drove the trackers' successive approximation and step logic in the cycle it arrived (1.74 ns of logic against 1.06 ns left), and the PRBS checker compared, counted and added the mismatches of the word in the cycle it arrived from the host (5.02 ns against 4.40 ns). Synthesis against the slow Liberty, placement at 30% to 50% utilisation and the flow's repair left both 0.63 to 0.71 ns short. The logic now captures the decision and updates the trackers one cycle later, and registers the word ahead of the checker (Lane logic, Comparator timing and Data path), which removes both paths. The first cuts of the next-state code ports missed the 4.0 ns code budget at the slow corner by 0.628 ns, with the step arithmetic after the captured decision, and then by 0.113 ns, from the termination trackers through their exhausted flag and the sequencer's DCC start into dcc. Both results of a slot are now registered during the slot, and a loop's start reaches its trackers' registers but not the code ports.

@@ -1,14 +1,21 @@
 # IBIS view
 
-The IBIS file `ibis/kirlinedriver.ibs` describes one lane's pad pair as the board sees it: the
+The IBIS file `kirlinedriver.ibs` describes one lane's pad pair as the board sees it: the
 current-steering driver with its taps off (pre 0, post 0, main 63, every main enable high), the two
 termination legs at their calibrated code and the two ESD pads. Every table comes from ngspice runs
 of the transistor netlists of `driver`, `term` and `pad_esd`, joined as in `tx_lane`. The switch
 gates are driven by the lane's own predrivers (units 4 for the main pair, 1 and 2 for pre and
-post), biased by `bias` and `replica_bias`, so no ideal source stands between blocks. `make ibis`
-runs the generator `tools/ibis.py` and rewrites the file. `make ibis
-IBIS_OUT=build/ibis/kirlinedriver.ibs` writes a copy under `build/ibis/` and leaves the committed
-file alone. The file is IBIS 5.0 and is read without errors or warnings by pyibis-ami's parser.
+post), biased by `bias` and `replica_bias`, so no ideal source stands between blocks.
+
+`make ibis` runs the generator `tools/ibis.py` and writes the IBIS file, the AMI parameter file
+`kld_tx.ami` and the AMI library `kld_tx.so` into one folder, `build/ibis/kirlinedriver/` unless
+`IBIS_DIR` names another, which a channel simulator loads as it is. The committed folder `ibis/`
+holds only the two text files of such a run, written by `python3 tools/ibis.py --out ibis`,
+because a built library is never committed. The AMI model is described in `doc/ami.md`.
+
+The file declares IBIS 5.1, the version of the `AMI_Version` keyword in its parameter file, and
+uses no keyword newer than 5.1. Both files are read without errors or warnings by pyibis-ami's
+parsers. No IBIS syntax checker (ibischk) is installed, so none was run.
 
 ## Contents
 
@@ -21,7 +28,7 @@ file alone. The file is IBIS 5.0 and is read without errors or warnings by pyibi
 | `[Pulldown]`, `[Pullup]`, `[GND Clamp]`, `[POWER Clamp]` | 96 points each, -1.28 to 2.52 V in 40 mV steps |
 | `[Ramp]` | 20-80% slopes into 50 Ω, rising to GND and falling to VDD |
 | `[Rising Waveform]`, `[Falling Waveform]` | 50 Ω to GND and 50 Ω to VDD, 1 ns from the bench edge in 5 ps steps |
-| `[Algorithmic Model]` | `Executable Linux_gcc_64 kld_tx.so kld_tx.ami`, the transmitter's AMI model |
+| `[Algorithmic Model]` | `Executable Linux_gcc_64 kld_tx.so kld_tx.ami`, the AMI library and its parameter file in the same folder |
 
 The typ, min and max columns are the corners below. C_comp is the exception, because IBIS puts the
 smallest and largest of the three values in its min and max columns.
@@ -42,9 +49,21 @@ against the 400 Ω precision resistor rather than the leg itself.
 
 | column | code | leg |
 |---|---|---|
-| typ | 30 | 50.05 Ω |
-| min | 54 | 49.99 Ω |
-| max | 10 | 49.97 Ω |
+| typ | 30 | 49.99 Ω |
+| min | 54 | 50.04 Ω |
+| max | 9 | 49.99 Ω |
+
+## Taps-off swing
+
+A DC run of the same stage on the channel's DC load at each corner's code (the blocks bench's
+drive deck) gives the taps-off differential pad swing. The file's notes and the `swing` row of
+`kld_tx.ami` carry it, so the AMI parameter file states only what the IP has.
+
+| column | swing |
+|---|---|
+| typ | 595.0 mVppd |
+| min | 584.4 mVppd |
+| max | 599.7 mVppd |
 
 ## V-I tables
 
@@ -75,7 +94,8 @@ node's junctions are seen through it, so the low state reads about 500 fF more, 
 drain junctions of the DAC units, which are four times wider since the output stage's rework. At 0.64 V, the
 pad's open-load low level, the low state read 1.56 pF at tt before the output stage's rework,
 which no single C_comp describes; that point was not run again. The figures in this note are from
-`make ibis` of commit 01386e4.
+the `make ibis` run that wrote the committed files (`make ibis IBIS_DIR=build/dev/models/kirlinedriver`
+on the working tree after commit 57c0765), whose tables equal those of commit 01386e4.
 
 | column | high | low | C_comp |
 |---|---|---|---|
@@ -113,20 +133,23 @@ coupling.
 ## Not included
 
 - The FFE taps. Pre and post are off, and their switch pairs load the pads only as capacitance.
-  The `[Algorithmic Model]` section names the AMI library (`kld_tx.so`, built by `make ami`) and
-  its parameter file, which carry the taps and the swing.
+  The `[Algorithmic Model]` section names the AMI library and its parameter file, which carry the
+  taps.
 - The package, the board and the channel.
 - Any coupling between `padp` and `padn` beyond what `[Diff Pin]` states.
 - Other temperatures or crossed corners, extracted wiring of the driver and termination, and the
   pad wire's series resistance.
 
-The file was checked only with pyibis-ami's parser and the project's own readers. It has not been
-run in a board simulator.
+The files were checked only with pyibis-ami's parsers and the project's own readers. They have not
+been run in a board or channel simulator.
 
 ## Cost and test
 
-`make ibis` ran in 49 CPU seconds for the three corners, 14 to 17 s a corner. Over the runs made
-on the shared machine it took 44 to 65 s. `tests/test_ibis.py` reads the committed file back through
-pyibis-ami, checks its pins, pair, corners, table ranges, fixtures and ramps, reruns at tt the
-termination sweep and the V-I and C_comp deck on every tenth table voltage, and compares them with
-the typ column (2% and 0.1 mA, 1% for C_comp). It takes about 9 CPU seconds.
+`make ibis` ran in 69.6 CPU seconds for the three corners, 20 to 28 s a corner, including the DC
+runs for the swing. `tests/test_ibis.py` reads the committed file back through pyibis-ami, checks its
+pins, pair, corners, table ranges, fixtures and ramps, reruns at tt the termination sweep and the
+V-I and C_comp deck on every tenth table voltage, and compares them with the typ column (2% and
+0.1 mA, 1% for C_comp). It copies the committed `.ibs` and `.ami` into a folder, builds the library
+beside them, loads the `.ibs` with `pyibisami.ibis.file.IBISModel` and runs the library it names
+with the `.ami`'s parameters on an impulse (`doc/ami.md`, Tests). It checks that the two versions
+agree and that a garbled folder fails. It takes about 12 CPU seconds.

@@ -17,3 +17,7 @@ The first loads assumed about 3 fF for each flop clock pin. The aligner flop pre
 ## Delay in the selector launch window
 
 At 161 to 180 ps, clk_cmos was the largest part of the selector launch delay, which sat near 400 ps of the 500 ps window at tt. The tail was raised from 150 µA to 400 µA with the pair and mirror doubled to 4 µm, and the first inverter and output driver were scaled to 3 µm and 6 µm and to 16 µm and 8 µm. The rising delay in the full chain fell to 160 ps. Two alternatives with the pair inputs swapped, so that the direct (not mirrored) falling edge of the amplifier is timed, were slower. With three inverters the delay was 166 to 172 ps. With one 16 µm and 4 µm inverter on the amplifier the delay was 145 ps, but the slower clock edge lengthened the flop clock-to-output by about 15 ps, so nothing was gained.
+
+## Removal
+
+clk_cmos is removed. ck1 and ck1b now come from clk_sharp, from the same node that drives clk_last's input, so the launch and the selector clock share every stage up to clk_sharp; the launch window is centred by a delay in cmos2cml instead (clk_sharp and cmos2cml notes).

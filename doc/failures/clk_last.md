@@ -17,3 +17,9 @@ A development sweep of clk_buf and clk_last together (the edge bench with schema
 The limit is the input of the chain. clk_dcc's output is a slow triangle by design, ±0.22 V differential with about 1.44 mV/ps at the crossing, and each CML stage can only multiply that slope by its gain at 1 GHz, which is 1.2 to 2.0 for stages that keep their tails saturated. The fastest slope reached at the selector pins was 10.3 mV/ps, against about 14 mV/ps at tt that 60 ps at ss and 125 °C needs. The row is therefore out of reach with this topology at any current that the energy goal allows. Meeting it would take another gain stage between clk_dcc and clk_buf, or selector clock pairs small enough to halve clk_last's load, which the selector's tail margin at ss and 125 °C does not allow.
 
 The same sweep found clk_buf's own tails short of the headroom budget at ss and 125 °C: over the whole transient, crossings included, stage 2's tail reaches -0.003 V and stage 3's 0.038 V of Vds - Vdsat. No signoff bench probes them.
+
+## Driven from clk_sharp
+
+The row is met with the drawn stage unchanged once clk_sharp drives its input at CMOS levels. The edge at the selector pins then follows the level at which the two inputs cross more than their edge rate. With ideal ramps into the extracted stage at ss and -40 °C, 25 ps ramps that overlap by 25 ps (both inputs high) gave 66.8 ps, 15 ps apart with both inputs low gave 57.7 ps, and 10 ps ramps overlapping by 10 ps gave 73.2 ps. A rising input that lags the falling one lets the tail node drop, and the device that turns on then starts with a large gate-source voltage. clk_sharp's output drivers are sized so that the inputs cross near 0.45 V. With them the drawn edge bench gives 44.6 to 56.7 ps at the six points (table in clk_sharp.md).
+
+The tail of the drawn stage cannot be probed, because extraction renumbers its devices. `benches/dev/clock_chain.sp` reads it on the schematic, 400 ps after each crossing of clk_last's input and over the crossings (run with the schematic clk_last and sel_mcml in place of the extracted ones).

@@ -15,3 +15,27 @@ With the flop output on one pair gate, that device acts as a source follower whi
 ## Tail collapse still limiting the slow corner
 
 The skewed inverter shortened the falling edge only at tt. At ss the falling differential edge was still about 145 ps, which cost about 120 ps of launch margin. The converter now takes a complementary input pair (in and inb) from matched aligner outputs and has no inverter. Both gates move together and cross near mid-rail. The tail still dips to about 0.12 V at tt during the crossing, but the dip is short and symmetric. Both edges are now about 50 ps at tt and 95 ps at ss, and the converter adds 10 to 30 ps to the aligner output.
+
+## Launch delay from a chain of CML stages
+
+Once ck1 and clk_last's input came from one clk_sharp node with 16 µm aligner drivers, ck1 led the selector clock by 14 to 21 ps and the selector inputs arrived early in the window, so the converter needed more delay. A chain of replica-biased CML stages ahead of the 0.6 mA output stage was tried first (two to four stages of 0.05 to 0.25 mA, within 0.25 mA more for each converter, runs `build/dev/launch/sw_*` of `benches/dev/launch.py --deck cmos2cml`). The delay was there, but the output pair was then switched by a 0.4 V ramp instead of the flop's rail edges. The 20-80% edge at the selector pins grew from 61 ps to 95 to 162 ps at tt and to 124 to 138 ps at ss and 125 °C, and the chain's delay rose about 28% from ff at -40 °C to ss at 125 °C. The best chain left 78 ps of launch margin at ss and 125 °C on the converter bench. A cross-coupled pair in the middle stage or on the output made the edges slower still.
+
+## Starved CMOS delay
+
+A CMOS delay ahead of the pair kept the rail edges: each flop output drove an inverter starved by tail-bias mirrors, and a second inverter restored the edge for the pair gate. With 100 µA starving devices and a 1.5 µm cap_cmim on the delay node, the lane gave 119 ps of launch margin at ss and 125 °C and 132 ps at ff and -40 °C with clk_sharp's 16 µm aligner drivers (runs `build/dev/launch/lane2_*`). Most of the delay came from the switches and the restoring inverter rather than the starving devices, so it spread from 110 ps at ff and -40 °C to 190 ps at ss and 125 °C. Once clk_sharp's aligner drivers were cut to 12 µm and then to 6 µm, ck1 lagged the selector clock by 40 to 90 ps, and the same delay (wider switches, 300 µA, no cap_cmim) put the data at 221 to 434 ps, outside the window at ss and 125 °C (run `build/dev/launch/v10/lane_*`). The starved delay was removed.
+
+## Launch delay with the 6 µm aligner drivers
+
+Without a delay the converter gave 82 ps of margin at ff and -40 °C and 146 ps at ss and 125 °C (run `build/dev/launch/orig_r4/lane_*`). A 3 kΩ rppd in series with each pair gate adds about 27 ps at both corners on the converter bench, because the resistor and the gate capacitance vary little between them, at the cost of about 13 ps more edge at the pins. On the lane the worst margin is then 97 ps at ss and 125 °C and 106 ps at ff and -40 °C (runs `build/dev/launch/lane_ss125` and `lane_ff-40`), short of 120 ps. The launch spreads by about 145 ps between those corners, 46 ps of it from ck1's lag behind the selector clock, so no added delay centres it with 120 ps on both sides.
+
+## Output polarity
+
+The first starved cut drove the pair's outn side from ginb, which inverted the data at the selectors. The pair gates were swapped back so that outp follows in, as before.
+
+## Post flops launched early
+
+The pre and main flop outputs also drive the next flop's master, while the post flop outputs drive only their converters, so post data reached the selectors 8 ps earlier at ff and -40 °C and 17 ps earlier at ss and 125 °C. The serializer now hangs one master input's gates (4 µm and 2 µm) on each post output, and the six inputs then arrive within 5 ps of each other.
+
+## Launch delay with the 16 µm aligner drivers
+
+With clk_sharp's DC-coupled input and its aligner drivers back at 16/8 µm, the starved delay with 100 µA ramps and a 2.4 fF cap_cmim on each delay node put the data late: 96.9 ps of launch margin at ss and 125 °C against 154.7 ps at ff and -40 °C (development lane runs). On the converter bench, removing the capacitor and raising the ramps to 125 µA (2.5 tail units) moves the data 34 ps earlier at ss and 125 °C and 26 ps earlier at ff and -40 °C, more at the slow corner because the ramp is slower there. The lane then gives 132.2 ps at ss and 125 °C, 134.4 ps at ff and -40 °C and 185.5 ps at tt and 27 °C, with 0 errors at each (`python3 benches/lane.py lane --corner C --temp T`, schematic blocks with the extracted selectors and clk_last). The other four points were run on the converter bench only, where the delay moved the same way.
