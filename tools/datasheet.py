@@ -17,8 +17,8 @@ LANE_POINTS = [
 ]
 BLOCK_POINTS = LANE_POINTS[1:]
 DRIFT_POINTS = [("tt", "tt"), ("ss", "ss"), ("ff", "ff")]
-DETECTOR_POINTS = [(f"{corner}_temp_{temp}_vdd_{vdd}", f"{corner} {temp:.0f} °C {vdd} V")
-                   for corner in ("tt", "ss", "ff") for temp in (-40.0, 125.0) for vdd in ("1.14", "1.26")]
+DETECTOR_POINTS = [(f"{corner}_temp_{temp}_vdd_{vdd}", f"{corner} {temp} °C {vdd} V")
+                   for corner in ("tt", "ss", "ff") for temp in (-40, 125) for vdd in ("1.14", "1.26")]
 DETECTOR_TABLE = [
     ("comparator_cm_margin_mv", "common-mode margin (mV)", "{:.1f}"),
     (("comparator_cm_low_v", "comparator_cm_high_v"), "right decisions at 1 mV, lowest / highest common mode tried (V)",

@@ -39,3 +39,7 @@ The pre and main flop outputs also drive the next flop's master, while the post 
 ## Launch delay with the 16 µm aligner drivers
 
 With clk_sharp's DC-coupled input and its aligner drivers back at 16/8 µm, the starved delay with 100 µA ramps and a 2.4 fF cap_cmim on each delay node put the data late: 96.9 ps of launch margin at ss and 125 °C against 154.7 ps at ff and -40 °C (development lane runs). On the converter bench, removing the capacitor and raising the ramps to 125 µA (2.5 tail units) moves the data 34 ps earlier at ss and 125 °C and 26 ps earlier at ff and -40 °C, more at the slow corner because the ramp is slower there. The lane then gives 132.2 ps at ss and 125 °C, 134.4 ps at ff and -40 °C and 185.5 ps at tt and 27 °C, with 0 errors at each (`python3 benches/lane.py lane --corner C --temp T`, schematic blocks with the extracted selectors and clk_last). The other four points were run on the converter bench only, where the delay moved the same way.
+
+## Operating point lost at ss and -40 °C
+
+In the clean-clone run of 9076f01 the lane at ss and -40 °C stopped before its transient: the operating point failed through dynamic gmin, true gmin and source stepping alike, with every node at nan. The same deck found its operating point with the earlier converter (2.4 fF cap_cmim, 4/0.5 µm starving devices), and with the present one once each starving device is drawn as one 10/0.5 µm device with two fingers instead of five 2/0.5 µm devices. Both draw 125 µA, and the converter bench gives the same launch delay within 1 ps at ss and 125 °C, ff and -40 °C, ss and -40 °C and ff and 125 °C. The cause inside the solver was not found. With the five narrow devices, putting the capacitor back, an `rshunt` of 10 GΩ on every node or a start straight from gmin stepping each left dynamic gmin stepping failing. The lane at ss and -40 °C then ran through (`python3 benches/lane.py lane --corner ss --temp -40`, development run of the final netlist): 0 errors in 128 bits, 111.5 mVppd of eye, 150.1 ps of launch margin and a 57.8 ps clock edge at the selector pins.
