@@ -17,9 +17,8 @@ xm2n s2p s1n t2 vss sg13_lv_nmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.56u
 xmt2 t2 vbn vss vss sg13_lv_nmos w=4u l=0.5u m=6 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 0.3 mA tail, 6 units of 50 uA
 
 * stage 3, 0.6 mA
-* Only clk_sharp's coupling capacitors load this stage, so 0.6 mA gives an edge fast enough
-* to keep most of the duty across the coupling. Its loads are plain rppd like stages 1 and 2,
-* and vbp is not used.
+* Only clk_sharp's input pairs load this stage, 4 um of gate on each output, so 0.6 mA is
+* enough. Its loads are plain rppd like stages 1 and 2, and vbp is not used.
 xr3p vdd outp vss rppd w=0.5u l=1.65u ; 1 kohm, 0.6 V at 0.6 mA
 xr3n vdd outn vss rppd w=0.5u l=1.65u
 xm3p outn s2p t3 vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u ; low vgs keeps the tail in saturation 400 ps after each crossing at ss 125 C

@@ -3,7 +3,7 @@
 * tail reference
 * The tails are set from a local resistor, because clk_sharp has no bias port, so they
 * follow the supply and the resistor corner.
-xrref vdd ref vss rppd w=0.5u l=52u ; 28 kohm, 28 uA at tt
+xrref vdd ref vss rppd w=0.5u l=52u ; 27 kohm, 28 uA at tt
 xmref ref ref vss vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; tail unit as a diode
 xcw_ref ref vss cparasitic c=3f ; 15 um to both tails
 
@@ -22,19 +22,19 @@ xmln mirn mirn vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4
 xmmn outn mirn vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * level restoring inverters
-xm1pp ap outp vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; fanout of four into the shared-node inverter
+xm1pp ap outp vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; fanout of 3.5 into the shared-node inverter
 xm1pn ap outp vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xm1np an outn vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xm1nn an outn vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * shared node for the launch and the selector clock
-xm2pp bp ap vdd vdd sg13_lv_pmos w=14u l=0.13u ng=4 ad=2.66p as=3.71p pd=15.52u ps=23.12u ; fanout of three into both final inverters
+xm2pp bp ap vdd vdd sg13_lv_pmos w=14u l=0.13u ng=4 ad=2.66p as=3.71p pd=15.52u ps=23.12u ; fanout of 3.5 into both final inverters
 xm2pn bp ap vss vss sg13_lv_nmos w=7u l=0.13u ng=2 ad=1.33p as=2.38p pd=7.76u ps=15.36u
 xm2np bn an vdd vdd sg13_lv_pmos w=14u l=0.13u ng=4 ad=2.66p as=3.71p pd=15.52u ps=23.12u
 xm2nn bn an vss vss sg13_lv_nmos w=7u l=0.13u ng=2 ad=1.33p as=2.38p pd=7.76u ps=15.36u
 
 * cross-coupled pair keeps the two sides complementary
-xmxpp bn bp vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; a third of the shared-node inverter
+xmxpp bn bp vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2/7 of the shared-node inverter, a half-size pair cost 0.12 mA
 xmxpn bn bp vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmxnp bp bn vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmxnn bp bn vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -49,7 +49,7 @@ xm3np lastn bn vdd vdd sg13_lv_pmos w=34u l=0.13u ng=8 ad=6.46p as=7.735p pd=37.
 xm3nn lastn bn vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 
 * aligner clock drivers
-xm4pp ck1 bp vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u ; half of clk_last's drivers, so ck1 follows the selector clock over corners
+xm4pp ck1 bp vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u ; about half of clk_last's drivers, so ck1 follows the selector clock over corners
 xm4pn ck1 bp vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 xm4np ck1b bn vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 xm4nn ck1b bn vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u

@@ -9,7 +9,7 @@ xcw_pbias pbias vss cparasitic c=2f
 * Each edge of the delay node is a 125 uA ramp from the tail bias, and the ramp sets where the
 * data lands in the selector window. A CML delay chain gave the same delay with 95 to 160 ps
 * edges at the selector pins.
-xmsp1 sp1 pbias vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; 2.5 times xmbp, 125 uA, centres the launch window; one device, because five narrow ones stalled the lane's operating point at ss and -40 C
+xmsp1 sp1 pbias vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; 125 uA, 2.5 times xmbp, drawn as one device so the lane at ss and -40 C finds its operating point
 xmp1 din in sp1 vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmn1 din in sn1 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmsn1 sn1 vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; 2.5 tail units wide, 125 uA

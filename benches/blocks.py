@@ -475,21 +475,24 @@ def clock_deck(header, netlist, vdd, duty, code):
     return "\n".join(lines) + "\n"
 
 
+def clock_case(header, netlist, vdd, folder, bench, code):
+    """Duty and single-ended swing (V) at the selector clock pins for one bench clock duty and DCC code."""
+    from model import measure
+
+    spice.run(clock_deck(header, netlist, vdd, bench, code), folder, name="clock")
+    data = np.loadtxt(folder / "clock.txt")
+    if data.ndim != 2 or data.shape[1] != 3 or data[-1, 0] < 0.99 * CLOCK_STOP:
+        raise BlockError(f"the clock run in {folder} is short or garbled")
+    keep = data[:, 0] >= CLOCK_STOP - CLOCK_READ
+    return measure.duty_cycle(data[keep, 0], data[keep, 1]), float(data[keep, 2].max() - data[keep, 2].min())
+
+
 def clock_duty(header, netlist, vdd, rundir):
     """Duty at the selector clock pins at code 0 from 45% and 55% bench clocks, the DCC gain,
     and the least single-ended swing at those pins."""
-    from model import measure
-
     duty, swing = {}, {}
     for name, (bench, code) in CLOCK_CASES.items():
-        folder = rundir / name
-        spice.run(clock_deck(header, netlist, vdd, bench, code), folder, name="clock")
-        data = np.loadtxt(folder / "clock.txt")
-        if data.ndim != 2 or data.shape[1] != 3 or data[-1, 0] < 0.99 * CLOCK_STOP:
-            raise BlockError(f"the clock run in {folder} is short or garbled")
-        keep = data[:, 0] >= CLOCK_STOP - CLOCK_READ
-        duty[name] = measure.duty_cycle(data[keep, 0], data[keep, 1])
-        swing[name] = float(data[keep, 2].max() - data[keep, 2].min())
+        duty[name], swing[name] = clock_case(header, netlist, vdd, rundir / name, bench, code)
     gain = (duty["duty45_code64"] - duty["duty45_code0"]) / 64
     return {
         "duty_code0_45_pct": 100 * duty["duty45_code0"],

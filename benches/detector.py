@@ -13,7 +13,8 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import spice  # noqa: E402
+from benches import blocks, spice  # noqa: E402
+from model import measure  # noqa: E402
 
 CELLS = ["bias", "replica_bias", "dcc_sense", "term_sense", "det_mux", "strongarm"]
 HIGH = 4e-9                 # the logic reads the decision 4 ns after the comparator clock rises
@@ -35,7 +36,6 @@ CLOCK_SETTLE = 16e-9        # dcc_sense starts near its mean and settles well in
 CLOCK_WINDOW = 8e-9         # the sense nodes are read over the last clock periods
 RELEASE_FRACTION = 0.25     # a latch output this far up to vdd has left its reset level
 NOISE_CM_BELOW_VDD = 0.2    # the termination sense nodes sit about this far below vdd
-VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
 
 class BenchError(RuntimeError):
@@ -58,21 +58,6 @@ def check_cells(netlist):
     missing = [name for name in CELLS if not re.search(rf"(?im)^\.subckt\s+{name}\s", text)]
     if missing:
         raise BenchError(f"the cell netlist lacks {', '.join(missing)}")
-
-
-def read_values(log, names):
-    """name = value lines of a log; every name must be there exactly once."""
-    found = {}
-    for line in log.splitlines():
-        match = VALUE.match(line)
-        if match and match.group(1) in names:
-            if match.group(1) in found:
-                raise BenchError(f"{match.group(1)} printed twice")
-            found[match.group(1)] = float(match.group(2))
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"the run printed no {', '.join(missing)}")
-    return found
 
 
 # sense nodes
@@ -156,7 +141,10 @@ def term_names():
 
 
 def sense_figures(log, vdd):
-    found = read_values(log, term_names() + ["dcc_cm", "clock_swing"])
+    try:
+        found = blocks.read_values(log, term_names() + ["dcc_cm", "clock_swing"])
+    except blocks.BlockError as error:
+        raise BenchError(str(error)) from None
     for name in term_names() + ["dcc_cm"]:
         if not 0 < found[name] < vdd:
             raise BenchError(f"{name} = {found[name]} V lies outside the supply")
@@ -319,12 +307,8 @@ def common_mode_range(right):
 def first_crossing(t, signal, level, after, before):
     """Time at which signal first crosses level between after and before, linearly interpolated."""
     keep = (t >= after) & (t <= before)
-    tw, sw = t[keep], signal[keep] - level
-    crossed = np.nonzero(np.sign(sw[1:]) != np.sign(sw[:-1]))[0]
-    if not len(crossed):
-        return None
-    k = crossed[0]
-    return tw[k] + (tw[k + 1] - tw[k]) * sw[k] / (sw[k] - sw[k + 1])
+    found = measure.crossings(t[keep], signal[keep], level)
+    return found[0] if found.size else None
 
 
 def clock_rise(t, clock, vdd, edge):
@@ -404,10 +388,10 @@ def comparator_noise(header, netlist, vdd, rundir, window=None):
     """Input-referred rms noise of the comparator (V), from a .noise run of its first stage.
 
     ngspice devices are silent in transient, so the first stage is held at its integrating
-    operating point 0.2 V below vdd and its input-referred density from 1 kHz to 100 GHz is
-    weighted by the sinc squared of the integration window, the delay from the clock to the
-    latch's release. Noise after the release is divided by the first stage's gain and left out.
-    window is that delay; without it two decisions at the sense level find it.
+    operating point with its inputs 0.2 V below vdd, and its input-referred density from 1 kHz
+    to 100 GHz is weighted by the sinc squared of the integration window, the delay from the
+    clock to the latch's release. Noise after the release is divided by the first stage's gain
+    and left out. window is that delay; without it two decisions at the sense level find it.
     """
     rundir = pathlib.Path(rundir)
     cm = vdd - NOISE_CM_BELOW_VDD

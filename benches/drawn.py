@@ -4,8 +4,7 @@
 Both run the clock path from a 1 GHz bench clock through clk_dcc, clk_buf, clk_sharp and
 clk_last, the 45 fF route and three selectors, each loaded by its predriver. The bench clock
 starts from its mean level, and the edge is read over the last four periods of a 34 ns run. The
-drawn block comes from
-signoff's netlist (extracted), the others from their schematics in analog/.
+drawn block comes from signoff's netlist (extracted), the others from their schematics in analog/.
 """
 
 import argparse

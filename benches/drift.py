@@ -24,7 +24,7 @@ from cocotb.triggers import ReadOnly, RisingEdge, Timer  # noqa: E402
 
 from benches import blocks, selector, spice  # noqa: E402
 from benches.lane import BENCH_DUTY, lane_params, print_figures  # noqa: E402
-from model import ffe, loops, measure  # noqa: E402
+from model import ffe, loops  # noqa: E402
 from model.lane import LIMITS, SAMPLES_PER_UI, LaneModel, LaneParams  # noqa: E402
 
 TEMP_RANGE = (-40.0, 125.0)
@@ -82,14 +82,11 @@ def conditions(temp, vdd):
 # block figures
 
 def clock_case(header, netlist, vdd, rundir, duty, code):
-    """Duty and single-ended swing (V) at the selector pins for one bench clock and DCC code,
-    read as blocks.clock_duty reads each of its cases."""
-    spice.run(blocks.clock_deck(header, netlist, vdd, duty, code), rundir, name="clock")
-    data = np.loadtxt(rundir / "clock.txt")
-    if data.ndim != 2 or data.shape[1] != 3 or data[-1, 0] < 0.99 * blocks.CLOCK_STOP:
-        raise DriftError(f"the clock run in {rundir} is short or garbled")
-    keep = data[:, 0] >= blocks.CLOCK_STOP - blocks.CLOCK_READ
-    return measure.duty_cycle(data[keep, 0], data[keep, 1]), float(np.ptp(data[keep, 2]))
+    """Duty and single-ended swing (V) at the selector pins for one bench clock and DCC code."""
+    try:
+        return blocks.clock_case(header, netlist, vdd, rundir, duty, code)
+    except blocks.BlockError as error:
+        raise DriftError(str(error)) from None
 
 
 def measure_condition(header, netlist, vdd, rundir, own, gain=None):

@@ -9,24 +9,32 @@ import pytest
 
 from model import ami, ffe
 from model.lane import LaneModel, LaneParams
+from model.training import register_port
 
 UI = 500e-12
 SAMPLES = 8
 DT = UI / SAMPLES
 
 
-@pytest.fixture(scope="module")
-def library(tmp_path_factory):
-    for tool in ("make", "g++"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"{tool} is missing, so the AMI library cannot be built")
-    folder = tmp_path_factory.mktemp("ami")
-
+def make(*arguments):
     # a parent make's flags would bring its jobserver warnings along
     environment = {name: value for name, value in os.environ.items()
                    if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
-    run = subprocess.run(["make", "-s", "-C", str(ami.ROOT), "ami", f"AMI_DIR={folder}"],
-                         capture_output=True, text=True, env=environment)
+    return subprocess.run(["make", "-s", "-C", str(ami.ROOT), *arguments], capture_output=True, text=True,
+                          env=environment)
+
+
+def build_library(folder):
+    for tool in ("make", "g++"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is missing, so the AMI library cannot be built")
+    return make("ami", f"AMI_DIR={folder}")
+
+
+@pytest.fixture(scope="module")
+def library(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ami")
+    run = build_library(folder)
     assert run.returncode == 0, run.stderr
     assert "warning" not in run.stderr, run.stderr
     return folder / "kld_tx.so"
@@ -194,7 +202,7 @@ def test_refused_exactly_where_the_registers_refuse(library):
     impulse[0] = 1 / DT
     for pre in range(16):
         for post in range(32):
-            accepted = pre + post <= 28
+            accepted = register_port(pre, post)
             try:
                 run_init(library, impulse, pre, post)
                 assert accepted, (pre, post)
@@ -264,7 +272,8 @@ def test_parameter_file_holds_the_settings():
     params = definitions.model_specific_dict
     ranges = {name: (params[name].pmin, params[name].pmax) for name in ("pre", "post", "main")}
     assert ranges == {"pre": (0, 15), "post": (0, 28), "main": (35, 63)}
-    assert {name: param.pusage for name, param in params.items()} == ami.PARAMETERS
+    assert {name: param.pusage for name, param in params.items()} == {"pre": "In", "post": "In", "main": "Out",
+                                                                      "swing": "Info"}
     assert definitions.input_ami_params == {"root_name": "kld_tx", "pre": 0, "post": 0}
 
 

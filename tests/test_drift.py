@@ -224,7 +224,7 @@ def test_duty_error_clipped_for_a_reversed_gain():
 # loop inputs
 
 def synthetic_clock(path, duty, low, high, columns=3):
-    """Three rows a picosecond over the clock run: time, differential clock and ckp."""
+    """The clock run's columns (time, differential clock and ckp), a row every 2 ps."""
     t = np.arange(0, blocks.CLOCK_STOP, 2e-12)
     phase = (t % 1e-9) / 1e-9
     ckp = np.where(phase < duty, high, low)

@@ -1,12 +1,11 @@
-import os
 import re
 import shutil
-import subprocess
 
 import numpy as np
 import pytest
 
 from benches import blocks
+from test_ami import build_library, make
 from tools import ibis
 
 VDD = {"typ": 1.2, "min": 1.14, "max": 1.26}
@@ -37,16 +36,10 @@ def rerun(tmp_path_factory):
 @pytest.fixture(scope="module")
 def folder(tmp_path_factory):
     """The committed .ibs and .ami with the library built beside them, as make ibis leaves its folder."""
-    for tool in ("make", "g++"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"{tool} is missing, so the AMI library cannot be built")
     folder = tmp_path_factory.mktemp("kirlinedriver")
     for name in (ibis.IBS_NAME, ibis.AMI_NAME):
         shutil.copy(ibis.FOLDER / name, folder / name)
-    environment = {name: value for name, value in os.environ.items()
-                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
-    run = subprocess.run(["make", "-s", "-C", str(ibis.ROOT), "ami", f"AMI_DIR={folder}"],
-                         capture_output=True, text=True, env=environment)
+    run = build_library(folder)
     assert run.returncode == 0, run.stderr
     return folder
 
@@ -113,10 +106,7 @@ def test_ami_swing_is_the_run_in_the_notes(text, folder):
 
 
 def test_make_ibis_keeps_the_library_out_of_the_committed_folder():
-    environment = {name: value for name, value in os.environ.items()
-                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
-    run = subprocess.run(["make", "-s", "-C", str(ibis.ROOT), "-o", "build/.setup", "ibis", "IBIS_DIR=ibis"],
-                         capture_output=True, text=True, env=environment)
+    run = make("-o", "build/.setup", "ibis", "IBIS_DIR=ibis")
     assert run.returncode != 0
     assert "outside the committed ibis/" in run.stdout
     assert not (ibis.FOLDER / ibis.LIBRARY_NAME).exists()

@@ -179,9 +179,13 @@ def test_comparator_noise_known_answer():
     comparator = loops.Comparator(0.0, 2e-3, seed=5)
     share = np.mean([comparator.decide(1e-3) for _ in range(20000)])
     assert share == pytest.approx(0.6915, abs=0.01)
-    # fixed seeds repeat
-    first = [loops.Comparator(0.0, 1e-3, seed=9).decide(0.0) for _ in range(1)]
-    assert first == [loops.Comparator(0.0, 1e-3, seed=9).decide(0.0)]
+    # fixed seeds repeat, and another seed draws other noise
+    def draws(seed):
+        comparator = loops.Comparator(0.0, 1e-3, seed=seed)
+        return [comparator.decide(0.0) for _ in range(64)]
+
+    assert draws(9) == draws(9)
+    assert draws(9) != draws(10)
 
 
 def test_noiseless_comparator_is_exact():

@@ -13,7 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import blocks, spice  # noqa: E402
-from model import ffe  # noqa: E402
+from model import ami, ffe  # noqa: E402
 
 FOLDER = ROOT / "ibis"
 IBS_NAME = "kirlinedriver.ibs"
@@ -676,30 +676,19 @@ def figures(column, result):
 
 
 def read_ami(path):
-    """The AMI parameter file through pyibis-ami's parser, checked against what the library takes."""
-    from pyibisami.ami.configurator import AMIParamConfigurator
-
+    """The AMI parameter file through model.ami's checks, with the version and the measured swing."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise IbisError(f"{path} is missing: run make ibis")
     try:
-        configurator = AMIParamConfigurator(path.read_text())
-    except (RuntimeError, ValueError) as err:
-        raise IbisError(f"pyibis-ami does not read {path}: {err}") from None
-    if configurator.ami_parsing_errors:
-        raise IbisError(f"pyibis-ami read {path} with warnings: {'; '.join(configurator.ami_parsing_errors)}")
+        configurator = ami.definitions(path)
+    except ami.AmiError as err:
+        raise IbisError(str(err)) from None
     if configurator.root_name != MODEL:
         raise IbisError(f"{path} describes {configurator.root_name!r}, not {MODEL!r}")
-    reserved = configurator.info_ami_params
-    version = reserved.get("AMI_Version")
+    version = configurator.info_ami_params.get("AMI_Version")
     if version is None or str(version.pvalue) != IBIS_VERSION:
         raise IbisError(f"{path} must declare AMI_Version {IBIS_VERSION}")
-    for name in ("Init_Returns_Impulse", "GetWave_Exists"):
-        if name not in reserved or reserved[name].pvalue is not True:
-            raise IbisError(f"{path}: {name} must be True")
-    usage = {name: param.pusage for name, param in configurator.model_specific_dict.items()}
-    if usage != {"pre": "In", "post": "In", "main": "Out", "swing": "Info"}:
-        raise IbisError(f"{path}: model parameters {usage}, expected pre and post In, main Out, swing Info")
     swing = configurator.model_specific_dict["swing"]
     if swing.pformat != "Corner" or not all(400 < value < 800 for value in swing.pcorners.values()):
         raise IbisError(f"{path}: swing must hold three measured values in mVppd")

@@ -497,12 +497,14 @@ code: the V-I tables, the waveforms into 50 Ω to GND and to VDD, C_comp and the
 differential pin. The AMI model takes pre and post as inputs and returns main = 63 - pre - post,
 refuses every pair the logic refuses (pre above 15, post above 31, pre + post above 28), and
 applies the FFE exactly as the driver's DACs set it. Its swing parameter is information only: the
-taps-off swing that the same run measured at each corner (595.0, 584.4 and 599.7 mVppd), because
-the driver has no swing setting yet. The lane bench runs the library through pyibis-ami on the
+taps-off swing measured at each corner (595.0, 584.4 and 599.7 mVppd) by the `make ibis` run that
+wrote the committed files, on the working tree after commit 57c0765 (`doc/ibis.md`), because the
+driver has no swing setting yet. The lane bench runs the library through pyibis-ami on the
 model's channel at each point's codes and transistor pad swing, and the AMI row of the
-specification table compares its eye with the transistor eye. A test loads the written folder's
-IBIS file through pyibis-ami and runs the library it names. The IBIS note (`doc/ibis.md`) and the
-AMI note (`doc/ami.md`) give the tables' making and the model's limits.
+specification table compares its eye with the transistor eye. A test copies the committed files
+into a folder, builds the library beside them, loads the IBIS file through pyibis-ami and runs the
+library it names. The IBIS note (`doc/ibis.md`) and the AMI note (`doc/ami.md`) give the tables'
+making and the model's limits.
 
 | figure (`make ibis` of commit 01386e4) | typ | min | max |
 |---|---|---|---|

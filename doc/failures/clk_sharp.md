@@ -1,6 +1,6 @@
 # clk_sharp failures
 
-clk_sharp turns clk_buf's CML clock into CMOS levels. Two NMOS pairs with PMOS mirror loads, one for each side with the inputs swapped, each drive a small inverter into a shared node on each side. A cross-coupled pair keeps the two sides complementary, and from that node one driver feeds clk_last's input and another the aligner's ck1 or ck1b. The first cut coupled each side through a 150 fF MIM capacitor into an inverter held at its trip point; the sections up to "Figures of the AC-coupled cut" describe that cut, and the last ones its replacement.
+clk_sharp turns clk_buf's CML clock into CMOS levels. Two NMOS pairs with PMOS mirror loads, one for each side with the inputs swapped, each drive a small inverter into a shared node on each side. A cross-coupled pair keeps the two sides complementary, and from that node one driver feeds clk_last's input and another the aligner's ck1 or ck1b. The first cut coupled each side through a 150 fF MIM capacitor into an inverter held at its trip point, and the notes below on the coupling apply to that cut only.
 
 ## Two sides crossing at the wrong level
 
@@ -36,7 +36,7 @@ The edge at the selector pins on the drawn bench (`python3 benches/drawn.py edge
 
 At ss, -40 °C and 1.14 V, Vtn + |Vtp| is close to the supply, so an input inverter held at its trip point is nearly off. Its edges took 110 to 160 ps, the coupling re-centred the waveform, and the selector duty stopped following the DCC code (-1.8% / -2.2% spare, see the clk_dcc notes). The input inverters also carried crowbar current at the trip point, which took the block to 1.32 mA at ff and -40 °C and 1.56 mA at ff and 125 °C.
 
-The coupling capacitors, bias resistors, replica and input inverters were replaced by two NMOS pairs with PMOS mirror loads, one for each side with the inputs swapped, each followed by a 4/2 µm inverter into the unchanged shared-node inverter. Each pair has 2 µm devices on a tail of four 4/0.5 µm units (about 110 µA at tt), mirrored from a diode unit fed through a 28 kΩ rppd, because clk_sharp has no bias port. The mirror output swings from near ground to the supply, and its rising and falling delays differ, but the two identical converters cancel that difference at the shared node, so the duty at clk_buf's output is kept. The shared-node inverters, the cross-coupled pair and both drivers are unchanged.
+The coupling capacitors, bias resistors, replica and input inverters were replaced by two NMOS pairs with PMOS mirror loads, one for each side with the inputs swapped, each followed by a 4/2 µm inverter into the unchanged shared-node inverter. Each pair has 2 µm devices on a tail of four 4/0.5 µm units (about 110 µA at tt), mirrored from a diode unit fed through a 27 kΩ rppd, because clk_sharp has no bias port. The mirror output swings from near ground to the supply, and its rising and falling delays differ, but the two identical converters cancel that difference at the shared node, so the duty at clk_buf's output is kept. The shared-node inverters, the cross-coupled pair and both drivers are unchanged.
 
 Two lighter versions were tried at tt, ss at -40 °C and ff at 125 °C (a development deck with two bench clock cases). Three tail units with a 3/1.5 µm inverter saved only 0.04 to 0.06 mA and added 65 ps of delay at tt. An 8/4 µm inverter after the pair drew more current and was slower.
 
