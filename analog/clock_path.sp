@@ -7,11 +7,9 @@ xbuf c1p c1n c2p c2n vbp vbn vdd vss clk_buf
 xsharp c2p c2n ck1 ck1b c3p c3n vdd vss clk_sharp
 xlast c3p c3n ckp ckn vbp vbn vdd vss clk_last
 
-* stage to stage, about 20 um
+* stage to stage, about 20 um; clk_buf carries its own 20 um route to clk_sharp
 xcw_c1p c1p vss cparasitic c=3f
 xcw_c1n c1n vss cparasitic c=3f
-xcw_c2p c2p vss cparasitic c=3f
-xcw_c2n c2n vss cparasitic c=3f
 xcw_c3p c3p vss cparasitic c=3f
 xcw_c3n c3n vss cparasitic c=3f
 .ends clock_path

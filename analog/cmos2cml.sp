@@ -38,6 +38,10 @@ xmlp outp vbp vdd vdd sg13_lv_pmos w=2.4u l=0.13u ad=0.816p as=0.816p pd=5.48u p
 xmln outn vbp vdd vdd sg13_lv_pmos w=2.4u l=0.13u ad=0.816p as=0.816p pd=5.48u ps=5.48u
 
 * wire
+xcw_sp1 sp1 vss cparasitic c=1f ; strap from each starving device to its inverter
+xcw_sn1 sn1 vss cparasitic c=1f
+xcw_sp2 sp2 vss cparasitic c=1f
+xcw_sn2 sn2 vss cparasitic c=1f
 xcw_din din vss cparasitic c=1f
 xcw_dinb dinb vss cparasitic c=1f
 xcw_gin gin vss cparasitic c=2f

@@ -423,6 +423,15 @@ def clock_tails(instance):
     }
 
 
+# tap_align's ck1 and ck1b pins, for benches that run clk_sharp without the serializer: each pin
+# takes 166 to 188 fF of charge per volt of an edge at ss, tt and ff (benches/dev/aligner_clock_load.sp)
+ALIGNER_CLOCK_PINS = [
+    "* the aligner's clock pins, 180 fF each, and 10 fF of route to them, as in tx_lane",
+    "xal_ck1 ck1 0 cparasitic c=180f", "xal_ck1b ck1b 0 cparasitic c=180f",
+    "xcw_ck1 ck1 0 cparasitic c=10f", "xcw_ck1b ck1b 0 cparasitic c=10f",
+]
+
+
 def clock_from_mean(vdd, duty, first_edge, period=1e-9, edge=100e-12, swing=0.4):
     """Source lines of the differential CML bench clock (vck_p, vck_n into ck_src_p, ck_src_n).
 
@@ -443,6 +452,27 @@ def clock_from_mean(vdd, duty, first_edge, period=1e-9, edge=100e-12, swing=0.4)
     return sources
 
 
+def selector_clock(vdd, duty, code):
+    """The clock path from a 1 GHz CML bench clock (50 ohm a side, from its mean level) to the
+    selector clock pins ckp and ckn, with its route, the three selectors' clock pairs (data idle)
+    and the aligner's clock pins as its loads. It needs vbp_clock, vbp_data and vbn, and the
+    deck must include analog/clock_path.sp."""
+    lines = [
+        "* 1 GHz CML clock from its mean level, 50 ohm a side",
+        *clock_from_mean(vdd, duty, 0.25e-9),
+        "rck_p ck_src_p ckinp 50", "rck_n ck_src_n ckinn 50",
+        *register_sources({"dcc": code}, vdd),
+        "xclk ckinp ckinn dcc7 dcc6 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 ckp ckn ck1 ck1b vbp_clock vbn vdd 0 clock_path",
+        "* the route to the selectors and their clock pairs, data idle",
+        "xcw_ckp ckp 0 cparasitic c=45f", "xcw_ckn ckn 0 cparasitic c=45f",
+        *ALIGNER_CLOCK_PINS,
+    ]
+    for tap in ("pre", "main", "post"):
+        lines += [f"xsel_{tap} ckp ckn vdd dlow dlow vdd {tap}p {tap}n vbp_data vbn vdd 0 sel_mcml",
+                  f"r{tap}p vdd {tap}p 1k", f"r{tap}n vdd {tap}n 1k"]
+    return lines + [f"vdlow dlow 0 {vdd - 0.4}"]
+
+
 def clock_deck(header, netlist, vdd, duty, code):
     lines = [
         "* clock path duty transfer", f".include {header}", f".include {netlist}",
@@ -451,20 +481,7 @@ def clock_deck(header, netlist, vdd, duty, code):
         "xbias iref vbn vdd 0 bias",
         "xrep_clock vbn vbp_clock vdd 0 replica_bias",
         "xrep_data vbn vbp_data vdd 0 replica_bias",
-        "* 1 GHz CML clock from its mean level, 50 ohm a side",
-        *clock_from_mean(vdd, duty, 0.25e-9),
-        "rck_p ck_src_p ckinp 50", "rck_n ck_src_n ckinn 50",
-        *register_sources({"dcc": code}, vdd),
-        "xclk ckinp ckinn dcc7 dcc6 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 ckp ckn ck1 ck1b vbp_clock vbn vdd 0 clock_path",
-        "* the route to the selectors and their clock pairs, data idle",
-        "xcw_ckp ckp 0 cparasitic c=45f", "xcw_ckn ckn 0 cparasitic c=45f",
-        "xcw_ck1 ck1 0 cparasitic c=10f", "xcw_ck1b ck1b 0 cparasitic c=10f",
-    ]
-    for tap in ("pre", "main", "post"):
-        lines += [f"xsel_{tap} ckp ckn vdd dlow dlow vdd {tap}p {tap}n vbp_data vbn vdd 0 sel_mcml",
-                  f"r{tap}p vdd {tap}p 1k", f"r{tap}n vdd {tap}n 1k"]
-    lines += [
-        f"vdlow dlow 0 {vdd - 0.4}",
+        *selector_clock(vdd, duty, code),
         ".control",
         f"tran 2p {CLOCK_STOP:g} 0 5p",
         "let clock = v(ckp) - v(ckn)",

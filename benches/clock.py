@@ -14,7 +14,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import spice  # noqa: E402
+from benches import blocks, spice  # noqa: E402
 from model import measure  # noqa: E402
 
 PERIOD = 1e-9
@@ -27,7 +27,7 @@ FIRST_SLOT = 26e-9          # IDLE at 18 ns, the first DCC slot at the next edge
 UPDATE_DELAY = 8e-9         # a tracker takes its decision one clk125 cycle after the decision is read
 STOP = FIRST_SLOT + (ACQUISITION + TRACKING) * SLOT + UPDATE_DELAY + 6e-9
 MAX_STEP = 20e-12          # a 5 ps run at ff, -40 C took the same decisions and read the duty within 0.011%
-RELTOL = 2e-3               # against 1e-3: the same decisions, slot duties within 0.011%, a fifth fewer iterations
+RELTOL = 2e-3               # against 1e-3 on one frozen netlist at ff, -40 C, 55%, seed 1: the same decisions, slot duties within 0.011%, a fifth fewer iterations (clock bench note)
 FULL_SCALE = 128            # tracker code as a share of full scale
 LOGIC_DELAY = 100e-12       # clock to output of the logic
 EDGE = 50e-12               # logic output edges
@@ -110,8 +110,7 @@ def clock_deck(header, netlist, image, vdd, duty, max_step=MAX_STEP):
         "* route to the selectors, their clock pairs with data idle, and the aligner's clock",
         "xcw_ckp ckp 0 cparasitic c=45f",
         "xcw_ckn ckn 0 cparasitic c=45f",
-        "xcw_ck1 ck1 0 cparasitic c=10f",
-        "xcw_ck1b ck1b 0 cparasitic c=10f",
+        *blocks.ALIGNER_CLOCK_PINS,
         f"vdlow dlow 0 {vdd - 0.4}",
     ]
     for tap in ("pre", "main", "post"):

@@ -16,7 +16,16 @@ sys.path.insert(0, str(ROOT))
 from benches import blocks, spice  # noqa: E402
 from model import measure  # noqa: E402
 
-CELLS = ["bias", "replica_bias", "dcc_sense", "term_sense", "det_mux", "strongarm"]
+CELLS = ["bias", "replica_bias", "clk_dcc", "clk_buf", "clk_sharp", "clk_last", "sel_mcml",
+         "dcc_sense", "term_sense", "det_mux", "strongarm"]
+# the comparator with the lane's wire on its inputs and outputs, its decision into a logic gate
+COMPARATOR = [
+    "xcmp inp inn cmp_clk q qb vdd 0 strongarm",
+    "xcw_inp inp 0 cparasitic c=3f",
+    "xcw_inn inn 0 cparasitic c=3f",
+    "xcw_qb qb 0 cparasitic c=2f",
+    "xlq q_load q vddb 0 sg13g2_inv_1",
+]
 HIGH = 4e-9                 # the logic reads the decision 4 ns after the comparator clock rises
 SHORT = 4e-9                # low time at 125 MHz
 LONG = 12e-9                # low time between the loops' decisions, two clk125 cycles a slot
@@ -31,8 +40,7 @@ MAX_STEP = 50e-12
 # The trackers reach all 128 replica codes. The replica's resistance falls with the code, so its
 # ends bound the common mode, and the middle code checks that it rises between them.
 REPLICA_CODES = [0, 64, 127]
-CLOCK_TAIL = 3e-3           # clk_last's tail
-CLOCK_SETTLE = 16e-9        # dcc_sense starts near its mean and settles well inside this
+CLOCK_SETTLE = 16e-9        # the clock path starts from its mean, and dcc_sense settles well inside this
 CLOCK_WINDOW = 8e-9         # the sense nodes are read over the last clock periods
 RELEASE_FRACTION = 0.25     # a latch output this far up to vdd has left its reset level
 NOISE_CM_BELOW_VDD = 0.2    # the termination sense nodes sit about this far below vdd
@@ -62,21 +70,11 @@ def check_cells(netlist):
 
 # sense nodes
 
-def clock_current(first, second, edge=50e-12):
-    """A 1 GHz square current that starts at its mean, so dcc_sense starts near its own."""
-    mean = (first + second) / 2
-    points = [(0, mean), (0.5e-9, mean)]
-    for cycle in range(int(round(CLOCK_SETTLE / 1e-9))):
-        start = 0.5e-9 + cycle * 1e-9
-        points += [(start + edge, first), (start + 0.5e-9, first),
-                   (start + 0.5e-9 + edge, second), (start + 1e-9, second)]
-    text = " ".join(f"{t:.4g} {i:.4g}" for t, i in points)
-    return f"pwl({text})"
-
 
 def sense_deck(header, netlist, vdd):
     """term_sense over every replica code and swap, dcc_sense on clk_last's levels."""
     lines = common(header, netlist, vdd, "sense nodes") + [
+        f".include {spice.ANALOG / 'clock_path.sp'}",
         "* 100 uA reference through 1 Mohm and 1 pF",
         "iiref vddb iref 100u",
         "rrefsrc vddb iref 1meg",
@@ -95,22 +93,12 @@ def sense_deck(header, netlist, vdd):
         "rprec_board vddb prec_lead 400",
         "rbond prec_lead rprec 2.2",
         "xterm rterm6 rterm5 rterm4 rterm3 rterm2 rterm1 rterm0 det_swap rprec tsp tsn vbn vdd 0 term_sense",
-        "* clk_last's output: its loads on the clock family's vbp, its 3 mA tail steered at 1 GHz",
-        "* The steering starts balanced, so dcc_sense starts near its mean.",
-    ]
-    for side, levels in (("p", (CLOCK_TAIL, 0.0)), ("n", (0.0, CLOCK_TAIL))):
-        lines += [
-            f"xrl{side} vdd ck{side} 0 rppd w=2.4u l=1.865u",
-            f"xml{side} ck{side} vbp_clock vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=4"
-            " ad=1.824p as=2.544p pd=11.12u ps=16.52u",
-            f"itail{side} ck{side} 0 {clock_current(*levels)}",
-            f"xcw_ck{side} ck{side} 0 cparasitic c=45f",
-        ]
-    lines += [
+        "* the clock path at a 50% bench clock and DCC code 0, as in the blocks bench",
+        "xrep_data vbn vbp_data vdd 0 replica_bias",
+        *blocks.selector_clock(vdd, 0.5, 0),
         "xdcc ckp ckn dsp dsn 0 dcc_sense",
         "xmux det_sel det_swap dsp dsn tsp tsn inp inn vdd 0 det_mux",
-        "xcmp inp inn cmp_clk q qb vdd 0 strongarm",
-        "xlq q_load q vddb 0 sg13g2_inv_1",
+        *COMPARATOR,
         ".control",
     ]
     for swap in (0, 1):
@@ -244,8 +232,7 @@ def decision_deck(header, netlist, vdd, plan, max_step=MAX_STEP):
         f"vclk_src clk_src 0 {clock_source(plan, vdd)}",
         "xbclk cmp_clk clk_src vddb 0 sg13g2_buf_2",
         "xcw_cmp_clk cmp_clk 0 cparasitic c=5f",
-        "xcmp inp inn cmp_clk q qb vdd 0 strongarm",
-        "xlq q_load q vddb 0 sg13g2_inv_1",
+        *COMPARATOR,
         ".control",
         "save v(q) v(cmp_clk) v(xcmp.da) v(xcmp.db) v(xcmp.outa) v(xcmp.outb)",
         f"tran 5p {stop:.6e} 0 {max_step:.3g}",

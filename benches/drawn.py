@@ -18,7 +18,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import spice  # noqa: E402
-from benches.blocks import clock_from_mean, clock_tails, predriver_params, register_sources  # noqa: E402
+from benches.blocks import ALIGNER_CLOCK_PINS, clock_from_mean, clock_tails, predriver_params, register_sources  # noqa: E402
 from model import measure  # noqa: E402
 
 DRAWN = {"delay": "sel_mcml", "edge": "clk_last"}
@@ -81,8 +81,7 @@ def deck(header, cell_file, vdd):
         "rck_n ck_src_n ckinn 50",
         *register_sources({"dcc": 0}, vdd),
         "xclk ckinp ckinn dcc7 dcc6 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 ckp ckn ck1 ck1b vbp_clock vbn vdd 0 clock_path",
-        "xcw_ck1 ck1 0 cparasitic c=10f",
-        "xcw_ck1b ck1b 0 cparasitic c=10f",
+        *ALIGNER_CLOCK_PINS,
         "",
         "* route to the selectors and the duty sense, as in tx_lane",
         "xcw_ckp ckp 0 cparasitic c=45f",
@@ -154,7 +153,7 @@ def figures(bench, waves):
         for name, (path, node_p, node_n) in TAILS.items():
             margin = waves.get(f"@n.{path}.nsg13_lv_nmos[vsat]")
             if margin is None:
-                continue
+                raise BenchError(f"the run wrote no Vds - Vdsat for {name} ({path})")
             settled, crossing = measure.tail_margins(
                 t, margin[keep], waves[f"v({node_p})"][keep] - waves[f"v({node_n})"][keep])
             results[f"{name}_settled_vds_margin_v"] = settled

@@ -181,8 +181,20 @@ def block_power(t, columns, vdd, start, stop):
     return power
 
 
+# ngspice settings tried in turn while the lane finds no operating point. Which setting converges
+# changes with small edits anywhere in the lane (at ss and -40 C four 1 fF wire loads decided it),
+# so the bench takes the first that does. Each gives a true DC solution, and the last two add
+# 10 pS across every junction (gmin 1e-11 against 1e-12).
+OP_SETTINGS = ["", ".option klu", ".option gmin=1e-11", ".option klu gmin=1e-11"]
+NO_OPERATING_POINT = ("Transient op failed", "operating point could not be simulated")
+
+
+def lost_operating_point(log):
+    return any(text in log for text in NO_OPERATING_POINT)
+
+
 def lane_deck(header, netlist, lane_netlist, codes, sent, vdd, standins, max_step=MAX_STEP,
-              duty=BENCH_DUTY):
+              duty=BENCH_DUTY, solver=""):
     saved = ["rxp", "rxn", "padp", "padn", "xtx.ckp", "xtx.ckn", "xtx.gmain_p", "xtx.gmain_n",
              "xtx.ck1", "xtx.xser.even", "xtx.xser.odd"]
     for name, _ in SELECTOR_INPUTS:
@@ -235,6 +247,7 @@ def lane_deck(header, netlist, lane_netlist, codes, sent, vdd, standins, max_ste
         "vrxon rxon 0 pwl(0 0 10p 1.2)",
         "crxp rxp 0 200f",
         "crxn rxn 0 200f",
+        solver,
         ".control",
         f"save {vectors}",
         f"tran 2p {STOP:.4e} 0 {max_step:.3g}",
@@ -423,10 +436,21 @@ def main(argv):
             standins.write_text(spice.standins(exclude=real))
         metered = rundir / "tx_lane_metered.spice"
         metered.write_text(metered_lane((ROOT / "analog" / "tx_lane.sp").read_text()))
-        deck = lane_deck(header, netlist, metered, codes, sent, vdd, standins, args.max_step, args.duty)
-        spice.run(deck, rundir, name="lane")
+        for attempt, solver in enumerate(OP_SETTINGS, 1):
+            deck = lane_deck(header, netlist, metered, codes, sent, vdd, standins, args.max_step,
+                             args.duty, solver)
+            try:
+                spice.run(deck, rundir, name="lane")
+                break
+            except RuntimeError:
+                log = (rundir / "lane.log").read_text(errors="replace")
+                if attempt == len(OP_SETTINGS) or not lost_operating_point(log):
+                    raise
+                print(f"lane: no operating point with '{solver}', trying '{OP_SETTINGS[attempt]}'",
+                      file=sys.stderr)
         columns = spice.read_columns(rundir / "lane.txt")
         figures, result = measure_lane(columns, sent, vdd, probes=args.standins is None)
+        figures["lane_op_attempts"] = attempt
         np.savez_compressed(rundir / "eye.npz", time=columns["time"],
                             far=columns["v(rxp)"] - columns["v(rxn)"], centre=result["centre"],
                             openings=result["openings"], height=result["height"], width=result["width"])

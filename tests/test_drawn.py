@@ -52,18 +52,35 @@ def test_a_dead_output_fails():
         drawn.clock_to_output(t, clock, np.full_like(t, 0.3))
 
 
-def test_edge_figures_carry_the_clock_tails():
-    t, clock, _ = clock_and_output(0.0, 0.0, periods=round(drawn.STOP / 1e-9), step=2 * PS)
+def tail_waves(t, clock):
+    """Each tail at its own settled margin, dipping 0.1 V below it within 50 ps of every crossing."""
     waves = {"time": t, "v(ckp)": clock / 2, "v(ckn)": -clock / 2}
-    for path, node_p, node_n in drawn.TAILS.values():
-        waves[f"@n.{path}.nsg13_lv_nmos[vsat]"] = np.full_like(t, 0.08)
+    phase = t % 0.5e-9
+    near = np.abs(phase - 0.25e-9) < 50 * PS
+    for number, (path, node_p, node_n) in enumerate(drawn.TAILS.values()):
+        settled = 0.06 + 0.01 * number
+        waves[f"@n.{path}.nsg13_lv_nmos[vsat]"] = np.where(near, settled - 0.1, settled)
         waves[f"v({node_p})"] = clock / 2
         waves[f"v({node_n})"] = -clock / 2
-    figures = drawn.figures("edge", waves)
+    return waves
+
+
+def test_edge_figures_carry_the_clock_tails():
+    t, clock, _ = clock_and_output(0.0, 0.0, periods=round(drawn.STOP / 1e-9), step=2 * PS)
+    figures = drawn.figures("edge", tail_waves(t, clock))
     assert figures["edge_ps"] == pytest.approx(24, abs=1)
-    for name in drawn.TAILS:
-        assert figures[f"{name}_settled_vds_margin_v"] == pytest.approx(0.08)
-        assert figures[f"{name}_crossing_vds_margin_v"] == pytest.approx(0.08)
+    for number, name in enumerate(drawn.TAILS):
+        assert figures[f"{name}_settled_vds_margin_v"] == pytest.approx(0.06 + 0.01 * number)
+        assert figures[f"{name}_crossing_vds_margin_v"] == pytest.approx(0.06 + 0.01 * number - 0.1)
+
+
+def test_a_missing_tail_vector_fails():
+    t, clock, _ = clock_and_output(0.0, 0.0, periods=round(drawn.STOP / 1e-9), step=2 * PS)
+    waves = tail_waves(t, clock)
+    path = next(iter(drawn.TAILS.values()))[0]
+    del waves[f"@n.{path}.nsg13_lv_nmos[vsat]"]
+    with pytest.raises(drawn.BenchError, match="Vds - Vdsat"):
+        drawn.figures("edge", waves)
 
 
 def test_a_short_run_fails():

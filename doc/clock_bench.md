@@ -120,7 +120,7 @@ A run is budgeted at 160 CPU s. The deck ends with `rusage all`, which splits ng
 
 Three changes cut the work of a run. Tracker B's 5-bit search saves 3 of the 20 slots (48 ns), and the reset ends after two clk125 edges (12 ns) instead of three, which moves the first slot 8 ns earlier and still leaves 42 ns before the first decision. A relative tolerance of 2e-3 instead of 1e-3 cuts the iterations by a fifth. On one frozen netlist (version 2, ff, -40 °C, 55%, seed 1) the run at 2e-3 and 312 ns took 114,336 iterations against 144,696 at 1e-3 and 320 ns, with the same 17 decisions, every slot's duty within 0.011% and every comparator input within 0.12 mV at its decision. 3e-3 saved another 9% but moved the slot duties by up to 0.020% and the comparator inputs by 0.34 mV, so it was not taken.
 
-The host was shared during all of these runs (load average 7 to 10 on 8 cores), and the cost of an iteration varied with the load from 1.44 ms (load about 5) to 3.6 ms. At 1.44 ms an iteration the ff runs above would take about 165 CPU s, the tt run about 145 s and the ss run about 128 s. No run on a quiet host has been made, so the 160 s budget is not shown yet. Compiling and running the logic adds well under a second.
+The host was shared during all of these runs (load average 7 to 10 on 8 cores), and the cost of an iteration varied with the load from 1.44 ms (load about 5) to 3.6 ms. At 1.44 ms an iteration the ff runs above would take about 165 CPU s, the tt run about 145 s and the ss run about 128 s. No run on a quiet host had been made then. On the DC-coupled clk_sharp (commit a5f4281) a development run at tt, 27 °C, 45%, no mismatch, with three other runs on the 8 cores (load about 4), took 285 CPU s: 29,585 time points, 99,484 Newton iterations, 2.87 ms an iteration. The same deck with KLU took 281 s, with trtol 10 the same 99,484 iterations, and with Gear integration 344 s. The netlist has 206 MOS instances (clk_dcc 51, strongarm 35, clk_sharp 31, det_mux 20, replica_bias 2 × 6, the three selectors 27, clk_buf 9, clk_last 5), and about 84% of the time is their evaluation, so the 160 s budget needs about 45% fewer device evaluations, which no solver option gave. Compiling and running the logic adds well under a second.
 
 ## Failures
 

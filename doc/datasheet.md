@@ -427,7 +427,8 @@ StrongARM is clocked at 125 MHz and after a 12 ns idle with +1, +1, -1 and -1 mV
 4 ns after the clock rises, where the logic reads it. The highest common mode tried is the top of
 that sweep, so the margin is a lower bound. The sense nodes' highest common mode is the larger of
 term_sense's (replica codes 0, 64 and 127, both swap states, the 400 Ω precision resistor) and
-dcc_sense's on a copy of clk_last's loads. The gain at release is the change of the first stage's
+dcc_sense's on the selector clock, which the clock path makes from a 50% bench clock at DCC code 0
+with the selectors and the aligner's clock pins as its load. The gain at release is the change of the first stage's
 output difference between the +1 and -1 mV decisions at the sense nodes' highest common mode,
 read when the higher latch output reaches VDD/4. The noise is an estimate from a `.noise` run of
 the first stage at its integrating operating point, weighted by the release delay; noise after

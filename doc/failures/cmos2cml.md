@@ -43,3 +43,5 @@ With clk_sharp's DC-coupled input and its aligner drivers back at 16/8 µm, the 
 ## Operating point lost at ss and -40 °C
 
 In the clean-clone run of 9076f01 the lane at ss and -40 °C stopped before its transient: the operating point failed through dynamic gmin, true gmin and source stepping alike, with every node at nan. The same deck found its operating point with the earlier converter (2.4 fF cap_cmim, 4/0.5 µm starving devices), and with the present one once each starving device is drawn as one 10/0.5 µm device with two fingers instead of five 2/0.5 µm devices. Both draw 125 µA, and the converter bench gives the same launch delay within 1 ps at ss and 125 °C, ff and -40 °C, ss and -40 °C and ff and 125 °C. The cause inside the solver was not found. With the five narrow devices, putting the capacitor back, an `rshunt` of 10 GΩ on every node or a start straight from gmin stepping each left dynamic gmin stepping failing. The lane at ss and -40 °C then ran through (`python3 benches/lane.py lane --corner ss --temp -40`, development run of the final netlist): 0 errors in 128 bits, 111.5 mVppd of eye, 150.1 ps of launch margin and a 57.8 ps clock edge at the selector pins.
+
+The same point lost its operating point again when 1 fF wire loads were added to the four starving nodes, which leave the DC solution unchanged. Direct tests of the operating point on the lane deck (`op` alone, development runs) showed how fragile it is. At ss and -40 °C the plain solver failed, while KLU or gmin 1e-11 converged through dynamic gmin stepping. With gmin 1e-10, tt at both temperature ends and ff at -40 °C failed instead, and with KLU ff at -40 °C and ss and tt at 125 °C failed. Node sets on every latch and flop of the serializer did not help, and a transient from zero (ngspice's `optran`) had not settled the bias in 100 ns. The solutions found by KLU and by gmin 1e-11 are both true DC solutions and differ only in the static state of the data path. The lane bench now tries the plain solver, KLU, gmin 1e-11 and both in turn, and prints `lane_op_attempts`. At ss and -40 °C the second attempt ran through (development run).
