@@ -346,9 +346,9 @@ the item stands in ``signoff/pending``.
      - clk_sharp, a CML-to-CMOS stage between clk_buf and the unchanged drawn clk_last, drives
        clk_last's input at CMOS levels. clk_cmos is removed.
      - clk_last: ``edge.edge_ps`` at its six points; lane: ``clock_edge_ps`` at every point.
-     - clk_last.toml at SIGNOFF PASS in the clean-clone run of 9076f01: 37.2 to 59.4 ps over the
-       six points, worst at ss and -40 °C. The lane's edge at the selector pins was 39.9 to
-       60.2 ps at its six points that ran.
+     - clk_last.toml at SIGNOFF PASS in the clean-clone run of 43f7aeb: 36.9 to 57.5 ps over the
+       six points, worst at ss and 125 °C, with the aligner's clock pins as ck1's load. The
+       lane's edge at the selector pins was 39.6 to 59.8 ps at its seven points.
    * - D3
      - clk_buf's stage 3 tail reached -0.056 V of Vds − Vdsat over the transient at ss and
        125 °C, and no signoff bench probed it.
@@ -358,10 +358,11 @@ the item stands in ``signoff/pending``.
        crossing of its input clock, with the least value over the crossings beside it.
      - lane: ``<tail>_settled_vds_margin_v`` and ``<tail>_crossing_vds_margin_v``; the drawn
        edge bench prints the same figures.
-     - Clean-clone run of 9076f01, six lane points: clk_dcc and clk_buf keep at least 0.053 V
-       400 ps after each crossing (clk_buf stage 2 at ss and 125 °C); at the crossings clk_buf
-       stage 3 reaches -0.045 V there. clk_sharp's converter tails read -0.06 to -0.16 V
-       (pending). clk_last's tail is probed on its schematic in ``benches/dev/clock_chain.sp``.
+     - Clean-clone run of 43f7aeb, seven lane points: clk_dcc and clk_buf keep at least
+       0.053 V 400 ps after each crossing (clk_buf stage 2 at ss and 125 °C); at the crossings
+       clk_buf stage 3 reaches -0.045 V there. clk_sharp's converter tails read -0.064 to
+       -0.165 V (pending). clk_last's tail is probed on its schematic in
+       ``benches/dev/clock_chain.sp``.
    * - D4
      - The StrongARM's latch held the first stage's outputs, so its gain at release was 0.22 at
        ff and 125 °C, and it decided wrong at 1.00 V of common mode with a 1.14 V supply.
@@ -371,9 +372,10 @@ the item stands in ``signoff/pending``.
        temperature ends and both supply ends.
      - detector: ``comparator_cm_margin_mv`` (the locked row), ``release_gain``,
        ``sense_cm_high_v``; ``benches/dev/mismatch.py`` for the offset.
-     - Clean-clone run of 9076f01, the detector bench's 12 runs: margin 127.0 to 145.6 mV
-       against 100 mV, gain at release 2.14 to 4.57, right decisions at ±1 mV from 0.60 or
-       0.65 V to the top of the sweep (VDD - 0.04 or 0.06 V). Offset
+     - Clean-clone run of 43f7aeb, the detector bench's 12 runs with dcc_sense on the real clock
+       path: margin 127.0 to 145.6 mV against 100 mV, gain at release 2.15 to 4.58, right
+       decisions at ±1 mV from 0.60 or 0.65 V to the top of the sweep (VDD - 0.04 or 0.06 V),
+       37 to 64 CPU s a run. Offset
        sigma 1.39 mV at tt (20 samples) and at most 1.36 mV at the other corners (5 samples).
        Note that the earlier block also decides right over this sweep on nominal devices, so
        the gain at release is the figure that tells the two apart.
@@ -415,10 +417,9 @@ the item stands in ``signoff/pending``.
        follows the selector clock. A chain of replica-biased CML stages gave the delay but 95 to
        162 ps edges at the selector pins (cmos2cml failure note).
      - lane: ``window_margin_ps`` and its six inputs at every point.
-     - Clean-clone run of 9076f01: 132.2 to 187.6 ps at the six lane points that ran, 0 errors
-       at each. Its lane at ss and -40 °C stopped at the operating point; with the starving
-       devices drawn as one device each, a development lane run there gave 150.1 ps with 0
-       errors (cmos2cml failure note).
+     - Clean-clone run of 43f7aeb: 131.9 to 187.8 ps at the seven lane points, 0 errors at
+       each. The lane at ss and -40 °C found its operating point with KLU, the second of the
+       lane bench's solver settings (cmos2cml failure note).
    * - F5
      - A clock-bench run of 360 ns cost 0.49 to 0.71 CPU s a simulated ns, so 150 CPU s was out
        of reach without fewer decision slots.
@@ -426,16 +427,16 @@ the item stands in ``signoff/pending``.
      - Tracker B is acquired by a 5-bit search around A's code (17 decisions, 3 slots fewer),
        reset ends a cycle earlier, and reltol is 2e-3 (same decisions as 1e-3).
      - clock: ``cpu_s`` of each of the 30 runs.
-     - 219 to 330 CPU s a run over the 30 runs of the clean-clone run of 9076f01, against 160
-       (pending); duty error at most 0.92%.
+     - 208 to 292 CPU s a run over the 30 runs of the clean-clone run of 43f7aeb on a shared
+       host, and 285 CPU s for a development run at tt, against 160 (pending); duty error at most
+       0.92%.
 
 Rows S1 to S8 are the repairs of the faults found in the first transistor lane, C1 to C6 the
 findings on the plan's changes that followed from them, L1 to L4 the changes that the drawn
 selector and clk_last forced, D1, F2 and F4 the output stage's findings from the review of the
 built lane, and D2 to D7, F1 and F5 the clock chain's, the comparator's, the logic's and the views'.
-Rows D2 to D7, F1 and F5 name the clean-clone run of 9076f01, which signed off clk_last.toml and
-ran every bench of lane.toml but ended in SIGNOFF FAIL at the lane's ss and -40 °C point, or a
-development run of the present design.
+Rows D2 to D7, F1 and F5 name the clean-clone run of 43f7aeb, which signed off clk_last.toml and
+sel_mcml.toml and left lane.toml open only on the eight rows of the modes bench, not built yet.
 
 Swing budget
 ------------
