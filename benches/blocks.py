@@ -463,6 +463,14 @@ def selector_clock(vdd, duty, code):
         "rck_p ck_src_p ckinp 50", "rck_n ck_src_n ckinn 50",
         *register_sources({"dcc": code}, vdd),
         "xclk ckinp ckinn dcc7 dcc6 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 ckp ckn ck1 ck1b vbp_clock vbn vdd 0 clock_path",
+    ]
+    return lines + clock_path_loads(vdd)
+
+
+def clock_path_loads(vdd):
+    """The clock path's loads: the route to the selectors and their clock pairs (data idle), and
+    the aligner's clock pins."""
+    lines = [
         "* the route to the selectors and their clock pairs, data idle",
         "xcw_ckp ckp 0 cparasitic c=45f", "xcw_ckn ckn 0 cparasitic c=45f",
         *ALIGNER_CLOCK_PINS,

@@ -107,15 +107,8 @@ def clock_deck(header, netlist, image, vdd, duty, max_step=MAX_STEP):
         "xrep_data vbn vbp_data vdd 0 replica_bias",
         *clock_sources(vdd, duty),
         "xclk ckinp ckinn dcc7 dcc6 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 ckp ckn ck1 ck1b vbp_clock vbn vdd 0 clock_path",
-        "* route to the selectors, their clock pairs with data idle, and the aligner's clock",
-        "xcw_ckp ckp 0 cparasitic c=45f",
-        "xcw_ckn ckn 0 cparasitic c=45f",
-        *blocks.ALIGNER_CLOCK_PINS,
-        f"vdlow dlow 0 {vdd - 0.4}",
+        *blocks.clock_path_loads(vdd),
     ]
-    for tap in ("pre", "main", "post"):
-        lines += [f"xsel_{tap} ckp ckn vdd dlow dlow vdd {tap}p {tap}n vbp_data vbn vdd 0 sel_mcml",
-                  f"r{tap}p vdd {tap}p 1k", f"r{tap}n vdd {tap}n 1k"]
     lines += [
         "* detector: dcc_sense on the selector clock, the mux and the comparator",
         "xsense ckp ckn sp sn 0 dcc_sense",
@@ -123,14 +116,11 @@ def clock_deck(header, netlist, image, vdd, duty, max_step=MAX_STEP):
         f"vtsn tsn 0 {vdd - 0.2}",
         "xmux det_sel det_swap sp sn tsp tsn inp inn vdd 0 det_mux",
         "xcmp inp inn cmp_clk q qb vdd 0 strongarm",
-        "* wire loads as in the lane, and the logic's input gate on the decision",
+        "* wire loads as in the lane (the comparator carries its own), and the logic's input gate",
         "xcw_sp sp 0 cparasitic c=10f",
         "xcw_sn sn 0 cparasitic c=10f",
         "xcw_tsp tsp 0 cparasitic c=10f",
         "xcw_tsn tsn 0 cparasitic c=10f",
-        "xcw_inp inp 0 cparasitic c=3f",
-        "xcw_inn inn 0 cparasitic c=3f",
-        "xcw_qb qb 0 cparasitic c=2f",
         "xlq q_load q vddb 0 sg13g2_inv_1",
         *logic_part(image, vdd),
         f".option reltol={RELTOL:g}",

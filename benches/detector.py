@@ -18,12 +18,9 @@ from model import measure  # noqa: E402
 
 CELLS = ["bias", "replica_bias", "clk_dcc", "clk_buf", "clk_sharp", "clk_last", "sel_mcml",
          "dcc_sense", "term_sense", "det_mux", "strongarm"]
-# the comparator with the lane's wire on its inputs and outputs, its decision into a logic gate
+# the comparator, which carries its own input and output wire, with its decision into a logic gate
 COMPARATOR = [
     "xcmp inp inn cmp_clk q qb vdd 0 strongarm",
-    "xcw_inp inp 0 cparasitic c=3f",
-    "xcw_inn inn 0 cparasitic c=3f",
-    "xcw_qb qb 0 cparasitic c=2f",
     "xlq q_load q vddb 0 sg13g2_inv_1",
 ]
 HIGH = 4e-9                 # the logic reads the decision 4 ns after the comparator clock rises
@@ -72,7 +69,7 @@ def check_cells(netlist):
 
 
 def sense_deck(header, netlist, vdd):
-    """term_sense over every replica code and swap, dcc_sense on clk_last's levels."""
+    """term_sense over every replica code and swap, dcc_sense on the selector clock."""
     lines = common(header, netlist, vdd, "sense nodes") + [
         f".include {spice.ANALOG / 'clock_path.sp'}",
         "* 100 uA reference through 1 Mohm and 1 pF",

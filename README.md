@@ -97,7 +97,7 @@ The CPU time of a whole run is the sum of the benches' printed `cpu_s`, and the 
 table lists each bench's share in the run of 43f7aeb. That run took 346 CPU minutes (user time
 of `.ci/run`) against the 240 that a run may take (pending). It shared its 8-core machine with
 development runs for all of its time, which reads high; the 30 clock-bench runs (124 CPU minutes)
-and the seven transistor lanes (89) are most of it.
+and the lane bench at its seven points (89) are most of it.
 
 ## Set-up and use
 
