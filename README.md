@@ -83,6 +83,9 @@ so the eight rows of the modes bench stand open in `signoff/pending`.
 | drawn clk_last, extracted: slowest 20-80% edge at the three selector clock pairs, driven by the clock chain before it, with the route to the selectors | at most 60 ps | 57.469 ps | met |
 <!-- end generated -->
 
+The pad swing is measured on the channel's 116 Ω DC load. Into a 100 Ω differential load with no
+channel resistance the taps-off swing is lower and fails the 552 mVppd limit at most points.
+
 ![far-end eye at tt](doc/img/eye_tt.png)
 
 In the run of commit 43f7aeb `sel_mcml.toml` and `clk_last.toml` end in SIGNOFF PASS and
@@ -191,10 +194,14 @@ development option only, never by a signoff bench. `python3 benches/spice.py DEC
 | `edge` (`clk_last.toml`) | tt, ss, ff at -40 and 125 °C | the slowest 20-80% clock edge at the selector pins from the extracted clk_last, driven by clk_buf, with the route and three selectors |
 
 The lane's clocks and data enter through real source impedances: the 1 GHz clock at CML levels
-through 50 Ω a side with 100 ps edges, CK500, CK250 and the eight data bits through kit standard-cell
-buffers, the register bits through 1 kΩ, the 100 µA reference through 1 MΩ and the 400 Ω precision
-resistor from the board supply. The bench receiver is connected just after the operating point, so
-that the channel starts with no DC current, as in continuous balanced traffic.
+through 50 Ω a side with 100 ps edges, CK500, CK250 and the eight data bits through kit
+standard-cell buffers, the register bits through 1 kΩ, the 100 µA reference through 1 MΩ and the
+400 Ω precision resistor from the bench cells' supply, which is equal to the lane's VDD. The three
+clocks keep one phase, the only one run: at the pins CK500's rising crossing comes 156 to 183 ps
+after CK250's, and the 1 GHz clock's rising crossing from 20 ps before to 53 ps after CK500's
+(datasheet, Operating conditions, which also says where the precision resistor must be tied). The
+bench receiver is connected just after the operating point, so that the channel starts with no DC
+current, as in continuous balanced traffic.
 
 | figure | meaning |
 |---|---|

@@ -55,7 +55,7 @@ Because main is an output, a simulator's sweep of post alone is a valid sweep. `
 
 The model refuses exactly the settings the tap registers refuse (`rtl/kld_regs.sv`): pre above 15, post above 31, or pre + post above 28. The file's post range stops at 28, the largest post that the sum rule lets through. A refused setting, a main or swing in the input string, a missing, repeated or unknown parameter, or a parameter string that cannot be read makes `AMI_Init` return 0 with a message that names the parameter and its allowed range. `AMI_Init` also fails when the bit time is not a whole number of sample intervals (within 1 ppm).
 
-The swing row describes only what the IP has. Until the swing settings exist, it holds the taps-off pad swing on the channel's DC load that the generator's own DC runs (`blocks.drive` at the termination code nearest 50 Ω) measured at the IBIS corners. It is of Usage Info, so a simulator never sends it to the library. The values and the run that made them are given in `doc/ibis.md` (Taps-off swing), and the .ibs file's notes carry the same line.
+The swing row describes only what the IP has. Until the swing settings exist, it holds the taps-off pad swing on the channel's 116 Ω DC load (8 Ω a conductor and the 100 Ω receiver) that the generator's own DC runs (`blocks.drive` at the termination code nearest 50 Ω) measured at the IBIS corners. Into a 100 Ω differential load with no channel resistance the taps-off swing is lower and fails the 552 mVppd limit at most points. The row is of Usage Info, so a simulator never sends it to the library. The values and the run that made them are given in `doc/ibis.md` (Taps-off swing), and the .ibs file's notes carry the same line.
 
 ## Functions
 

@@ -15,9 +15,27 @@ through one StrongARM comparator whose inputs are swapped to cancel its offset.
 | junction temperature | -40 to 125 °C |
 | bit rate | 2 Gb/s NRZ |
 | clock inputs | 1 GHz differential at CML levels (VDD to VDD - 0.4 V a side) with a duty of 45 to 55%; CK500 and CK250 CMOS |
+| clock phase at the pins | CK500's rising crossing 156 to 183 ps after CK250's, and the 1 GHz clock's rising crossing from 20 ps before to 53 ps after CK500's, as the lane bench drives them (below); no other phase was run |
 | reference current IREF | 100 µA into `iref` |
-| precision resistor | 400 Ω from `rprec` to the board supply |
-| load | 100 Ω differential board channel into a 100 Ω, 200 fF receiver |
+| precision resistor | 400 Ω from `rprec` to the lane's own VDD, joined at the lane's supply pin. The loop reads any difference between that rail and the die's VDD as a termination error of about one code a millivolt (Detector table), and the swing moves with it. The rows are met with the two rails equal. |
+| load | 100 Ω differential board channel of 8 Ω a conductor at DC (116 Ω DC load with the receiver) into a 100 Ω, 200 fF receiver |
+
+Every lane figure was taken at one phase of the three clocks, the one the lane bench drives. At its
+sources CK500's rising crossing comes 150 ps after CK250's and the 1 GHz clock's 125 ps after
+CK500's. At the pins, the kit buffers that drive `ck250` and `ck500` (sg13g2_buf_8 and sg13g2_buf_4,
+loaded by the latch tree) add 64 to 118 ps and 74 to 146 ps, which vary from cycle to cycle with the
+tree's data, and the 1 GHz clock's 50 Ω a side adds 2 ps. So at the pins CK500's rising crossing
+(VDD/2) comes 156 to 183 ps after CK250's, and the nearest rising crossing of the 1 GHz clock
+(`ckinp` - `ckinn` through zero) from 20 ps before CK500's (ss, 125 °C) to 53 ps after it (ff,
+-40 °C), over the compared bits at the seven lane points. The aligner sampling margin of the Lane
+table (395 to 473 ps) is how far ck1's sampling edge then sits from the nearest transition of the
+even or odd stream. No other phase was run on this lane. On an earlier lane, with an earlier clock
+path, a 1 GHz clock 450 ps earlier than this phase put ck1 within 23 ps of those transitions at tt
+(lane failure note), so a host's clock tree must keep the relation above. The pin figures come from
+development runs of the lane bench at commit be2d2bf at the seven lane points with the Lane table's
+codes (`benches/lane.py lane --corner C --temp T --codes 1,20,TERM,DCC`, schematic blocks but the
+extracted selectors and clk_last), with the six clock pins added to the deck's saved vectors by a
+wrapper that is not committed. They gave the Lane table's errors, eyes and margins again.
 
 ## Ports of tx_lane
 
@@ -171,6 +189,9 @@ estimates from the model.
 | drawn selector, extracted: clock crossing at its pins to output crossing, 1 GHz clock with the lane's edge, loaded by the main predriver | at most 80 ps | 66.218 ps | ss temp=125 | met | extracted sel_mcml |
 | drawn clk_last, extracted: slowest 20-80% edge at the three selector clock pairs, driven by the clock chain before it, with the route to the selectors | at most 60 ps | 57.469 ps | ss temp=125 | met | extracted clk_last |
 <!-- end generated -->
+
+The pad swing is measured on the channel's 116 Ω DC load. Into a 100 Ω differential load with no
+channel resistance the taps-off swing is lower and fails the 552 mVppd limit at most points.
 
 A row marked pending stands in `signoff/pending` with its reason. The eight rows of the modes
 bench (swing settings, electrical idle and power-down) are pending because that bench and those
@@ -489,24 +510,24 @@ comparator, and the flow's settings are in the flow note (`doc/flow.md`).
 
 ### IBIS and AMI views
 
-`make ibis` writes the lane's IBIS file, its AMI parameter file and the AMI library (built with
-g++ from `ami/kld_tx.cpp`) into one folder, `build/ibis/kirlinedriver/`, which a channel simulator
-loads as it is; `ibis/` holds the two text files of such a run. The IBIS file declares version 5.1,
-the version of the `AMI_Version` keyword its parameter file uses. Its tables come from transistor
-runs of the driver, terminations and pads at typical (tt, 1.2 V, 27 °C), minimum (ss, 1.14 V,
-125 °C) and maximum (ff, 1.26 V, -40 °C), with the taps off and the termination at its nearest-50 Ω
-code: the V-I tables, the waveforms into 50 Ω to GND and to VDD, C_comp and the pad pair as a
-differential pin. The AMI model takes pre and post as inputs and returns main = 63 - pre - post,
-refuses every pair the logic refuses (pre above 15, post above 31, pre + post above 28), and
-applies the FFE exactly as the driver's DACs set it. Its swing parameter is information only: the
-taps-off swing measured at each corner (595.0, 584.4 and 599.7 mVppd) by the `make ibis` run that
-wrote the committed files, on the working tree after commit 57c0765 (`doc/ibis.md`), because the
-driver has no swing setting yet. The lane bench runs the library through pyibis-ami on the
-model's channel at each point's codes and transistor pad swing, and the AMI row of the
-specification table compares its eye with the transistor eye. A test copies the committed files
-into a folder, builds the library beside them, loads the IBIS file through pyibis-ami and runs the
-library it names. The IBIS note (`doc/ibis.md`) and the AMI note (`doc/ami.md`) give the tables'
-making and the model's limits.
+`make ibis` writes the lane's IBIS file, its AMI parameter file and the AMI library (built with g++
+from `ami/kld_tx.cpp`) into one folder, `build/ibis/kirlinedriver/`, which a channel simulator loads
+as it is; `ibis/` holds the two text files of such a run. The IBIS file declares version 5.1, the
+version of the `AMI_Version` keyword its parameter file uses. Its tables come from transistor runs
+of the driver, terminations and pads at typical (tt, 1.2 V, 27 °C), minimum (ss, 1.14 V, 125 °C) and
+maximum (ff, 1.26 V, -40 °C), with the taps off and the termination at its nearest-50 Ω code: the
+V-I tables, the waveforms into 50 Ω to GND and to VDD, C_comp and the pad pair as a differential
+pin. The AMI model takes pre and post as inputs and returns main = 63 - pre - post, refuses every
+pair the logic refuses (pre above 15, post above 31, pre + post above 28), and applies the FFE
+exactly as the driver's DACs set it. Its swing parameter is information only: the taps-off swing on
+the channel's 116 Ω DC load measured at each corner (595.0, 584.4 and 599.7 mVppd) by the
+`make ibis` run that wrote the committed files, on the working tree after commit 57c0765
+(`doc/ibis.md`), because the driver has no swing setting yet. The lane bench runs the library
+through pyibis-ami on the model's channel at each point's codes and transistor pad swing, and the
+AMI row of the specification table compares its eye with the transistor eye. A test copies the
+committed files into a folder, builds the library beside them, loads the IBIS file through
+pyibis-ami and runs the library it names. The IBIS note (`doc/ibis.md`) and the AMI note
+(`doc/ami.md`) give the tables' making and the model's limits.
 
 | figure (`make ibis` of commit 01386e4) | typ | min | max |
 |---|---|---|---|

@@ -56,8 +56,11 @@ against the 400 Ω precision resistor rather than the leg itself.
 ## Taps-off swing
 
 A DC run of the same stage on the channel's DC load at each corner's code (the blocks bench's
-drive deck) gives the taps-off differential pad swing. The file's notes and the `swing` row of
-`kld_tx.ami` carry it, so the AMI parameter file states only what the IP has.
+drive deck) gives the taps-off differential pad swing. That load is the channel's 8 Ω a conductor
+and the 100 Ω receiver, 116 Ω in all. Into a 100 Ω differential load with no channel resistance
+the taps-off swing is lower and fails the 552 mVppd limit at most points. The file's notes and the
+`swing` row of `kld_tx.ami` carry the swing on the 116 Ω load, so the AMI parameter file states
+only what the IP has.
 
 | column | swing |
 |---|---|
