@@ -198,6 +198,11 @@ bench (swing settings, electrical idle and power-down) are pending because that 
 modes are not built yet, so no release run was made of commit 43f7aeb. Every other row is met,
 the drawn clk_last's edge row among them.
 
+The locked limits have since gained two lane rows that no bench prints yet, the duty's wander
+between loop updates in traffic and the comparator's margin at the bottom of the sense nodes' common
+mode, and limits for a drawn driver, termination and pad, which are not drawn yet. The run of
+43f7aeb had none of them, and all five stand in `signoff/pending`.
+
 ### Lane
 
 <!-- generated: lane -->
