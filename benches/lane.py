@@ -194,9 +194,9 @@ def lost_operating_point(log):
 
 
 def lane_deck(header, netlist, lane_netlist, codes, sent, vdd, standins, max_step=MAX_STEP,
-              duty=BENCH_DUTY, solver=""):
+              duty=BENCH_DUTY, solver="", extra=()):
     saved = ["rxp", "rxn", "padp", "padn", "xtx.ckp", "xtx.ckn", "xtx.gmain_p", "xtx.gmain_n",
-             "xtx.ck1", "xtx.xser.even", "xtx.xser.odd"]
+             "xtx.ck1", "xtx.xser.even", "xtx.xser.odd", *extra]
     for name, _ in SELECTOR_INPUTS:
         saved += [selector_node(name, "p"), selector_node(name, "n")]
     vectors = " ".join(f"v({node})" for node in saved) + " i(vdd) " + " ".join(meter_vectors())
@@ -320,6 +320,28 @@ def measure_lane(columns, sent, vdd, probes=True):
     return figures, result
 
 
+# the lane's clock pins, saved by the development option --clock-pins
+CLOCK_PINS = ("ck250", "ck500", "ckinp", "ckinn")
+
+
+def clock_pin_phase(columns, vdd):
+    """Phase of the three clocks at the lane's pins over the compared bits: CK500's rising
+    crossing (VDD/2) after CK250's, and the nearest rising crossing of ckinp - ckinn after CK500's."""
+    t = columns["time"]
+    keep = t >= COMPARE_START
+    ck250 = measure.crossings(t[keep], columns["v(ck250)"][keep], vdd / 2, +1)
+    ck500 = measure.crossings(t[keep], columns["v(ck500)"][keep], vdd / 2, +1)
+    ck1g = measure.crossings(t[keep], columns["v(ckinp)"][keep] - columns["v(ckinn)"][keep], 0.0, +1)
+    ck500_after = measure.nearest_offsets(ck500, ck250)
+    ck1g_after = measure.nearest_offsets(ck1g, ck500)
+    return {
+        "pin_ck500_after_ck250_min_ps": 1e12 * float(ck500_after.min()),
+        "pin_ck500_after_ck250_max_ps": 1e12 * float(ck500_after.max()),
+        "pin_ck1g_after_ck500_min_ps": 1e12 * float(ck1g_after.min()),
+        "pin_ck1g_after_ck500_max_ps": 1e12 * float(ck1g_after.max()),
+    }
+
+
 def block_part(header, netlist, vdd, rundir, full):
     """The block figures at this corner, the logic's codes on the model, and the model's parameters.
 
@@ -393,6 +415,8 @@ def main(argv):
     parser.add_argument("--standins", metavar="REAL",
                         help="development: behavioural stand-ins for every block but these "
                              "(comma-separated; 'none' for stand-ins only), with fixed codes")
+    parser.add_argument("--clock-pins", action="store_true",
+                        help="development: save the clock pins and print their phase")
     args = parser.parse_args(argv)
     sys.stdout.reconfigure(line_buffering=True)
     started = time.process_time()
@@ -411,8 +435,8 @@ def main(argv):
         vdd = corner["vdd"]
     else:
         rundir, header, netlist, vdd = spice.signoff_inputs()
-        if args.standins or args.codes:
-            raise SystemExit("stand-ins and fixed codes are for development runs only")
+        if args.standins or args.codes or args.clock_pins:
+            raise SystemExit("stand-ins, fixed codes and clock pins are for development runs only")
 
     figures = {}
     if args.standins is None and args.codes is None:
@@ -438,7 +462,7 @@ def main(argv):
         metered.write_text(metered_lane((ROOT / "analog" / "tx_lane.sp").read_text()))
         for attempt, solver in enumerate(OP_SETTINGS, 1):
             deck = lane_deck(header, netlist, metered, codes, sent, vdd, standins, args.max_step,
-                             args.duty, solver)
+                             args.duty, solver, CLOCK_PINS if args.clock_pins else ())
             try:
                 spice.run(deck, rundir, name="lane")
                 break
@@ -451,6 +475,8 @@ def main(argv):
         columns = spice.read_columns(rundir / "lane.txt")
         figures, result = measure_lane(columns, sent, vdd, probes=args.standins is None)
         figures["lane_op_attempts"] = attempt
+        if args.clock_pins:
+            figures.update(clock_pin_phase(columns, vdd))
         np.savez_compressed(rundir / "eye.npz", time=columns["time"],
                             far=columns["v(rxp)"] - columns["v(rxn)"], centre=result["centre"],
                             openings=result["openings"], height=result["height"], width=result["width"])

@@ -248,6 +248,24 @@ def sampling_margin(clock_edges, data_edges):
     return float(np.minimum(before, after).min())
 
 
+def nearest_offsets(edges, references):
+    """Signed time from each reference edge to the nearest edge of edges, positive when that edge
+    comes later. References outside the span of edges are left out, where the nearest edge may lie
+    beyond the record."""
+    edges = np.sort(np.asarray(edges, dtype=float))
+    references = np.asarray(references, dtype=float)
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(references))):
+        raise MeasurementError("an edge time is not finite")
+    if edges.size < 2:
+        raise MeasurementError("fewer than two edges to measure from")
+    references = references[(references >= edges[0]) & (references <= edges[-1])]
+    if references.size == 0:
+        raise MeasurementError("no reference edge inside the span of the edges")
+    index = np.clip(np.searchsorted(edges, references), 1, edges.size - 1)
+    before, after = edges[index - 1] - references, edges[index] - references
+    return np.where(np.abs(before) <= np.abs(after), before, after)
+
+
 def worst(values):
     """Smallest of named figures: (name, value)."""
     items = list(values.items()) if isinstance(values, dict) else list(values)

@@ -305,3 +305,25 @@ def test_tail_margins_fail_on_missing_or_garbled_input():
         measure.tail_margins([], [], [])
     with pytest.raises(measure.MeasurementError):
         measure.tail_margins(t[:300], margin[:300], clock[:300])
+
+
+def test_nearest_offsets_known_answer_and_sign():
+    edges = np.array([1.0, 2.0, 3.0]) * 1e-9
+    offsets = measure.nearest_offsets(edges, np.array([1.2, 2.9]) * 1e-9)
+    assert offsets == pytest.approx([-0.2e-9, 0.1e-9])
+    # the same pairs with the roles swapped turn the sign; references beyond the edges are left out
+    early, late = np.array([1.0, 2.0, 3.0, 4.0]) * 1e-9, np.array([1.3, 2.3, 3.3]) * 1e-9
+    assert measure.nearest_offsets(early, late) == pytest.approx([-0.3e-9] * 3)
+    assert measure.nearest_offsets(late, early) == pytest.approx([0.3e-9] * 2)
+    assert measure.nearest_offsets(edges[::-1], [2.4e-9]) == pytest.approx([-0.4e-9])
+
+
+def test_nearest_offsets_fails_on_missing_or_garbled_edges():
+    with pytest.raises(measure.MeasurementError):
+        measure.nearest_offsets([1e-9], [1e-9])
+    with pytest.raises(measure.MeasurementError):
+        measure.nearest_offsets([1e-9, 2e-9], [3e-9])
+    with pytest.raises(measure.MeasurementError):
+        measure.nearest_offsets([1e-9, float("nan")], [1.5e-9])
+    with pytest.raises(measure.MeasurementError):
+        measure.nearest_offsets([1e-9, 2e-9], [])

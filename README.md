@@ -159,14 +159,18 @@ only on cells marked `density = true`. The last line of `signoff run` is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed in
 `signoff/pending`, so the design is not signed off.
 
-Development runs outside signoff take one corner and one folder:
-`python3 benches/lane.py lane --corner tt --out build/lane/tt` (or `blocks`), and
-`python3 benches/drift.py --corner tt --out build/drift/tt`; `--temp`, `--vdd` and `--passives`
-move a lane or blocks run off the corner, for the crossed corners. With `--standins none` (or a
-comma-separated list of blocks to keep as transistors) the lane's blocks are replaced by the
-behavioural stand-ins in `benches/dev/standins.sp`, with fixed codes; they are used by that
-development option only, never by a signoff bench. `python3 benches/spice.py DECK --corner tt
---out DIR` runs one of the development decks in `benches/dev/`.
+Development runs outside signoff take one corner and one folder: `python3 benches/lane.py lane
+--corner tt --out build/lane/tt` (or `blocks`), and `python3 benches/drift.py --corner tt --out
+build/drift/tt`; `--temp`, `--vdd` and `--passives` move a lane or blocks run off the corner, for
+the crossed corners. With `--standins none` (or a comma-separated list of blocks to keep as
+transistors) the lane's blocks are replaced by the behavioural stand-ins in
+`benches/dev/standins.sp`, with fixed codes; they are used by that development option only, never by
+a signoff bench. The stand-ins have lacked gate_ref and the driver's vgh port since the output
+stage's rework, so such a run fails unless it keeps gate_ref and driver as transistors. `--codes
+pre,post,term,dcc` skips the block part and runs the lane on fixed codes, and `--clock-pins` saves
+the clock pins and prints their phase (`pin_*_ps`, datasheet, Operating conditions).
+`python3 benches/spice.py DECK --corner tt --out DIR` runs one of the development decks in
+`benches/dev/`.
 
 ## Layout of the repository
 

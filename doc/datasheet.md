@@ -22,20 +22,21 @@ through one StrongARM comparator whose inputs are swapped to cancel its offset.
 
 Every lane figure was taken at one phase of the three clocks, the one the lane bench drives. At its
 sources CK500's rising crossing comes 150 ps after CK250's and the 1 GHz clock's 125 ps after
-CK500's. At the pins, the kit buffers that drive `ck250` and `ck500` (sg13g2_buf_8 and sg13g2_buf_4,
-loaded by the latch tree) add 64 to 118 ps and 74 to 146 ps, which vary from cycle to cycle with the
-tree's data, and the 1 GHz clock's 50 Ω a side adds 2 ps. So at the pins CK500's rising crossing
-(VDD/2) comes 156 to 183 ps after CK250's, and the nearest rising crossing of the 1 GHz clock
-(`ckinp` - `ckinn` through zero) from 20 ps before CK500's (ss, 125 °C) to 53 ps after it (ff,
--40 °C), over the compared bits at the seven lane points. The aligner sampling margin of the Lane
-table (395 to 473 ps) is how far ck1's sampling edge then sits from the nearest transition of the
-even or odd stream. No other phase was run on this lane. On an earlier lane, with an earlier clock
-path, a 1 GHz clock 450 ps earlier than this phase put ck1 within 23 ps of those transitions at tt
-(lane failure note), so a host's clock tree must keep the relation above. The pin figures come from
-development runs of the lane bench at commit be2d2bf at the seven lane points with the Lane table's
-codes (`benches/lane.py lane --corner C --temp T --codes 1,20,TERM,DCC`, schematic blocks but the
-extracted selectors and clk_last), with the six clock pins added to the deck's saved vectors by a
-wrapper that is not committed. They gave the Lane table's errors, eyes and margins again.
+CK500's. The kit buffers that drive `ck250` and `ck500` (sg13g2_buf_8 and sg13g2_buf_4, loaded by
+the latch tree) delay those two unequally, by amounts that vary with the corner and, from cycle to
+cycle, with the tree's data, while the 1 GHz clock comes through 50 Ω a side. So at the pins CK500's
+rising crossing (VDD/2) comes 156 to 183 ps after CK250's, and the nearest rising crossing of the
+1 GHz clock (`ckinp` - `ckinn` through zero) from 20 ps before CK500's (ss, 125 °C) to 53 ps after
+it (ff, -40 °C), over the compared bits at the seven lane points. The aligner sampling margin of the
+Lane table (395 to 473 ps) is how far ck1's sampling edge then sits from the nearest transition of
+the even or odd stream. No other phase was run on this lane. On an earlier lane, with an earlier
+clock path, a 1 GHz clock 450 ps earlier than this phase put ck1 within 23 ps of those transitions
+at tt (lane failure note), so a host's clock tree must keep the relation above. The pin figures come
+from development runs of the lane bench at the seven lane points with the Lane table's codes and the
+clock pins saved (`python3 benches/lane.py lane --corner C --temp T
+--codes 1,20,TERM,DCC --clock-pins --out DIR`, schematic blocks but the extracted selectors and
+clk_last), which print the `pin_*_ps` figures and gave the Lane table's errors, eyes and margins
+again.
 
 ## Ports of tx_lane
 
